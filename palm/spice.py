@@ -1,0 +1,38 @@
+import os
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                     r"interrupted due to error|no such vector|meas\S*\s+\S+.*failed!")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def parse(text):
+    values = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def run(deck, folder=None, name="run", timeout=1800, may_fail=()):
+    folder = Path(folder or tempfile.mkdtemp(prefix="palm_"))
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                            text=True, timeout=timeout, env=os.environ.copy())
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines() if FAILURE.search(line)
+           and not any(key in line for key in may_fail)]
+    if result.returncode != 0 or bad:
+        raise SimulationError(f"{path}: " + ("; ".join(bad[:3]) or f"exit {result.returncode}"))
+    return parse(log)
