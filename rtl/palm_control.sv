@@ -25,6 +25,7 @@ module palm_control (
     logic [4:0] q_meta, q_sample, q_previous;
     logic       range_meta, range_sample, range_previous;
     logic       gm_stable, q_stable, range_stable;
+    logic [1:0] filled;
     logic       settled;
 
     assign gm_stable    = gm_sample == gm_previous;
@@ -46,6 +47,7 @@ module palm_control (
             range_sample   <= 1'b0;
             range_previous <= 1'b0;
             bank_en        <= 1'b0;
+            filled         <= '0;
             settled        <= 1'b0;
         end else begin
             gm_meta        <= gm_code_in;
@@ -65,7 +67,10 @@ module palm_control (
             if (range_stable)
                 bank_en <= range_sample;
 
-            if (gm_stable && q_stable && range_stable)
+            // The reset values agree with each other, so agreement only counts
+            // once the sample stage holds a word taken from the pins.
+            filled <= {filled[0], 1'b1};
+            if (filled[1] && gm_stable && q_stable && range_stable)
                 settled <= 1'b1;
         end
     end

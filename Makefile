@@ -1,0 +1,24 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CELLS := transconductor current_mirror inverter_stage
+
+.PHONY: all cells test clean
+all: cells build/palm_control.vvp
+
+cells: $(CELLS:%=build/cells/%.spice)
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder
+build/cells/%.spice: cells/%.sch scripts/subckt_defaults.py
+	mkdir -p "$(HOME)/.xschem" build/cells
+	rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/cells --tcl "set top_is_subckt 1" $< > build/cells/$*.log 2>&1 || true
+	$(PYTHON) scripts/subckt_defaults.py $< $@
+
+-include mk/logic.mk
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build
