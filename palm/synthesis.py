@@ -8,6 +8,8 @@ from fractions import Fraction
 import numpy as np
 from scipy import optimize, signal
 
+from palm import measure
+
 ORDER = 6
 RIPPLE_DB = 0.5
 STOP_DB = 60.0
@@ -57,13 +59,8 @@ def gain_db(response):
 
 
 def band_figures(w, response):
-    w = np.asarray(w)
     gain = gain_db(response)
-    passband = w <= 1.0
-    stopband = (w >= SELECTIVITY) & (w <= STOP_TOP)
-    peak = gain[passband].max()
-    return {"ripple_db": float(peak - gain[passband].min()),
-            "stopband_db": float(peak - gain[stopband].max())}
+    return {"ripple_db": measure.ripple(w, gain, 1.0), "stopband_db": measure.stopband(w, gain, 1.0)}
 
 
 def _passband_peak_db():
@@ -225,6 +222,16 @@ def shape_peaks(cascade, points=2000):
     return peaks, float(np.abs(upstream[passband]).min())
 
 
+def _key(units, deviation, relaxed):
+    return (deviation, units) if relaxed else (units, deviation)
+
+
+def _join(key, core_key, n_in, relaxed):
+    if relaxed:
+        return (max(key[0], core_key[0]), key[1] + core_key[1] + n_in)
+    return (key[0] + core_key[0] + n_in, max(key[1], core_key[1]))
+
+
 def _deviation(swing):
     middle = math.sqrt(SWING_LOW * SWING_HIGH)
     return np.abs(np.log(swing / middle))
@@ -236,7 +243,7 @@ def _cores(index, span):
 
 
 @functools.lru_cache(maxsize=None)
-def choose(cascade, span=SPAN, output_current=FULL_SCALE * 4, margin=0.02):
+def choose(cascade, span=SPAN, output_current=FULL_SCALE * 4, margin=0.02, relaxed=False):
     peaks, lowest_gain = shape_peaks(cascade)
     table = {index: _cores(index, span) for index in cascade}
     limit = math.log(SWING_HIGH / math.sqrt(SWING_LOW * SWING_HIGH)) - margin
@@ -248,6 +255,8 @@ def choose(cascade, span=SPAN, output_current=FULL_SCALE * 4, margin=0.02):
         v1 = level * ratio / core["rho"] * peaks[index]["v1"]
         v2 = level * ratio * peaks[index]["v2"]
         deviation = np.maximum(_deviation(v1), _deviation(v2))
+        if relaxed:
+            return np.ones(deviation.shape, dtype=bool), deviation
         return deviation <= limit + 1e-12, deviation
 
     # best core per n_d value, units first and centred swings next
@@ -256,20 +265,20 @@ def choose(cascade, span=SPAN, output_current=FULL_SCALE * 4, margin=0.02):
         core = table[index]
         best = {}
         for position in np.flatnonzero(ok):
-            key = (int(core["units"][position]), float(deviation[position]))
+            key = _key(int(core["units"][position]), float(deviation[position]), relaxed)
             n_d = int(core["n_d"][position])
             if n_d not in best or key < best[n_d][0]:
                 best[n_d] = (key, position)
         return best
 
-    states = {Fraction(1): ((0, 0.0), [])}
+    states = {Fraction(1): (_key(0, 0.0, relaxed), [])}
     for step, index in enumerate(reversed(cascade)):
         first = step == len(cascade) - 1
         grown = {}
         for downstream, (key, chain) in states.items():
             for n_d, (core_key, position) in best_per_output(index, downstream).items():
                 for n_in in ([2] if first else range(2, span + 1)):
-                    total = (key[0] + core_key[0] + n_in, max(key[1], core_key[1]))
+                    total = _join(key, core_key, n_in, relaxed)
                     state = downstream * Fraction(n_d, n_in)
                     if state not in grown or total < grown[state][0]:
                         grown[state] = (total, chain + [(index, position, n_in)])
@@ -277,7 +286,7 @@ def choose(cascade, span=SPAN, output_current=FULL_SCALE * 4, margin=0.02):
             return None
         states = grown
     key, chain = min(states.values(), key=lambda item: item[0])
-    counts = {"key": key}
+    counts = {"key": key, "relaxed": relaxed}
     for index, position, n_in in chain:
         core = table[index]
         counts[index] = {"gA": int(core["gA"][position]), "gB": 1, "gQ": int(core["gQ"][position]),
@@ -287,14 +296,14 @@ def choose(cascade, span=SPAN, output_current=FULL_SCALE * 4, margin=0.02):
     return counts
 
 
-def choose_cascade(span=SPAN, output_current=FULL_SCALE * 4):
+def choose_cascade(span=SPAN, output_current=FULL_SCALE * 4, relaxed=False):
     found = []
     for cascade in itertools.permutations(range(len(split()))):
-        counts = choose(cascade, span, output_current)
+        counts = choose(cascade, span, output_current, relaxed=relaxed)
         if counts is not None:
             found.append((counts["key"], cascade, counts))
     if not found:
-        raise ValueError("no cascade order and integer set keeps every node within the swing window")
+        return None, None
     _, cascade, counts = min(found)
     return cascade, counts
 
@@ -316,14 +325,20 @@ def design(fp=FP, g_u=G_UNIT, g_load=None, c_in_unit=C_IN_UNIT, c_out_unit=C_OUT
     g_load = 4 * g_u if g_load is None else g_load
     output_current = FULL_SCALE * g_load / g_u
     sections = split()
+    warnings = []
     if cascade is None:
         cascade, counts = choose_cascade(span, output_current)
+        if counts is None:
+            cascade, counts = choose_cascade(span, output_current, relaxed=True)
     else:
         cascade = tuple(cascade)
         counts = choose(cascade, span, output_current)
         if counts is None:
-            raise ValueError(f"no integer set keeps every node within the swing window for "
-                             f"cascade {cascade}")
+            counts = choose(cascade, span, output_current, relaxed=True)
+
+    if counts["relaxed"]:
+        warnings.append("no integer set keeps every integrator node within the swing window, "
+                        "so the best centred set is used")
     unit_cap = g_u / (2 * math.pi * fp)
 
     w = both_bands(points)
@@ -332,7 +347,6 @@ def design(fp=FP, g_u=G_UNIT, g_load=None, c_in_unit=C_IN_UNIT, c_out_unit=C_OUT
     lowest = int(np.argmin(np.abs(total[passband])))
     input_current = output_current / abs(total[passband][lowest])
 
-    warnings = []
     result_sections = []
     for index in cascade:
         section = sections[index]
@@ -347,6 +361,7 @@ def design(fp=FP, g_u=G_UNIT, g_load=None, c_in_unit=C_IN_UNIT, c_out_unit=C_OUT
         output_amplitude = float(np.abs(nodes[index]["out"]).max() * input_current * g_u)
         errors = {"f0": got["f0"] / section["w0"] - 1, "q": got["q"] / section["q"] - 1,
                   "fz": got["fz"] / section["wz"] - 1}
+        errors = {key: round(value, 12) + 0.0 for key, value in errors.items()}
         units = {"transconductor": count["gA"] + count["gB"] + count["gQ"] + count["c1"] + count["c2"],
                  "mirror": count["n_in"] + count["n_a"] + count["n_d"]}
         name = f"section{index + 1}"
@@ -436,7 +451,7 @@ def report(result):
     lines.append("")
     lines.append(f"input amplitude {full['input_current'] * 1e6:.3f} uA peak for "
                  f"{full['output_peak'] * 1e3:.0f} mV peak output at "
-                 f"{full['lowest_gain_frequency'] / 1e6:.3f} MHz")
+                 f"{full['lowest_gain_frequency'] / fp:.3f} fp, the lowest passband gain")
     lines.append(f"mapped cascade: ripple {mapped['ripple_db']:.3f} dB, stopband "
                  f"{mapped['stopband_db']:.2f} dB, dc current gain {mapped['dc_gain']:.3f}")
     lines.append(f"units {result['units']}, supply {result['supply_current'] * 1e3:.2f} mA")

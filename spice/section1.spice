@@ -1,0 +1,63 @@
+* section1: band-edge biquad, pole 1.0094 fp Q 9.51, zero 1.4357 fp
+
+.subckt section1 inp inn outp outn vdd vddq vss int_rst int_rst_n bank_en
+
+* input mirror: a = 10/4 to node 1, d = 7/4 to the output
+xmirror_p inp n1p outp vdd vss current_mirror nin=4 n1=10 n2=7
+xmirror_n inn n1n outn vdd vss current_mirror nin=4 n1=10 n2=7
+
+* gA = 7 units, node 2 back to node 1 (inverting)
+xga1 n2n n2p n1p n1n vdd vddq vss transconductor
+xga2 n2n n2p n1p n1n vdd vddq vss transconductor
+xga3 n2n n2p n1p n1n vdd vddq vss transconductor
+xga4 n2n n2p n1p n1n vdd vddq vss transconductor
+xga5 n2n n2p n1p n1n vdd vddq vss transconductor
+xga6 n2n n2p n1p n1n vdd vddq vss transconductor
+xga7 n2n n2p n1p n1n vdd vddq vss transconductor
+
+* gQ = 1 unit, damping; Q = rho gA / gQ with rho = 1.359
+xgq1 n1n n1p n1p n1n vdd vddq vss transconductor
+
+* gB = 1 unit, node 1 to node 2
+xgb1 n1p n1n n2p n2n vdd vddq vss transconductor
+
+* c1 = 1 unit (inverting) cancels the s term of the mirror feedthrough
+xc1a n1n n1p outp outn vdd vddq vss transconductor
+
+* c2 = 5 units places the zero pair
+xc2a n2p n2n outp outn vdd vddq vss transconductor
+xc2b n2p n2n outp outn vdd vddq vss transconductor
+xc2c n2p n2n outp outn vdd vddq vss transconductor
+xc2d n2p n2n outp outn vdd vddq vss transconductor
+xc2e n2p n2n outp outn vdd vddq vss transconductor
+
+* node 1: 10.36 pF per side in all, less 0.60 pF of device and wire load
+xcap1p n1p vss cap_cmim w=80.54u l=80.54u
+xcap1n n1n vss cap_cmim w=80.54u l=80.54u
+cwire1p n1p vss 20f
+cwire1n n1n vss 20f
+
+* node 2: 0.847 pF per side in all, less 0.36 pF of device and wire load
+xcap2p n2p vss cap_cmim w=18.05u l=18.05u
+xcap2n n2n vss cap_cmim w=18.05u l=18.05u
+cwire2p n2p vss 20f
+cwire2n n2n vss 20f
+
+* 5 MHz banks: each equals its node's total capacitance
+* switch width 8 um per pF keeps the bank's series RC equal on every node
+xbank1p n1p bank1p cap_cmim w=83.00u l=83.00u
+xbank1n n1n bank1n cap_cmim w=83.00u l=83.00u
+xswitch1p bank1p bank_en vss vss sg13_lv_nmos w=83u l=0.13u ng=8
+xswitch1n bank1n bank_en vss vss sg13_lv_nmos w=83u l=0.13u ng=8
+xbank2p n2p bank2p cap_cmim w=23.73u l=23.73u
+xbank2n n2n bank2n cap_cmim w=23.73u l=23.73u
+xswitch2p bank2p bank_en vss vss sg13_lv_nmos w=6.8u l=0.13u ng=1
+xswitch2n bank2n bank_en vss vss sg13_lv_nmos w=6.8u l=0.13u ng=1
+
+* integrator reset: small gates, 10 pF discharges in tens of ns
+xreset1n n1p int_rst n1n vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xreset1p n1p int_rst_n n1n vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xreset2n n2p int_rst n2n vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xreset2p n2p int_rst_n n2n vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+.ends section1

@@ -1,0 +1,59 @@
+* section2: pole 0.8317 fp Q 2.22, zero 1.8275 fp
+
+.subckt section2 inp inn outp outn vdd vddq vss int_rst int_rst_n bank_en
+
+* input mirror: a = 16/24 to node 1, d = 7/24 to the output
+xmirror_p inp n1p outp vdd vss current_mirror nin=24 n1=16 n2=7
+xmirror_n inn n1n outn vdd vss current_mirror nin=24 n1=16 n2=7
+
+* gA = 3 units, node 2 back to node 1 (inverting)
+xga1 n2n n2p n1p n1n vdd vddq vss transconductor
+xga2 n2n n2p n1p n1n vdd vddq vss transconductor
+xga3 n2n n2p n1p n1n vdd vddq vss transconductor
+
+* gQ = 2 units, damping; Q = rho gA / gQ with rho = 1.483
+xgq1 n1n n1p n1p n1n vdd vddq vss transconductor
+xgq2 n1n n1p n1p n1n vdd vddq vss transconductor
+
+* gB = 1 unit, node 1 to node 2
+xgb1 n1p n1n n2p n2n vdd vddq vss transconductor
+
+* c1 = 1 unit (inverting) against the mirror feedthrough
+xc1a n1n n1p outp outn vdd vddq vss transconductor
+
+* c2 = 5 units places the zero pair
+xc2a n2p n2n outp outn vdd vddq vss transconductor
+xc2b n2p n2n outp outn vdd vddq vss transconductor
+xc2c n2p n2n outp outn vdd vddq vss transconductor
+xc2d n2p n2n outp outn vdd vddq vss transconductor
+xc2e n2p n2n outp outn vdd vddq vss transconductor
+
+* node 1: 6.64 pF per side in all, less 0.45 pF of device and wire load
+xcap1p n1p vss cap_cmim w=64.11u l=64.11u
+xcap1n n1n vss cap_cmim w=64.11u l=64.11u
+cwire1p n1p vss 20f
+cwire1n n1n vss 20f
+
+* node 2: 0.834 pF per side in all, less 0.27 pF of device and wire load
+xcap2p n2p vss cap_cmim w=19.43u l=19.43u
+xcap2n n2n vss cap_cmim w=19.43u l=19.43u
+cwire2p n2p vss 20f
+cwire2n n2n vss 20f
+
+* 5 MHz banks, switches 8 um per pF as in section1
+xbank1p n1p bank1p cap_cmim w=66.42u l=66.42u
+xbank1n n1n bank1n cap_cmim w=66.42u l=66.42u
+xswitch1p bank1p bank_en vss vss sg13_lv_nmos w=53u l=0.13u ng=4
+xswitch1n bank1n bank_en vss vss sg13_lv_nmos w=53u l=0.13u ng=4
+xbank2p n2p bank2p cap_cmim w=23.55u l=23.55u
+xbank2n n2n bank2n cap_cmim w=23.55u l=23.55u
+xswitch2p bank2p bank_en vss vss sg13_lv_nmos w=6.7u l=0.13u ng=1
+xswitch2n bank2n bank_en vss vss sg13_lv_nmos w=6.7u l=0.13u ng=1
+
+* integrator reset
+xreset1n n1p int_rst n1n vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xreset1p n1p int_rst_n n1n vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xreset2n n2p int_rst n2n vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xreset2p n2p int_rst_n n2n vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+.ends section2

@@ -1,0 +1,57 @@
+* section3: pole 0.4704 fp Q 0.70, zero 4.6249 fp
+
+.subckt section3 inp inn outp outn vdd vddq vss int_rst int_rst_n bank_en
+
+* input mirror: a = 16/33 to node 1, d = 1/33 to the output
+* the zero lies at 9.8 times the pole, so d is small and the s term is left
+* uncancelled: the zeros keep a Q of 6.9, which moves the response by under 0.1 dB
+xmirror_p inp n1p outp vdd vss current_mirror nin=33 n1=16 n2=1
+xmirror_n inn n1n outn vdd vss current_mirror nin=33 n1=16 n2=1
+
+* gA = 1 unit, node 2 back to node 1 (inverting)
+xga1 n2n n2p n1p n1n vdd vddq vss transconductor
+
+* gQ = 2 units, damping; Q = rho gA / gQ with rho = 1.406
+xgq1 n1n n1p n1p n1n vdd vddq vss transconductor
+xgq2 n1n n1p n1p n1n vdd vddq vss transconductor
+
+* gB = 1 unit, node 1 to node 2
+xgb1 n1p n1n n2p n2n vdd vddq vss transconductor
+
+* c2 = 6 units places the zero pair
+xc2a n2p n2n outp outn vdd vddq vss transconductor
+xc2b n2p n2n outp outn vdd vddq vss transconductor
+xc2c n2p n2n outp outn vdd vddq vss transconductor
+xc2d n2p n2n outp outn vdd vddq vss transconductor
+xc2e n2p n2n outp outn vdd vddq vss transconductor
+xc2f n2p n2n outp outn vdd vddq vss transconductor
+
+* node 1: 3.86 pF per side in all, less 0.31 pF of device and wire load
+xcap1p n1p vss cap_cmim w=48.60u l=48.60u
+xcap1n n1n vss cap_cmim w=48.60u l=48.60u
+cwire1p n1p vss 20f
+cwire1n n1n vss 20f
+
+* node 2: 1.49 pF per side in all, less 0.25 pF of device and wire load
+xcap2p n2p vss cap_cmim w=28.81u l=28.81u
+xcap2n n2n vss cap_cmim w=28.81u l=28.81u
+cwire2p n2p vss 20f
+cwire2n n2n vss 20f
+
+* 5 MHz banks, switches 8 um per pF as in section1
+xbank1p n1p bank1p cap_cmim w=50.67u l=50.67u
+xbank1n n1n bank1n cap_cmim w=50.67u l=50.67u
+xswitch1p bank1p bank_en vss vss sg13_lv_nmos w=30.9u l=0.13u ng=2
+xswitch1n bank1n bank_en vss vss sg13_lv_nmos w=30.9u l=0.13u ng=2
+xbank2p n2p bank2p cap_cmim w=31.52u l=31.52u
+xbank2n n2n bank2n cap_cmim w=31.52u l=31.52u
+xswitch2p bank2p bank_en vss vss sg13_lv_nmos w=12u l=0.13u ng=1
+xswitch2n bank2n bank_en vss vss sg13_lv_nmos w=12u l=0.13u ng=1
+
+* integrator reset
+xreset1n n1p int_rst n1n vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xreset1p n1p int_rst_n n1n vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xreset2n n2p int_rst n2n vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xreset2p n2p int_rst_n n2n vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+.ends section3
