@@ -146,7 +146,7 @@ def hd3(t, y, f, periods=None, window=None):
     _whole(end - start, f, "the tone")
     grid, samples = _resample(t, y, start, end, 3 * f)
     fundamental = _bin(grid, samples, f)
-    if fundamental <= 0:
+    if fundamental <= 1e-9 * np.abs(samples).max():
         raise ValueError("the record holds no fundamental")
     return 20 * math.log10(max(_bin(grid, samples, 3 * f), 1e-300) / fundamental)
 
@@ -160,7 +160,7 @@ def rejection_db(t, y, f_pass, f_stop, periods=None, window=None):
     _whole(end - start, f_stop, "the stopband tone")
     grid, samples = _resample(t, y, start, end, max(f_pass, f_stop))
     passed, stopped = _bin(grid, samples, f_pass), _bin(grid, samples, f_stop)
-    if passed <= 0:
+    if passed <= 1e-9 * np.abs(samples).max():
         raise ValueError("the record holds no passband tone")
     return 20 * math.log10(passed / max(stopped, 1e-300))
 

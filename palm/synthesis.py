@@ -159,18 +159,20 @@ def realised(counts, w0, rho):
     return {"f0": f0, "q": q, "fz": fz, "eps": eps}
 
 
-def residual_limit(index, limit_db=SPLIT_TOLERANCE_DB, points=3000):
+def residual_effect(index, eps, points=3000):
     sections = split()
     w = both_bands(points)
     reference = band_figures(w, cascade_response(sections, w))
+    response = cascade_response(sections, w)
+    response = response / section_response(sections[index], w) * section_response(sections[index], w, eps)
+    figures = band_figures(w, response)
+    return {"ripple_db": figures["ripple_db"] - reference["ripple_db"],
+            "stopband_db": figures["stopband_db"] - reference["stopband_db"]}
 
+
+def residual_limit(index, limit_db=SPLIT_TOLERANCE_DB):
     def excess(eps):
-        response = cascade_response(sections, w)
-        response = response / section_response(sections[index], w)
-        response = response * section_response(sections[index], w, eps)
-        figures = band_figures(w, response)
-        return max(abs(figures["ripple_db"] - reference["ripple_db"]),
-                   abs(figures["stopband_db"] - reference["stopband_db"])) - limit_db
+        return max(abs(value) for value in residual_effect(index, eps).values()) - limit_db
 
     high = 0.05
     for _ in range(12):
@@ -180,8 +182,8 @@ def residual_limit(index, limit_db=SPLIT_TOLERANCE_DB, points=3000):
     return optimize.brentq(excess, 0.0, high, xtol=1e-4)
 
 
-def cores(index, span=SPAN, section=None, eps_limit=None):
-    section = section or split()[index]
+def cores(index, span=SPAN):
+    section = split()[index]
     w0, q, wz = section["w0"], section["q"], section["wz"]
     values = np.arange(1, span + 1, dtype=float)
     g_a, g_q, c_2, n_a, n_d = (x.ravel() for x in np.meshgrid(values, values, values, values,
@@ -192,9 +194,13 @@ def cores(index, span=SPAN, section=None, eps_limit=None):
     c1_exact = n_d * g_q / n_a
     c_1 = np.round(c1_exact)
     eps = 1 - c_1 / c1_exact
-    eps_limit = residual_limit(index) if eps_limit is None else eps_limit
+    eps_limit = residual_limit(index)
     keep = ((rho >= RHO_LOW) & (rho <= RHO_HIGH) & (np.abs(fz_error) <= FZ_TOLERANCE[index])
             & (np.abs(eps) <= eps_limit) & (c_1 <= span))
+
+    # a whole |c1| cancels the s term exactly, so a residual is taken only when no such set exists
+    if np.any(keep & (eps == 0)):
+        keep &= eps == 0
     units = g_a + 1 + g_q + c_1 + c_2 + n_a + n_d
     order = np.lexsort((np.abs(fz_error[keep]), np.abs(eps[keep]), units[keep]))
     pick = lambda x: x[keep][order]
@@ -384,6 +390,7 @@ def design(fp=FP, g_u=G_UNIT, g_load=None, c_in_unit=C_IN_UNIT, c_out_unit=C_OUT
             "c1_wiring": "crossed", "rho": count["rho"],
             "mirror_gain": {"a": count["n_a"] / count["n_in"], "d": count["n_d"] / count["n_in"]},
             "c1_exact": count["n_d"] * count["gQ"] / count["n_a"], "eps": got["eps"],
+            "residual_effect": residual_effect(index, got["eps"]),
             "realised": {"f0": got["f0"], "q": got["q"], "fz": got["fz"]}, "errors": errors,
             "fz_tolerance": FZ_TOLERANCE[index],
             "capacitance": {"c1_total": c1_node, "c1_parasitic": parasitic1,
@@ -394,12 +401,16 @@ def design(fp=FP, g_u=G_UNIT, g_load=None, c_in_unit=C_IN_UNIT, c_out_unit=C_OUT
 
     reference = band_figures(w, prototype_response(w))
     mapped = band_figures(w, total)
+    edge_cutoff = cutoff()
+    near = np.logspace(-3, math.log10(SELECTIVITY), 4000)
+    _, near_total = cascade_nodes(counts, cascade, near)
+    mapped["cutoff"] = measure.cutoff(near, gain_db(near_total))
     units = sum(item["units"]["transconductor"] + item["units"]["mirror"] for item in result_sections)
     return {
         "fp": fp, "g_u": g_u, "g_load": g_load, "cascade": [f"section{i + 1}" for i in cascade],
         "parasitics": {"c_in_unit": c_in_unit, "c_out_unit": c_out_unit, "c_mirror_out": c_mirror_out},
-        "prototype": {"stopband_edge": stopband_edge(), "cutoff": cutoff(),
-                      "cutoff_hz": cutoff() * fp, **reference},
+        "prototype": {"stopband_edge": stopband_edge(), "cutoff": edge_cutoff,
+                      "cutoff_hz": edge_cutoff * fp, **reference},
         "split": split_check(),
         "mapped": {**mapped, "dc_gain": float(abs(total[0])),
                    "ripple_error_db": mapped["ripple_db"] - reference["ripple_db"],
@@ -453,7 +464,14 @@ def report(result):
                  f"{full['output_peak'] * 1e3:.0f} mV peak output at "
                  f"{full['lowest_gain_frequency'] / fp:.3f} fp, the lowest passband gain")
     lines.append(f"mapped cascade: ripple {mapped['ripple_db']:.3f} dB, stopband "
-                 f"{mapped['stopband_db']:.2f} dB, dc current gain {mapped['dc_gain']:.3f}")
+                 f"{mapped['stopband_db']:.2f} dB, cutoff {mapped['cutoff']:.4f} fp, "
+                 f"dc current gain {mapped['dc_gain']:.3f}")
+    for item in result["sections"]:
+        effect = item["residual_effect"]
+        if item["eps"] != 0:
+            lines.append(f"{item['name']} s-term residual eps {item['eps']:+.3f} (|c1| "
+                         f"{item['counts']['c1']} for {item['c1_exact']:.3f}) alone moves ripple "
+                         f"{effect['ripple_db']:+.4f} dB, stopband {effect['stopband_db']:+.4f} dB")
     lines.append(f"units {result['units']}, supply {result['supply_current'] * 1e3:.2f} mA")
     for warning in result["warnings"]:
         lines.append(f"warning: {warning}")

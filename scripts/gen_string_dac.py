@@ -46,7 +46,7 @@ def netlist():
         lines.append(f"xbp{bit} gp{bit} gn{bit} vref vref sg13_hv_pmos w=0.4u l=0.5u")
 
     lines += ["", "* selection tree"]
-    nodes = [f"t{k}" for k in range(TAPS)]
+    nodes = [f"t{k}" for k in range(TAPS - 1)] + ["vref"]
     for bit in range(BITS):
         lines.append(f"* bit {bit}")
         merged = []

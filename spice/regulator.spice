@@ -23,32 +23,48 @@ xlsl2 hon hoff vddh vddh sg13_hv_pmos w=0.5u l=2u
 
 * reference current from vref
 xbsw nr enb vref vref sg13_hv_pmos w=2u l=0.5u
-xrb nr nbias vss rppd w=0.5u l=1500u $ about 0.8 uA with the diode below
-xbd nbias nbias vss vss sg13_hv_nmos w=1u l=4u
+xrb nr nbias vss rppd w=0.5u l=1500u $ about 0.65 uA with the diode below
+xbd nbias nbias vss vss sg13_hv_nmos w=0.5u l=1u $ small gates, the reference charges them at start-up
 xbclr nbias enb vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * mirror up to vddh
-xbm nbc nbias vss vss sg13_hv_nmos w=10u l=4u ng=10 $ ten times the reference
+xbm nbc nbias vss vss sg13_hv_nmos w=5u l=1u ng=10 $ ten times the reference
 xbmc pb vddd nbc vss sg13_hv_nmos w=2u l=0.5u
 xbp pb pb vddh vddh sg13_hv_pmos w=4u l=2u
 xbup pb hon vddh vddh sg13_hv_pmos w=1u l=0.5u
 
-* first stage, degenerated pmos pair
-xta sa pb vddh vddh sg13_hv_pmos w=4u l=2u
-xtb sb pb vddh vddh sg13_hv_pmos w=4u l=2u
-xrdeg sa sb vss rppd w=0.5u l=500u $ sets the loop gain-bandwidth and keeps slew high
-xina da setf sa sa sg13_hv_pmos w=8u l=1u
+* soft-start ramp
+xssi ssm pb vddh vddh sg13_hv_pmos w=4u l=2u $ the mirror current into 1 pF, about 6 V/us
+xssq ss vddd ssm ssm sg13_hv_pmos w=2u l=0.5u
+xssc ss vss cap_cmim w=25.8u l=25.8u
+xssd1 ss ss ssd1 vss sg13_hv_nmos w=4u l=1u $ clamp above 1.6 V at every corner, keeps ss off the pair
+xssd2 ssd1 ssd1 ssd2 vss sg13_hv_nmos w=4u l=1u
+xssd3 ssd2 ssd2 vss vss sg13_hv_nmos w=4u l=1u
+xssclr ss enb vss vss sg13_hv_nmos w=1u l=0.5u
+
+* first stage, degenerated pmos pair with the ramp beside the set input
+xta sa pb vddh vddh sg13_hv_pmos w=10u l=2u
+xtb sb pb vddh vddh sg13_hv_pmos w=10u l=2u
+xrdeg sa sb vss rppd w=0.5u l=100u $ sets the loop gain-bandwidth with the 1 pF Miller capacitor
+xina da set sa sa sg13_hv_pmos w=8u l=1u
+xinss da ss sa sa sg13_hv_pmos w=8u l=1u $ the lower of set and ss leads
 xinb n1 sense sb sb sg13_hv_pmos w=8u l=1u
-xlda da da vss vss sg13_hv_nmos w=2u l=2u
-xldb n1 da vss vss sg13_hv_nmos w=2u l=2u
-xn1clr n1 enb vss vss sg13_hv_nmos w=0.5u l=0.5u
+xlda da da c1 vss sg13_hv_nmos w=10u l=2u $ wide, a low vgs lets the pair work from a low input
+xldb n1 da c1 vss sg13_hv_nmos w=10u l=2u
+xlds c1 en vss vss sg13_hv_nmos w=20u l=0.5u ng=2
+
+* n1 waits at vref while disabled, so at enable the Miller capacitor pulls pg down to near the
+* pass threshold at once. the switches in the load and driver sources block the path from
+* vref through the input pair
+xn1pre n1 en vref vref sg13_hv_pmos w=2u l=0.5u
 
 * second stage
-xdrv c2 n1 vss vss sg13_hv_nmos w=6u l=2u ng=3 $ three times the first-stage load, no systematic offset
+xdrv c2 n1 c3 vss sg13_hv_nmos w=30u l=2u ng=3 $ three times the first-stage load, no systematic offset
+xdrvs c3 en vss vss sg13_hv_nmos w=20u l=0.5u ng=2
 xdrvc pg vddd c2 vss sg13_hv_nmos w=6u l=0.5u ng=3
-xsrc pg pb vddh vddh sg13_hv_pmos w=12u l=2u ng=3
+xsrc pg pb vddh vddh sg13_hv_pmos w=30u l=2u ng=3
 xrz pg cz vss rppd w=1u l=20u $ nulling resistor, above 1/gm of the driver
-xcc cz n1 cap_cmim w=36.5u l=36.5u $ 2 pF Miller capacitor
+xcc cz n1 cap_cmim w=25.8u l=25.8u $ 1 pF Miller capacitor
 xpgup pg hon vddh vddh sg13_hv_pmos w=2u l=0.5u
 
 * pass device and cascode
@@ -59,11 +75,6 @@ xcas rail vddd mid mid sg13_hv_pmos w=200u l=0.5u ng=40
 xpd1 rail enb pdm vss sg13_hv_nmos w=10u l=0.5u ng=2
 xpd2 pdm enb vss vss sg13_hv_nmos w=10u l=0.5u ng=2
 xbleed rail vss vss rppd w=2u l=85u $ about 11 kohm, 100 uA at 1.1 V
-
-* soft start
-xrss set setf vss rppd w=0.5u l=290u $ 150 kohm with 1 pF, tau 150 ns
-xcss setf vss cap_cmim w=25.8u l=25.8u
-xssclr setf enb vss vss sg13_hv_nmos w=1u l=0.5u
 
 .ends regulator_core
 

@@ -1,5 +1,6 @@
 * regulator loop gain, broken at the sense input with a large inductor and driven through a large capacitor
 .include /tmp/palm_dev/header_tt.spice
+.temp 27
 .include ../../spice/string_dac.spice
 .include ../../spice/regulator.spice
 
@@ -38,6 +39,10 @@ vinject inject 0 dc 0 ac 1
 xloadn out out 0 0 sg13_lv_nmos w={load*0.3u} l=1u ng={load}
 xloadp out out rail rail sg13_lv_pmos w={load*2.4u} l=1u ng={load}
 xdecap rail 0 cap_cmim w={decap_side} l={decap_side}
+
+* the latch and the open inductor defeat gmin and source stepping without a start point
+.nodeset v(xreg.hon)={vddh_value} v(xreg.hoff)=1.1 v(xreg.pb)={vddh_value-1.1} v(xreg.pg)={vddh_value-1}
+.nodeset v(rail)={0.95+code*0.35/31} v(sense)={0.95+code*0.35/31} v(xreg.n1)=0.95 v(xreg.mid)=2
 
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
 * string_dac development bench: static tap error over codes and settling after en rises
 .include /tmp/palm_dev/header_tt.spice
+.temp 27
 .include ../../spice/string_dac.spice
 
 .param vddd_value = 1.2

@@ -1,0 +1,202 @@
+import json
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from palm import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ("string_dac", "regulator", "section1", "section2", "section3", "palm_core",
+          "palm_logic", "palm_channel")
+CELLS = ("transconductor", "current_mirror", "inverter_stage")
+
+# plain runs outside signoff use the same corners as the locked limits
+CORNERS = {
+    "tt": dict(process="tt", vddh=3.3, vddd=1.2, temp=27, res="typ", cap="typ", hbt="typ", dio="tt"),
+    "ss_cold": dict(process="ss", vddh=3.0, vddd=1.08, temp=-20, res="wcs", cap="wcs", hbt="wcs",
+                    dio="ss"),
+    "ff_hot": dict(process="ff", vddh=3.6, vddd=1.32, temp=85, res="bcs", cap="bcs", hbt="bcs",
+                   dio="ff"),
+}
+
+FP = {0: 10e6, 1: 5e6}
+CUTOFF_OVER_FP = 1.0276
+VREF = 1.30
+NORTON = 20e3
+FULL_SCALE_INPUT = 2.3e-6     # peak differential Norton current for 100 mV peak output
+
+
+@dataclass
+class Setup:
+    corner: str
+    vddh: float
+    vddd: float
+    temp: float
+    header: str
+    netlist: str
+    folder: Path
+    seed: str = ""
+    range_5m: int = 0
+    calls: list = field(default_factory=list)
+
+    @property
+    def fp(self):
+        return FP[self.range_5m]
+
+    @property
+    def target_cutoff(self):
+        return CUTOFF_OVER_FP * self.fp
+
+    def includes(self):
+        stdcells = spice.kit() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+        lines = [f".include {self.header}", f".include {self.netlist}", f".include {stdcells}"]
+        lines += [f".include {ROOT / 'spice' / (block + '.spice')}" for block in BLOCKS]
+        return "\n".join(lines)
+
+    def run(self, deck, name, timeout=3600, may_fail=()):
+        self.calls.append(name)
+        return spice.run(deck, self.folder, name, timeout=timeout, may_fail=may_fail)
+
+
+def setup(bench, corner=None, range_5m=None):
+    """Corner and paths from signoff's environment, or a plain run's own."""
+    if range_5m is None:
+        range_5m = int(float(os.environ.get("SIGNOFF_RANGE_5M", "0")))
+    if "SIGNOFF_HEADER" in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        return Setup(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                     float(os.environ["SIGNOFF_VDDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                     os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder,
+                     os.environ.get("SIGNOFF_SEED", ""), range_5m)
+    corner = corner or "tt"
+    values = CORNERS[corner]
+    folder = ROOT / "build" / "runs" / bench / f"{corner}_r{range_5m}"
+    folder.mkdir(parents=True, exist_ok=True)
+    models = spice.kit() / "libs.tech" / "ngspice" / "models"
+    header = folder / "header.spice"
+    header.write_text("\n".join([
+        f".lib {models / 'cornerMOSlv.lib'} mos_{values['process']}",
+        f".lib {models / 'cornerMOShv.lib'} mos_{values['process']}",
+        f".lib {models / 'cornerRES.lib'} res_{values['res']}",
+        f".lib {models / 'cornerCAP.lib'} cap_{values['cap']}",
+        f".lib {models / 'cornerHBT.lib'} hbt_{values['hbt']}",
+        f".lib {models / 'cornerDIO.lib'} dio_{values['dio']}",
+        f".temp {values['temp']}",
+        f".param vdd={values['vddh']}",
+        f".param vddd={values['vddd']}", ""]))
+    netlist = folder / "cells.spice"
+    cells = [ROOT / "build" / "cells" / f"{cell}.spice" for cell in CELLS]
+    missing = [str(path) for path in cells if not path.is_file()]
+    if missing:
+        raise spice.SimulationError("cells not built (run make): " + ", ".join(missing))
+    netlist.write_text("".join(f".include {path}\n" for path in cells))
+    return Setup(corner, values["vddh"], values["vddd"], values["temp"], str(header), str(netlist),
+                 folder, "", range_5m)
+
+
+def vvp():
+    path = ROOT / "build" / "palm_control.vvp"
+    if not path.is_file():
+        raise spice.SimulationError(f"{path} not built (run make)")
+    return str(path)
+
+
+def code_sources(prefix, code, vddd):
+    """Static code pins, each through 1 kohm like a logic output."""
+    lines = []
+    for bit in range(5):
+        level = vddd if (code >> bit) & 1 else 0.0
+        lines.append(f"v{prefix}{bit} {prefix}s{bit} 0 {level}")
+        lines.append(f"r{prefix}{bit} {prefix}s{bit} {prefix}{bit} 1k")
+    return "\n".join(lines)
+
+
+def supplies(s):
+    return "\n".join([
+        f"vvddh vddh 0 {s.vddh}",
+        f"vvddd vddd 0 {s.vddd}",
+        f"vvref vref_source 0 {VREF}",
+        "rvref vref_source vref 1k",
+    ])
+
+
+def load():
+    return "cloadp outp 0 2p\ncloadn outn 0 2p"
+
+
+def core_static(s, gm_code, q_code, enable=1):
+    """palm_core with its control pins held, as between wake-up and power-down."""
+    high = s.vddd if enable else 0.0
+    return "\n".join([
+        supplies(s),
+        code_sources("g", gm_code, s.vddd),
+        code_sources("q", q_code, s.vddd),
+        f"vreg_en reg_en_s 0 {high}", "rreg_en reg_en_s reg_en 1k",
+        "vint_rst int_rst_s 0 0", "rint_rst int_rst_s int_rst 1k",
+        f"vint_rst_n int_rst_n_s 0 {high}", "rint_rst_n int_rst_n_s int_rst_n 1k",
+        f"vbank bank_s 0 {s.vddd if s.range_5m else 0.0}", "rbank bank_s bank_en 1k",
+        "xdut inp inn outp outn vddh vddd 0 vref reg_en int_rst int_rst_n bank_en",
+        "+ g0 g1 g2 g3 g4 q0 q1 q2 q3 q4 palm_core",
+        load(),
+    ])
+
+
+def norton(ac=1.0, tran=""):
+    """Differential Norton source, 20 kohm per side to a floating centre."""
+    return "\n".join([
+        f"iin inn inp dc 0 ac {ac} {tran}".rstrip(),
+        f"rsource_p inp source_mid {NORTON:g}",
+        f"rsource_n inn source_mid {NORTON:g}",
+    ])
+
+
+def ac_response(s, gm_code, q_code, name=None, points=100):
+    """AC of the whole core at fixed codes: frequency, gain in dB, node common mode, vddq."""
+    name = name or f"ac_g{gm_code}_q{q_code}"
+    data = s.folder / f"{name}.txt"
+    fp = s.fp
+    deck = "\n".join([
+        f"* palm_core ac at gm_code {gm_code} q_code {q_code}",
+        s.includes(),
+        ".option method=gear reltol=1e-4",
+        core_static(s, gm_code, q_code),
+        norton(),
+        ".control",
+        "op",
+        "let cm1 = (v(xdut.xsection1.n1p) + v(xdut.xsection1.n1n)) / 2",
+        "let vq = v(xdut.vddq)",
+        "let vd = v(xdut.vdd)",
+        "print cm1 vq vd",
+        f"ac dec {points} {fp / 100:g} {fp * 20:g}",
+        "let gain = db(v(outp) - v(outn))",
+        f"wrdata {data} gain",
+        ".endc",
+        ".end", ""])
+    values = s.run(deck, name)
+    for key in ("cm1", "vq", "vd"):
+        if key not in values:
+            raise spice.SimulationError(f"{name}: no {key} printed")
+    table = np.loadtxt(data)
+    if table.ndim != 2 or len(table) < 10:
+        raise spice.SimulationError(f"{name}: no ac data")
+    return dict(freq=table[:, 0], gain_db=table[:, 1], cm1=values["cm1"], vddq=values["vq"],
+                vdd=values["vd"])
+
+
+def trimmed(s):
+    """Trim at the bench's own corner and range, logging every step."""
+    from palm import trim
+    result = trim.trim(lambda gm, q: ac_response(s, gm, q), s.target_cutoff, s.fp)
+    log = s.folder / "trim.json"
+    log.write_text(json.dumps({key: value for key, value in result.items()
+                               if isinstance(value, (int, float, str, list))}, indent=1))
+    return result
+
+
+def emit(**figures):
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    sys.stdout.flush()
