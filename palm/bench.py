@@ -9,9 +9,8 @@ import numpy as np
 from palm import spice
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ("string_dac", "regulator", "section1", "section2", "section3", "palm_core",
-          "palm_logic", "palm_channel")
-CELLS = ("transconductor", "current_mirror", "inverter_stage")
+BLOCKS = ("section1", "section2", "section3", "palm_core", "palm_logic", "palm_channel")
+CELLS = ("transconductor", "current_mirror", "inverter_stage", "string_dac", "regulator")
 
 # plain runs outside signoff use the same corners as the locked limits
 CORNERS = {
@@ -88,7 +87,8 @@ def setup(bench, corner=None, range_5m=None):
         f".param vdd={values['vddh']}",
         f".param vddd={values['vddd']}", ""]))
     netlist = folder / "cells.spice"
-    cells = [ROOT / "build" / "cells" / f"{cell}.spice" for cell in CELLS]
+    cells = [ROOT / "build" / "cells" / f"{cell}.spice" for cell in CELLS[:3]]
+    cells += [ROOT / "spice" / f"{cell}.spice" for cell in CELLS[3:]]
     missing = [str(path) for path in cells if not path.is_file()]
     if missing:
         raise spice.SimulationError("cells not built (run make): " + ", ".join(missing))
@@ -153,42 +153,96 @@ def norton(ac=1.0, tran=""):
     ])
 
 
-def ac_response(s, gm_code, q_code, name=None, points=100):
-    """AC of the whole core at fixed codes: frequency, gain in dB, node common mode, vddq."""
+def ac_response(s, gm_code, q_code, name=None, points=20, edge_points=61, nodes=False):
+    """AC of the whole core at fixed codes: frequency, gain in dB, node common mode, vddq.
+
+    A coarse log sweep covers fp/100 to 20 fp and a linear sweep resolves the band edge,
+    where the gain falls by 60 dB within 0.4 fp.
+    """
     name = name or f"ac_g{gm_code}_q{q_code}"
-    data = s.folder / f"{name}.txt"
     fp = s.fp
+    wide, edge = s.folder / f"{name}.wide.txt", s.folder / f"{name}.edge.txt"
+    probes = ["db(v(outp) - v(outn))"]
+    if nodes:
+        probes += [f"db(v(xdut.xsection{k}.n{n}p) - v(xdut.xsection{k}.n{n}n))"
+                   for k in (1, 2, 3) for n in (1, 2)]
     deck = "\n".join([
         f"* palm_core ac at gm_code {gm_code} q_code {q_code}",
         s.includes(),
         ".option method=gear reltol=1e-4",
         core_static(s, gm_code, q_code),
         norton(),
+        start_point(s, gm_code, q_code),
         ".control",
         "op",
+        f"wrnodev {s.folder / 'operating_point.raw'}",
         "let cm1 = (v(xdut.xsection1.n1p) + v(xdut.xsection1.n1n)) / 2",
         "let vq = v(xdut.vddq)",
         "let vd = v(xdut.vdd)",
         "print cm1 vq vd",
         f"ac dec {points} {fp / 100:g} {fp * 20:g}",
-        "let gain = db(v(outp) - v(outn))",
-        f"wrdata {data} gain",
+        f"wrdata {wide} " + " ".join(probes),
+        f"ac lin {edge_points} {0.9 * fp:g} {1.2 * fp:g}",
+        f"wrdata {edge} " + " ".join(probes),
         ".endc",
         ".end", ""])
     values = s.run(deck, name)
+    keep_start_point(s)
     for key in ("cm1", "vq", "vd"):
         if key not in values:
             raise spice.SimulationError(f"{name}: no {key} printed")
-    table = np.loadtxt(data)
-    if table.ndim != 2 or len(table) < 10:
+    tables = [np.loadtxt(path) for path in (wide, edge)]
+    if any(table.ndim != 2 or len(table) < 10 for table in tables):
         raise spice.SimulationError(f"{name}: no ac data")
-    return dict(freq=table[:, 0], gain_db=table[:, 1], cm1=values["cm1"], vddq=values["vq"],
-                vdd=values["vd"])
+    table = np.concatenate(tables)
+    table = table[np.argsort(table[:, 0], kind="stable")]
+    table = table[np.concatenate([[True], np.diff(table[:, 0]) > 0])]
+    result = dict(freq=table[:, 0], gain_db=table[:, 1], cm1=values["cm1"], vddq=values["vq"],
+                  vdd=values["vd"])
+    if nodes:
+        result["nodes_db"] = {f"section{k}.n{n}": table[:, 2 * index + 3]
+                              for index, (k, n) in enumerate((k, n) for k in (1, 2, 3) for n in (1, 2))}
+    return result
+
+
+def start_point(s, gm_code, q_code):
+    """Nodesets from the bench's last operating point, else near the regulated rails.
+
+    The regulators' level-shifter latches defeat gmin and source stepping, so a cold
+    operating point falls back to a transient one and takes twenty seconds or more. A
+    nodeset from a neighbouring code lets Newton converge directly in under a second.
+    """
+    path = s.folder / "operating_point.ns"
+    if path.is_file():
+        return f".include {path}"
+    return rail_nodeset(gm_code, q_code)
+
+
+def keep_start_point(s):
+    raw = s.folder / "operating_point.raw"
+    if not raw.is_file():
+        raise spice.SimulationError(f"{raw}: the operating point was not written")
+    lines = [".nodeset " + line[4:] for line in raw.read_text().splitlines()
+             if line.startswith(".ic v(")]
+    (s.folder / "operating_point.ns").write_text("\n".join(lines) + "\n")
+    raw.unlink()
+
+
+def rail_voltage(code):
+    return 0.95 + code * 0.35 / 31
+
+
+def rail_nodeset(gm_code, q_code):
+    """Start the operating point near the regulated rails."""
+    return (f".nodeset v(xdut.vdd)={rail_voltage(gm_code):.4f} v(xdut.vddq)={rail_voltage(q_code):.4f} "
+            f"v(xdut.tap_gm)={rail_voltage(gm_code):.4f} v(xdut.tap_q)={rail_voltage(q_code):.4f}")
 
 
 def trimmed(s):
     """Trim at the bench's own corner and range, logging every step."""
+    import logging
     from palm import trim
+    logging.basicConfig(level=logging.INFO, stream=sys.stderr, format="%(message)s")
     result = trim.trim(lambda gm, q: ac_response(s, gm, q), s.target_cutoff, s.fp)
     log = s.folder / "trim.json"
     log.write_text(json.dumps({key: value for key, value in result.items()

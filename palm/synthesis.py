@@ -32,6 +32,14 @@ C_IN_UNIT = 9e-15
 C_OUT_UNIT = 12e-15
 C_MIRROR_OUT = 8e-15
 
+# the counts that spice/section1..3 carry, section 1 first as the architecture orders them;
+# section 3 has no c1, its zeros lie so far out that the residual s term is harmless
+NETLISTED = (
+    {"gA": 7, "gB": 1, "gQ": 1, "c1": 1, "c2": 5, "n_in": 4, "n_a": 10, "n_d": 7},
+    {"gA": 3, "gB": 1, "gQ": 2, "c1": 1, "c2": 5, "n_in": 24, "n_a": 16, "n_d": 7},
+    {"gA": 1, "gB": 1, "gQ": 2, "c1": 0, "c2": 6, "n_in": 33, "n_a": 16, "n_d": 1},
+)
+
 
 def prototype():
     return signal.ellip(ORDER, RIPPLE_DB, STOP_DB, 1.0, analog=True, output="zpk")
@@ -327,12 +335,16 @@ def cascade_nodes(counts, cascade, w):
 
 
 def design(fp=FP, g_u=G_UNIT, g_load=None, c_in_unit=C_IN_UNIT, c_out_unit=C_OUT_UNIT,
-           c_mirror_out=C_MIRROR_OUT, cascade=None, span=SPAN, points=4000):
+           c_mirror_out=C_MIRROR_OUT, cascade=None, span=SPAN, points=4000, counts=None):
     g_load = 4 * g_u if g_load is None else g_load
     output_current = FULL_SCALE * g_load / g_u
     sections = split()
     warnings = []
-    if cascade is None:
+    if counts is not None:
+        cascade = tuple(range(len(counts)))
+        counts = {index: dict(item, rho=sections[index]["q"] * item["gQ"] / item["gA"])
+                  for index, item in enumerate(counts)} | {"relaxed": False}
+    elif cascade is None:
         cascade, counts = choose_cascade(span, output_current)
         if counts is None:
             cascade, counts = choose_cascade(span, output_current, relaxed=True)
@@ -483,8 +495,11 @@ def main(argv=None):
     parser.add_argument("--fp", type=float, default=FP)
     parser.add_argument("--gu", type=float, default=G_UNIT)
     parser.add_argument("--json")
+    parser.add_argument("--search", action="store_true",
+                        help="search the integers afresh instead of checking the netlisted counts")
     args = parser.parse_args(argv)
-    result = design(fp=args.fp, g_u=args.gu)
+    result = design(fp=args.fp, g_u=args.gu, counts=None if args.search else NETLISTED,
+                    c_in_unit=23e-15, c_out_unit=56e-15, c_mirror_out=2.2e-15)
     print(report(result))
     if args.json:
         with open(args.json, "w") as handle:

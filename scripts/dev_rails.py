@@ -26,10 +26,10 @@ def deck(bench, corner, **params):
     text = re.sub(r"^\.include \S*header_\w+\.spice", f".include {HEADERS / header}", text, flags=re.M)
     text = re.sub(r"^\.temp .*", f".temp {temp}", text, flags=re.M)
     text = text.replace("../../spice/", f"{ROOT / 'spice'}/")
-    params.update(vddh_value=vddh, vddd_value=vddd)
-    for name, value in params.items():
+    supplies = {"vddh_value": vddh, "vddd_value": vddd}
+    for name, value in {**supplies, **params}.items():
         text, count = re.subn(rf"^\.param {name} = .*", f".param {name} = {value}", text, flags=re.M)
-        if not count:
+        if not count and name not in supplies:
             raise KeyError(f"{bench} has no parameter {name}")
     return text
 
@@ -62,9 +62,11 @@ def simulate(job):
     bench, corner, params, folder = job
     name = "_".join([Path(bench).stem, corner] + [f"{key}{value}" for key, value in params.items()])
     try:
-        return job, run(deck(bench, corner, **params), folder, name)
+        values = run(deck(bench, corner, **params), folder, name)
     except SimulationError as error:
         return job, {"error": str(error)}
+    # print inside a loop prefixes the plot name (tran32.worst_mv)
+    return job, {key.rsplit(".", 1)[-1]: value for key, value in values.items()}
 
 
 def table(rows, columns):
@@ -86,6 +88,7 @@ def main():
     parser.add_argument("--loads", nargs="+", type=int, default=list(LOADS))
     parser.add_argument("--benches", nargs="+", default=["loop", "step", "dac"])
     parser.add_argument("--folder", type=Path, default=Path("/tmp/palm_rails/runs"))
+    parser.add_argument("--decap-per-unit", help="decap per unit inverter, for example 0.1p")
     parser.add_argument("--stress-list", action="store_true")
     arguments = parser.parse_args()
     if arguments.stress_list:
@@ -101,8 +104,10 @@ def main():
             for load in arguments.loads:
                 for bench in ("loop", "step"):
                     if bench in arguments.benches:
-                        jobs.append((f"regulator_{bench}.sp", corner, {"code": code, "load": load},
-                                     arguments.folder))
+                        params = {"code": code, "load": load}
+                        if arguments.decap_per_unit:
+                            params["decap_per_unit"] = arguments.decap_per_unit
+                        jobs.append((f"regulator_{bench}.sp", corner, params, arguments.folder))
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(simulate, jobs))
 
@@ -122,12 +127,16 @@ def main():
         for (corner, code, load), values in regulator.items():
             rows.append([corner, str(code), str(load), number(values, "rail_v", digits=4),
                          number(values, "rail_error_mv", digits=2), number(values, "pm"),
-                         number(values, "ugf_mhz", digits=2), number(values, "dc_gain_db"),
+                         number(values, "ugf_mhz", digits=2), number(values, "gain_margin_db"),
+                         number(values, "dc_gain_db"),
                          number(values, "settle_ns", digits=0), number(values, "peak_v", digits=4),
                          number(values, "overshoot_mv"), number(values, "vref_ua", digits=2),
-                         number(values, "stress_dgs_v", digits=2), number(values, "stress_bulk_v", digits=2)])
-        print(table(rows, ["corner", "code", "load", "rail_v", "err_mv", "pm_deg", "ugf_mhz", "gain_db",
-                           "settle_ns", "peak_v", "over_mv", "vref_ua", "hv_dgs_v", "hv_bulk_v"]))
+                         number(values, "stress_dgs_v", digits=2), number(values, "stress_bulk_v", digits=2),
+                         number(values, "off_vddh_na"), number(values, "off_vref_na"),
+                         number(values, "off_rail_mv")])
+        print(table(rows, ["corner", "code", "load", "rail_v", "err_mv", "pm_deg", "ugf_mhz", "gm_db", "gain_db",
+                           "settle_ns", "peak_v", "over_mv", "vref_ua", "hv_dgs_v", "hv_bulk_v",
+                           "off_vddh_na", "off_vref_na", "off_rail_mv"]))
     if dac:
         print()
         print(table(dac, ["corner", "dac_err_mv", "at_code", "settle_ns", "vref_ua"]))

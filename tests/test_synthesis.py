@@ -1,5 +1,6 @@
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -199,3 +200,34 @@ def test_entry_point(tmp_path, capsys):
     assert data["fp"] == 10e6
     assert data["g_u"] == pytest.approx(66.6e-6)
     assert {item["name"] for item in data["sections"]} == {"section1", "section2", "section3"}
+
+
+def _netlisted_counts(path):
+    counts = {"gA": 0, "gB": 0, "gQ": 0, "c1": 0, "c2": 0}
+    prefixes = {"xga": "gA", "xgb": "gB", "xgq": "gQ", "xc1": "c1", "xc2": "c2"}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[-1] == "transconductor":
+            counts[prefixes[words[0][:3]]] += 1
+        if words[0] == "xmirror_p":
+            options = dict(word.split("=") for word in words if "=" in word)
+            counts.update(n_in=int(options["nin"]), n_a=int(options["n1"]), n_d=int(options["n2"]))
+    return counts
+
+
+def test_netlists_carry_the_netlisted_counts():
+    root = Path(__file__).resolve().parent.parent
+    for index, expected in enumerate(synthesis.NETLISTED):
+        assert _netlisted_counts(root / "spice" / f"section{index + 1}.spice") == expected
+
+
+def test_netlisted_design_holds_the_prototype():
+    result = synthesis.design(counts=synthesis.NETLISTED)
+    assert result["cascade"] == ["section1", "section2", "section3"]
+    assert abs(result["mapped"]["ripple_error_db"]) < 0.05
+    assert result["mapped"]["stopband_db"] > 59.0
+    for section in result["sections"]:
+        assert abs(section["errors"]["f0"]) < 1e-9 and abs(section["errors"]["q"]) < 1e-9
+        assert abs(section["errors"]["fz"]) <= section["fz_tolerance"]

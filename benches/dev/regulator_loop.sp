@@ -41,18 +41,18 @@ xloadp out out rail rail sg13_lv_pmos w={load*2.4u} l=1u ng={load}
 xdecap rail 0 cap_cmim w={decap_side} l={decap_side}
 
 * the latch and the open inductor defeat gmin and source stepping without a start point
-.nodeset v(xreg.hon)={vddh_value} v(xreg.hoff)=1.1 v(xreg.pb)={vddh_value-1.1} v(xreg.pg)={vddh_value-1}
-.nodeset v(rail)={0.95+code*0.35/31} v(sense)={0.95+code*0.35/31} v(xreg.n1)=0.95 v(xreg.mid)=2
+.param rail_guess = '0.95+code*0.35/31'
+.nodeset v(xreg.hon)={vddh_value} v(xreg.hoff)=1.1 v(xreg.pb)={vddh_value-1.1} v(xreg.pg)={vddh_value-1.3}
+.nodeset v(rail)={rail_guess} v(sense)={rail_guess} v(tap)={rail_guess} v(xreg.sa)={rail_guess+0.9}
+.nodeset v(xreg.sb)={rail_guess+0.9} v(xreg.da)=0.8 v(xreg.n1)=0.9 v(xreg.ss)=2 v(xreg.mid)=2.2
 
 .control
 set num_threads=1
 op
-let rail_v = v(rail)
-let tap_v = v(tap)
-let rail_error_mv = (v(rail) - v(tap))*1e3
-let load_ma = -i(vddh)*1e3
-let vref_ua = -i(vref_source)*1e6
-print rail_v tap_v rail_error_mv load_ma vref_ua
+let op_rail_v = v(rail)
+let op_error_mv = (v(rail) - v(tap))*1e3
+let op_vddh_ma = -i(vddh)*1e3
+print op_rail_v op_error_mv op_vddh_ma
 ac dec 40 1k 1g
 let loop = -v(rail)/v(sense)
 let loop_db = db(loop)
@@ -62,6 +62,8 @@ meas ac ugf when loop_db=0 fall=1
 meas ac phase_ugf find loop_deg at=ugf
 let pm = 180 + phase_ugf
 let ugf_mhz = ugf/1e6
-print pm ugf_mhz dc_gain_db
+let beyond = loop_deg lt -180
+let gain_margin_db = -vecmax(loop_db - 1000*(1 - beyond))
+print pm ugf_mhz dc_gain_db gain_margin_db
 .endc
 .end

@@ -20,7 +20,7 @@ vddh vddh 0 {vddh_value}
 vddd vddd 0 {vddd_value}
 vref_source vref_ideal 0 1.30
 rref vref_ideal vref 1k
-ven en_source 0 pulse(0 {vddd_value} 200n 1n 1n 10u 20u)
+ven en_source 0 pulse(0 {vddd_value} 200n 1n 1n 3.4u 20u)
 ren en_source en 1k
 vc0 code0 0 {bit0*vddd_value}
 vc1 code1 0 {bit1*vddd_value}
@@ -40,19 +40,33 @@ xdecap rail 0 cap_cmim w={decap_side} l={decap_side}
 
 .control
 set num_threads=1
-tran 1n 3.2u
+tran 1n 4.0u
 meas tran final avg v(rail) from=3.0u to=3.2u
-meas tran peak_v max v(rail) from=200n to=3.2u
+meas tran peak_v max v(rail) from=200n to=3.6u
 meas tran vref_ua avg i(vref_source) from=3.0u to=3.2u
 let below = final - 16m
-let above = final + 16m
-meas tran last_below when v(rail)=below cross=last
+meas tran last_below when v(rail)=below cross=last from=200n to=3.2u
+meas tran tap_final avg v(tap) from=3.0u to=3.2u
 let settle_ns = (last_below - 200n)*1e9
 let overshoot_mv = (peak_v - final)*1e3
 let rail_v = final
 let vref_ua = -vref_ua*1e6
-let rail_error_mv = (final - v(tap)[length(v(tap))-1])*1e3
+let rail_error_mv = (final - tap_final)*1e3
 print settle_ns peak_v overshoot_mv rail_v rail_error_mv vref_ua
+
+* disabled, before en rises and after it falls at 3.6 us
+meas tran off_vddh avg i(vddh) from=100n to=190n
+meas tran off_vref avg i(vref_source) from=100n to=190n
+meas tran off_vddd avg i(vddd) from=100n to=190n
+meas tran off_rail find v(rail) at=3.7u
+meas tran off_rail_end find v(rail) at=4.0u
+meas tran off_pg find v(xreg.xcore.pg) at=4.0u
+let off_vddh_na = -off_vddh*1e9
+let off_vref_na = -off_vref*1e9
+let off_vddd_na = -off_vddd*1e9
+let off_rail_mv = off_rail*1e3
+let off_rail_end_mv = off_rail_end*1e3
+print off_vddh_na off_vref_na off_vddd_na off_rail_mv off_rail_end_mv off_pg
 
 * hv stress
 define worst(x, y) (x + y + abs(x - y))/2

@@ -23,13 +23,15 @@ vc4 code4 0 {bit4*vddd_value}
 
 xdac vref code0 code1 code2 code3 code4 en tap vddd 0 string_dac
 
-* regulator input gate
-xload 0 tap 0 0 sg13_hv_pmos w=10u l=1u
+* regulator input gate, source and well near their operating level
+vinput_source input_source 0 2.1
+xinput 0 tap input_source input_source sg13_hv_pmos w=8u l=1u
 
 .control
 set num_threads=1
 let worst = 0
 let worst_code = 0
+let worst_settle_ns = 0
 let code_now = 0
 while code_now < 32
   alterparam code = $&code_now
@@ -39,10 +41,14 @@ while code_now < 32
   meas tran iref find i(vref_source) at=1.5u
   let ideal = 0.95 + code_now*0.35/31
   let error = settled - ideal
-  let high = settled + 2m
-  let low = settled - 2m
-  meas tran last_high when v(tap)=high fall=last
-  let settle_ns = (last_high - 100n)*1e9
+  let outside = abs(v(tap) - settled) gt 2m
+  let settle_ns = vecmax(time*outside)*1e9 - 100
+  if settle_ns < 0
+    let settle_ns = 0
+  end
+  if settle_ns > worst_settle_ns
+    let worst_settle_ns = settle_ns
+  end
   let error_mv = error*1e3
   echo "code $&code_now tap $&settled error_mv $&error_mv settle_ns $&settle_ns"
   if abs(error) > abs(worst)
@@ -53,6 +59,6 @@ while code_now < 32
 end
 let worst_mv = worst*1e3
 let iref_ua = -iref*1e6
-print worst_mv worst_code iref_ua
+print worst_mv worst_code worst_settle_ns iref_ua
 .endc
 .end

@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+"""Whole circuit with palm_control acting: a 1 MHz tone against a 15 MHz tone."""
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from palm import bench, measure, transient  # noqa: E402
+
+PASS_TONE = 1e6
+STOP_TONE = 15e6
+SETTLED_FROM = 2.5e-6
+PERIODS = 4
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--codes", type=int, nargs=2, help="skip the trim (development only)")
+    arguments = parser.parse_args()
+    s = bench.setup("function", arguments.corner, range_5m=0)
+
+    if arguments.codes:
+        gm_code, q_code = arguments.codes
+    else:
+        result = bench.trimmed(s)
+        gm_code, q_code = result["gm_code"], result["q_code"]
+
+    # equal tones, each half of full scale, so their sum stays inside the input range
+    amplitude = bench.FULL_SCALE_INPUT / 2
+    body = "\n".join([
+        bench.supplies(s),
+        transient.clock_and_control(s, gm_code=gm_code, q_code=q_code),
+        transient.channel(s),
+        transient.tones((PASS_TONE, amplitude), (STOP_TONE, amplitude)),
+    ])
+    stop = SETTLED_FROM + PERIODS / PASS_TONE
+    time, (output,), _ = transient.record(s, "function", body, stop, 1e-9)
+    window = time >= SETTLED_FROM
+    rejection = measure.rejection_db(time[window], output[window], PASS_TONE, STOP_TONE,
+                                     periods=PERIODS)
+    bench.emit(rejection_db=rejection, gm_code=gm_code, q_code=q_code,
+               pass_tone_mv=1e3 * measure.tone_amplitude(time[window], output[window], PASS_TONE,
+                                                          periods=PERIODS))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+"""Supply power in operation, 10 MHz range, and the current with enable low."""
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from palm import bench, transient  # noqa: E402
+
+TONE = 1e6
+ACTIVE = (3.0e-6, 4.0e-6)
+DISABLE_AT = 4.0e-6
+IDLE = (5.5e-6, 6.0e-6)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--codes", type=int, nargs=2, help="skip the trim (development only)")
+    arguments = parser.parse_args()
+    s = bench.setup("power", arguments.corner, range_5m=0)
+    if arguments.codes:
+        gm_code, q_code = arguments.codes
+    else:
+        result = bench.trimmed(s)
+        gm_code, q_code = result["gm_code"], result["q_code"]
+
+    control = transient.clock_and_control(s, gm_code=gm_code, q_code=q_code)
+    control = control.replace(
+        f"ven en_s 0 pwl(0 0 {100e-9:g} 0 {101e-9:g} {s.vddd})",
+        f"ven en_s 0 pwl(0 0 {100e-9:g} 0 {101e-9:g} {s.vddd} {DISABLE_AT:g} {s.vddd} "
+        f"{DISABLE_AT + 1e-9:g} 0)")
+    body = "\n".join([bench.supplies(s), control, transient.channel(s),
+                      transient.tones((TONE, bench.FULL_SCALE_INPUT))])
+    # supply currents flow out of each source's positive node, so they are negated
+    time, (vddh, vddd, vref), _ = transient.record(
+        s, "power", body, IDLE[1], 1e-9,
+        probes=("-i(vvddh)", "-i(vvddd)", "-i(vvref)"))
+    power = s.vddh * vddh + s.vddd * vddd + bench.VREF * vref
+    current = vddh + vddd + vref
+
+    def average(values, window):
+        mask = (time >= window[0]) & (time <= window[1])
+        if mask.sum() < 10:
+            raise ValueError(f"window {window} holds too few points")
+        return float(np.trapezoid(values[mask], time[mask]) / (time[mask][-1] - time[mask][0]))
+
+    bench.emit(power_mw=1e3 * average(power, ACTIVE), pd_current_ua=1e6 * average(current, IDLE),
+               vddh_ma=1e3 * average(vddh, ACTIVE), vddd_ua=1e6 * average(vddd, ACTIVE),
+               vref_ua=1e6 * average(vref, ACTIVE), gm_code=gm_code, q_code=q_code)
+
+
+if __name__ == "__main__":
+    main()

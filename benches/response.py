@@ -1,0 +1,38 @@
+#!/usr/bin/env python3
+"""Trim at the corner and range, then the AC response of the whole filter."""
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from palm import bench, measure  # noqa: E402
+
+
+def figures(s, response):
+    freq, gain = response["freq"], response["gain_db"]
+    return dict(cutoff_ratio=measure.cutoff(freq, gain) / s.target_cutoff,
+                ripple_db=measure.ripple(freq, gain, s.fp),
+                stopband_db=measure.stopband(freq, gain, s.fp))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--range-5m", type=int, default=None)
+    arguments = parser.parse_args()
+    s = bench.setup("response", arguments.corner, arguments.range_5m)
+
+    untrimmed = bench.ac_response(s, 16, 16, name="untrimmed")
+    result = bench.trimmed(s)
+    gm_code, q_code = result["gm_code"], result["q_code"]
+    final = bench.ac_response(s, gm_code, q_code, name="trimmed", points=200, edge_points=151)
+    trimmed = figures(s, final)
+    bench.emit(**trimmed,
+               untrimmed_cutoff_ratio=figures(s, untrimmed)["cutoff_ratio"],
+               gm_code=gm_code, q_code=q_code, trim_calls=result["calls"],
+               vdd_v=final["vdd"], vddq_v=final["vddq"], cm1_v=final["cm1"])
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+"""Wake-up from enable low: output tone and both rails against their settled values."""
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from palm import bench, measure, transient  # noqa: E402
+
+TONE = 10e6          # at fp, where section 1 rings longest
+ENABLE_AT = 100e-9
+RECORD = 5.5e-6
+REFERENCE = 1e-6     # the last microsecond stands as the settled run
+RAIL_BAND = 0.016
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--codes", type=int, nargs=2, help="skip the trim (development only)")
+    arguments = parser.parse_args()
+    s = bench.setup("wakeup", arguments.corner, range_5m=0)
+    if arguments.codes:
+        gm_code, q_code = arguments.codes
+    else:
+        result = bench.trimmed(s)
+        gm_code, q_code = result["gm_code"], result["q_code"]
+
+    body = "\n".join([
+        bench.supplies(s),
+        transient.clock_and_control(s, enable_at=ENABLE_AT, gm_code=gm_code, q_code=q_code),
+        transient.channel(s),
+        transient.tones((TONE, bench.FULL_SCALE_INPUT)),
+    ])
+    time, (output, vdd, vddq), _ = transient.record(
+        s, "wakeup", body, RECORD, 1e-9,
+        probes=("v(outp)-v(outn)", "v(xdut.xcore.vdd)", "v(xdut.xcore.vddq)"))
+
+    settled = time >= RECORD - REFERENCE
+    reference = measure.tone_amplitude(time[settled], output[settled], TONE)
+    wakeup = measure.wakeup_time(time, output, TONE, reference, 0.06, t_enable=ENABLE_AT)
+    rails = max(measure.settle_time(time, rail, float(np.mean(rail[settled])), RAIL_BAND,
+                                    t_start=ENABLE_AT) for rail in (vdd, vddq))
+    peak = max(float(rail[time >= ENABLE_AT].max() - np.mean(rail[settled])) for rail in (vdd, vddq))
+    bench.emit(wakeup_us=1e6 * wakeup, rails_settled_us=1e6 * rails,
+               rail_overshoot_mv=1e3 * peak, rail_peak_v=float(max(vdd.max(), vddq.max())),
+               reference_mv=1e3 * reference, gm_code=gm_code, q_code=q_code)
+
+
+if __name__ == "__main__":
+    main()
