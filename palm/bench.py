@@ -153,7 +153,7 @@ def norton(ac=1.0, tran=""):
     ])
 
 
-def ac_response(s, gm_code, q_code, name=None, points=20, edge_points=61, nodes=False):
+def ac_response(s, gm_code, q_code, name=None, points=20, edge_points=141, nodes=False):
     """AC of the whole core at fixed codes: frequency, gain in dB, node common mode, vddq.
 
     A coarse log sweep covers fp/100 to 20 fp and a linear sweep resolves the band edge,
@@ -182,7 +182,7 @@ def ac_response(s, gm_code, q_code, name=None, points=20, edge_points=61, nodes=
         "print cm1 vq vd",
         f"ac dec {points} {fp / 100:g} {fp * 20:g}",
         f"wrdata {wide} " + " ".join(probes),
-        f"ac lin {edge_points} {0.9 * fp:g} {1.2 * fp:g}",
+        f"ac lin {edge_points} {0.6 * fp:g} {1.3 * fp:g}",
         f"wrdata {edge} " + " ".join(probes),
         ".endc",
         ".end", ""])

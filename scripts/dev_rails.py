@@ -49,13 +49,16 @@ def stress_list():
     return lines
 
 
-def refresh_stress_list():
+def refresh_stress_list(write=True):
     path = ROOT / "benches" / "dev" / "regulator_step.sp"
     text = path.read_text()
     begin = text.index("* begin stress list")
     begin = text.index("\n", begin) + 1
     end = text.index("* end stress list")
-    path.write_text(text[:begin] + "\n".join(stress_list()) + "\n" + text[end:])
+    fresh = text[:begin] + "\n".join(stress_list()) + "\n" + text[end:]
+    if write:
+        path.write_text(fresh)
+    return fresh == text
 
 
 def simulate(job):
@@ -95,6 +98,8 @@ def main():
         refresh_stress_list()
         return
     os.environ.setdefault("SPICE_USERINIT_DIR", str(HEADERS))
+    if not refresh_stress_list(write=False):
+        print("regulator_step.sp: stress list is out of date, run with --stress-list")
 
     jobs = []
     for corner in arguments.corners:

@@ -69,11 +69,11 @@ xcc cz n1 cap_cmim w=25.8u l=25.8u $ 1 pF Miller capacitor
 xpgup pg hon vddh vddh sg13_hv_pmos w=2u l=0.5u $ lifts pg against the driver
 
 * pass device and cascode
-xpass mid pg vddh vddh sg13_hv_pmos w=240u l=0.5u ng=48 $ wide, stays saturated at 2.5 mA and ss_cold
-xcas rail vddd mid mid sg13_hv_pmos w=200u l=0.5u ng=40 $ its vsg at 2.5 mA sets the pass drain near 2.4 V at ss_cold
+xpass mid pg vddh vddh sg13_hv_pmos w=100u l=0.5u ng=20 $ 4.5 mA at ff_hot, small enough that the n1 precharge does not turn it on
+xcas rail vddd mid mid sg13_hv_pmos w=200u l=0.5u ng=40 $ its vsg sets the pass drain, about 2.4 V at 2.5 mA and ss_cold
 
 * rail pull-down and bleed
-xpd1 rail enb pdm vss sg13_hv_nmos w=10u l=0.5u ng=2 $ stacked pair, rail under 0.1 V within 0.1 us
+xpd1 rail enb pdm vss sg13_hv_nmos w=10u l=0.5u ng=2 $ stacked pair, rail at vss within 0.4 us with 40 pF
 xpd2 pdm enb vss vss sg13_hv_nmos w=10u l=0.5u ng=2 $ as xpd1
 xbleed rail vss vss rppd w=2u l=85u $ about 11 kohm, 100 uA at 1.1 V
 

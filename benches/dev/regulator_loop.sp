@@ -35,7 +35,7 @@ lbreak rail sense 1g
 cinject sense inject 1
 vinject inject 0 dc 0 ac 1
 
-* filter load and decap
+* filter load, one finger per unit inverter, and its decap
 xloadn out out 0 0 sg13_lv_nmos w={load*0.3u} l=1u ng={load}
 xloadp out out rail rail sg13_lv_pmos w={load*2.4u} l=1u ng={load}
 xdecap rail 0 cap_cmim w={decap_side} l={decap_side}

@@ -31,12 +31,16 @@ vc4 code4 0 {bit4*vddd_value}
 xdac vref code0 code1 code2 code3 code4 en tap vddd 0 string_dac
 xreg vddh vddd 0 vref tap en rail regulator
 
-* filter load and decap
+* filter load, one finger per unit inverter, and its decap
 xloadn out out 0 0 sg13_lv_nmos w={load*0.3u} l=1u ng={load}
 xloadp out out rail rail sg13_lv_pmos w={load*2.4u} l=1u ng={load}
 xdecap rail 0 cap_cmim w={decap_side} l={decap_side}
 
 .option method=gear reltol=1e-4
+
+* disabled start: the latch is bistable and the open string floats, so give the solver the state
+.nodeset v(xreg.xcore.hoff)={vddh_value} v(xreg.xcore.hon)=1.1 v(xreg.xcore.pg)={vddh_value}
+.nodeset v(xreg.xcore.pb)={vddh_value} v(rail)=0 v(tap)=1.3 v(xdac.bottom)=1.3
 
 .control
 set num_threads=1

@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+"""Whole circuit in the 5 MHz range, selected through palm_control's range pin."""
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from palm import bench, measure, transient  # noqa: E402
+
+PASS_TONE = 1e6
+EDGE_TONE = 5e6
+STOP_TONE = 7.5e6
+SETTLED_FROM = 3.5e-6
+PERIODS = 4
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--codes", type=int, nargs=2, help="skip the trim (development only)")
+    arguments = parser.parse_args()
+    s = bench.setup("function_5m", arguments.corner, range_5m=1)
+    if arguments.codes:
+        gm_code, q_code = arguments.codes
+    else:
+        result = bench.trimmed(s)
+        gm_code, q_code = result["gm_code"], result["q_code"]
+
+    # three equal tones, a third of full scale each
+    amplitude = bench.FULL_SCALE_INPUT / 3
+    body = "\n".join([
+        bench.supplies(s),
+        transient.clock_and_control(s, gm_code=gm_code, q_code=q_code, range_5m=1),
+        transient.channel(s),
+        transient.tones((PASS_TONE, amplitude), (EDGE_TONE, amplitude), (STOP_TONE, amplitude)),
+    ])
+    time, (output,), _ = transient.record(s, "function_5m", body, SETTLED_FROM + PERIODS / PASS_TONE,
+                                          1e-9)
+    window = time >= SETTLED_FROM
+    t, y = time[window], output[window]
+    bench.emit(rejection_db=measure.rejection_db(t, y, PASS_TONE, STOP_TONE, periods=PERIODS),
+               edge_db=-measure.rejection_db(t, y, PASS_TONE, EDGE_TONE, periods=PERIODS),
+               gm_code=gm_code, q_code=q_code)
+
+
+if __name__ == "__main__":
+    main()

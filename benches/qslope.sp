@@ -1,0 +1,43 @@
+* qslope: section 1's Q against vddq, four codes either side of code 16
+.include $ROOT/spice/section1.spice
+
+.param rail = '0.95+16*0.35/31'
+.param quad = '0.95+12*0.35/31'
+
+vvdd vdd 0 {rail}
+vvddq vddq 0 {quad}
+vrst int_rst 0 0
+vrst_n int_rst_n 0 {vddd}
+vbank bank_en 0 0
+
+* current drive into the input mirror, diode loads as the next section's input
+iin inn inp dc 0 ac 1u
+xsection1 inp inn a1p a1n vdd vddq 0 int_rst int_rst_n bank_en section1
+xloadp a1p a1p a1p vdd 0 current_mirror nin=24 n1=16 n2=7
+xloadn a1n a1n a1n vdd 0 current_mirror nin=24 n1=16 n2=7
+.option method=gear reltol=1e-4
+
+.control
+ac lin 3001 4meg 16meg
+let v1 = mag(v(xsection1.n1p) - v(xsection1.n1n))
+meas ac peak max v1
+let edge = peak/sqrt(2)
+meas ac f1 when v1=edge rise=1
+meas ac f2 when v1=edge fall=last
+let q = sqrt(f1*f2)/(f2 - f1)
+echo q_at_code_12 = $&q
+
+alterparam quad = 1.175806
+reset
+ac lin 3001 4meg 16meg
+let v1 = mag(v(xsection1.n1p) - v(xsection1.n1n))
+meas ac peak max v1
+let edge = peak/sqrt(2)
+meas ac f1 when v1=edge rise=1
+meas ac f2 when v1=edge fall=last
+let q = sqrt(f1*f2)/(f2 - f1)
+echo q_at_code_20 = $&q
+let rise = 100*(q/ac1.q - 1)/8
+echo q_rise_pct_per_code = $&rise
+.endc
+.end
