@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CELLS := transconductor current_mirror inverter_stage
 
-.PHONY: all cells test clean
+.PHONY: all cells test clean main
 all: cells build/palm_control.vvp
 
 cells: $(CELLS:%=build/cells/%.spice)
@@ -22,3 +22,7 @@ test: all
 
 clean:
 	rm -rf build
+
+# the whole filter at tt in both ranges, trimmed, with its response plot
+main: all
+	$(PYTHON) scripts/main_job.py

@@ -37,11 +37,11 @@ rc4 c4s c4 1k
 
 * rails as in palm_core, each loop broken at its sense input
 xdac_gm vref c0 c1 c2 c3 c4 en tap_gm vddd 0 string_dac
-xreg_gm vddh vddd 0 vref tap_gm en vdd sense_gm regulator_core
-xdecap_gm vdd 0 cap_cmim w=200u l=200u
+xreg_gm vddh vddd 0 vref tap_gm en vdd sense_gm regulator
+xdecap_gm vdd 0 cap_cmim w=159u l=159u
 xdac_q vref c0 c1 c2 c3 c4 en tap_q vddd 0 string_dac
-xreg_q vddh vddd 0 vref tap_q en vddq sense_q regulator_core
-xdecap_q vddq 0 cap_cmim w=150u l=150u
+xreg_q vddh vddd 0 vref tap_q en vddq sense_q regulator
+xdecap_q vddq 0 cap_cmim w=106u l=106u
 lbreak_gm vdd sense_gm 1g
 cinject_gm sense_gm inject_gm 1
 vinject_gm inject_gm 0 dc 0 ac 1

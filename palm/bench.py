@@ -254,3 +254,33 @@ def emit(**figures):
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     sys.stdout.flush()
+
+
+def operating_point(s, gm_code, q_code, name=None, enable=1):
+    """Rails, tap voltages, node common mode and reference current of the core."""
+    name = name or f"op_g{gm_code}_q{q_code}"
+    deck = "\n".join([
+        f"* palm_core operating point at gm_code {gm_code} q_code {q_code}",
+        s.includes(),
+        ".option method=gear reltol=1e-4",
+        core_static(s, gm_code, q_code, enable),
+        norton(),
+        start_point(s, gm_code, q_code),
+        ".control",
+        "op",
+        f"wrnodev {s.folder / 'operating_point.raw'}",
+        "let cm1 = (v(xdut.xsection1.n1p) + v(xdut.xsection1.n1n)) / 2",
+        "let vq = v(xdut.vddq)",
+        "let vd = v(xdut.vdd)",
+        "let vref_pin = v(vref)",
+        "let vref_ua = -i(vvref) * 1e6",
+        "let vddh_ma = -i(vvddh) * 1e3",
+        "print cm1 vq vd vref_pin vref_ua vddh_ma",
+        ".endc",
+        ".end", ""])
+    values = s.run(deck, name)
+    keep_start_point(s)
+    for key in ("cm1", "vq", "vd", "vref_pin", "vref_ua", "vddh_ma"):
+        if key not in values:
+            raise spice.SimulationError(f"{name}: no {key} printed")
+    return values

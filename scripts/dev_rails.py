@@ -36,7 +36,7 @@ def deck(bench, corner, **params):
 
 def stress_list():
     ports = dict(zip("vddh vddd vss vref set en rail sense".split(), "vddh vddd 0 vref tap en rail rail".split()))
-    core = re.search(r"^\.subckt regulator_core .*?^\.ends", (ROOT / "spice" / "regulator.spice").read_text(),
+    core = re.search(r"^\.subckt regulator .*?^\.ends", (ROOT / "spice" / "regulator.spice").read_text(),
                      flags=re.M | re.S).group(0)
     lines = []
     for line in core.splitlines():

@@ -5,13 +5,15 @@
 
 * gm rail
 xdac_gm vref g0 g1 g2 g3 g4 reg_en tap_gm vddd vss string_dac
-xregulator_gm vddh vddd vss vref tap_gm reg_en vdd regulator
-xdecap_gm vdd vss cap_cmim w=200u l=200u
+* sense taken at the rail itself; decap 0.1 pF per unit load, about 380 units
+xregulator_gm vddh vddd vss vref tap_gm reg_en vdd vdd regulator
+xdecap_gm vdd vss cap_cmim w=159u l=159u
 
 * q rail
 xdac_q vref q0 q1 q2 q3 q4 reg_en tap_q vddd vss string_dac
-xregulator_q vddh vddd vss vref tap_q reg_en vddq regulator
-xdecap_q vddq vss cap_cmim w=150u l=150u
+* about 170 unit loads on vddq
+xregulator_q vddh vddd vss vref tap_q reg_en vddq vddq regulator
+xdecap_q vddq vss cap_cmim w=106u l=106u
 
 * three sections, band edge first
 xsection1 inp inn a1p a1n vdd vddq vss int_rst int_rst_n bank_en section1

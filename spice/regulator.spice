@@ -6,7 +6,7 @@
 * the nmos cascodes (lsx1, lsx2, pb, pg) still reach vddh while disabled, so their junction to
 * the substrate carries the full vddh
 
-.subckt regulator_core vddh vddd vss vref set en rail sense
+.subckt regulator vddh vddd vss vref set en rail sense
 
 * enable in the vddd domain
 xinvn enb en vss vss sg13_hv_nmos w=1u l=0.5u $ drives only gates
@@ -77,8 +77,4 @@ xpd1 rail enb pdm vss sg13_hv_nmos w=10u l=0.5u ng=2 $ stacked pair, rail at vss
 xpd2 pdm enb vss vss sg13_hv_nmos w=10u l=0.5u ng=2 $ as xpd1
 xbleed rail vss vss rppd w=2u l=85u $ about 11 kohm, 100 uA at 1.1 V
 
-.ends regulator_core
-
-.subckt regulator vddh vddd vss vref set en rail
-xcore vddh vddd vss vref set en rail rail regulator_core
 .ends regulator

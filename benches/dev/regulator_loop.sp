@@ -28,7 +28,7 @@ vc3 code3 0 {bit3*vddd_value}
 vc4 code4 0 {bit4*vddd_value}
 
 xdac vref code0 code1 code2 code3 code4 en tap vddd 0 string_dac
-xreg vddh vddd 0 vref tap en rail sense regulator_core
+xreg vddh vddd 0 vref tap en rail sense regulator
 
 * loop break
 lbreak rail sense 1g
