@@ -215,7 +215,7 @@ def start_point(s, gm_code, q_code):
     path = s.folder / "operating_point.ns"
     if path.is_file():
         return f".include {path}"
-    return rail_nodeset(gm_code, q_code)
+    return rail_nodeset(gm_code, q_code, s.vddh)
 
 
 def keep_start_point(s):
@@ -232,10 +232,18 @@ def rail_voltage(code):
     return 0.95 + code * 0.35 / 31
 
 
-def rail_nodeset(gm_code, q_code):
-    """Start the operating point near the regulated rails."""
-    return (f".nodeset v(xdut.vdd)={rail_voltage(gm_code):.4f} v(xdut.vddq)={rail_voltage(q_code):.4f} "
-            f"v(xdut.tap_gm)={rail_voltage(gm_code):.4f} v(xdut.tap_q)={rail_voltage(q_code):.4f}")
+def rail_nodeset(gm_code, q_code, vddh=3.3):
+    """Start the operating point near the regulated rails, with each latch set."""
+    lines = []
+    for name, rail, code in (("gm", "vdd", gm_code), ("q", "vddq", q_code)):
+        level = rail_voltage(code)
+        block = f"xdut.xregulator_{name}"
+        lines.append(f".nodeset v(xdut.{rail})={level:.4f} v(xdut.tap_{name})={level:.4f}")
+        lines.append(f".nodeset v({block}.hon)={vddh:g} v({block}.hoff)=1.1 "
+                     f"v({block}.pb)={vddh - 1.1:g} v({block}.pg)={vddh - 1.3:g}")
+        lines.append(f".nodeset v({block}.sa)={level + 0.9:.4f} v({block}.sb)={level + 0.9:.4f} "
+                     f"v({block}.da)=0.8 v({block}.n1)=0.9 v({block}.mid)={vddh - 1.1:g}")
+    return "\n".join(lines)
 
 
 def trimmed(s):

@@ -1,9 +1,6 @@
-* regloop: loop gain of both rail regulators with the filter as load, codes 0, 16 and 31
-.include $ROOT/spice/section1.spice
-.include $ROOT/spice/section2.spice
-.include $ROOT/spice/section3.spice
+* regulator loops with the filter as load; the @ fields are filled in by benches/regloop.py
 
-.param code = 0
+.param code = @code@
 .param bit0 = 'floor(code/1)-2*floor(code/2)'
 .param bit1 = 'floor(code/2)-2*floor(code/4)'
 .param bit2 = 'floor(code/4)-2*floor(code/8)'
@@ -42,11 +39,11 @@ xdecap_gm vdd 0 cap_cmim w=159u l=159u
 xdac_q vref c0 c1 c2 c3 c4 en tap_q vddd 0 string_dac
 xreg_q vddh vddd 0 vref tap_q en vddq sense_q regulator
 xdecap_q vddq 0 cap_cmim w=106u l=106u
-lbreak_gm vdd sense_gm 1g
-cinject_gm sense_gm inject_gm 1
+lbreak_gm vdd sense_gm @break@
+cinject_gm sense_gm inject_gm @inject@
 vinject_gm inject_gm 0 dc 0 ac 1
-lbreak_q vddq sense_q 1g
-cinject_q sense_q inject_q 1
+lbreak_q vddq sense_q @break@
+cinject_q sense_q inject_q @inject@
 vinject_q inject_q 0 dc 0 ac 0
 
 * filter load, as in palm_core, with the Norton source and 2 pF loads
@@ -64,41 +61,9 @@ xstage_n a3n outn vdd 0 inverter_stage n=6
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* the open inductors leave the operating point without a start, so it is given one
 .nodeset v(vdd)={rail_guess} v(sense_gm)={rail_guess} v(tap_gm)={rail_guess}
 .nodeset v(vddq)={rail_guess} v(sense_q)={rail_guess} v(tap_q)={rail_guess}
+.nodeset v(xreg_gm.hon)={vdd} v(xreg_gm.hoff)=1.1 v(xreg_gm.pb)={vdd-1.1} v(xreg_gm.pg)={vdd-1.3}
+.nodeset v(xreg_q.hon)={vdd} v(xreg_q.hoff)=1.1 v(xreg_q.pb)={vdd-1.1} v(xreg_q.pg)={vdd-1.3}
 .option method=gear reltol=1e-4
 
-.control
-foreach value 0 16 31
-  alterparam code = $value
-  reset
-  op
-  let load_ma = -i(vvddh)*1e3
-  echo code $value
-  echo vddh_load_ma = $&load_ma
-  alter vinject_gm acmag = 1
-  alter vinject_q acmag = 0
-  ac dec 20 10k 1g
-  let loop = -v(vdd)/v(sense_gm)
-  meas ac ugf_vdd when vdb(vdd)-vdb(sense_gm)=0 fall=1
-  let phase = 180/pi*cph(loop)
-  meas ac phase_vdd find phase at=ugf_vdd
-  let pm = 180 + phase_vdd
-  echo pm_vdd_deg = $&pm
-  let ugf_mhz = ugf_vdd/1e6
-  echo ugf_vdd_mhz = $&ugf_mhz
-  alter vinject_gm acmag = 0
-  alter vinject_q acmag = 1
-  ac dec 20 10k 1g
-  let loop = -v(vddq)/v(sense_q)
-  meas ac ugf_vddq when vdb(vddq)-vdb(sense_q)=0 fall=1
-  let phase = 180/pi*cph(loop)
-  meas ac phase_vddq find phase at=ugf_vddq
-  let pm = 180 + phase_vddq
-  echo pm_vddq_deg = $&pm
-  let ugf_mhz = ugf_vddq/1e6
-  echo ugf_vddq_mhz = $&ugf_mhz
-end
-.endc
-.end
