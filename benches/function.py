@@ -37,7 +37,7 @@ def main():
     ])
     stop = SETTLED_FROM + PERIODS / PASS_TONE
     time, (output,), _ = transient.record(s, "function", body, stop, 1e-9)
-    window = time >= SETTLED_FROM
+    window = time >= SETTLED_FROM - 5e-9
     rejection = measure.rejection_db(time[window], output[window], PASS_TONE, STOP_TONE,
                                      periods=PERIODS)
     bench.emit(rejection_db=rejection, gm_code=gm_code, q_code=q_code,

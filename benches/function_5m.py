@@ -37,7 +37,7 @@ def main():
     ])
     time, (output,), _ = transient.record(s, "function_5m", body, SETTLED_FROM + PERIODS / PASS_TONE,
                                           1e-9)
-    window = time >= SETTLED_FROM
+    window = time >= SETTLED_FROM - 5e-9
     t, y = time[window], output[window]
     bench.emit(rejection_db=measure.rejection_db(t, y, PASS_TONE, STOP_TONE, periods=PERIODS),
                edge_db=-measure.rejection_db(t, y, PASS_TONE, EDGE_TONE, periods=PERIODS),

@@ -16,13 +16,12 @@ PERIODS = 4
 
 def run(s, gm_code, q_code, amplitude, name):
     body = "\n".join([
-        bench.supplies(s),
         bench.core_static(s, gm_code, q_code),
         bench.start_point(s, gm_code, q_code),
         transient.tones((TONE, amplitude)),
     ])
     time, (output,), _ = transient.record(s, name, body, RECORD, 2e-9)
-    window = time >= RECORD - PERIODS / TONE
+    window = time >= RECORD - PERIODS / TONE - 5e-9
     return time[window], output[window]
 
 

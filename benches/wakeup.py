@@ -39,8 +39,9 @@ def main():
         s, "wakeup", body, RECORD, 1e-9,
         probes=("v(outp)-v(outn)", "v(xdut.xcore.vdd)", "v(xdut.xcore.vddq)"))
 
-    settled = time >= RECORD - REFERENCE
-    reference = measure.tone_amplitude(time[settled], output[settled], TONE)
+    settled = time >= RECORD - REFERENCE - 5e-9
+    reference = measure.tone_amplitude(time[settled], output[settled], TONE,
+                                       periods=round(REFERENCE * TONE))
     wakeup = measure.wakeup_time(time, output, TONE, reference, 0.06, t_enable=ENABLE_AT)
     rails = max(measure.settle_time(time, rail, float(np.mean(rail[settled])), RAIL_BAND,
                                     t_start=ENABLE_AT) for rail in (vdd, vddq))

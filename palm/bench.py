@@ -25,7 +25,8 @@ FP = {0: 10e6, 1: 5e6}
 CUTOFF_OVER_FP = 1.0276
 VREF = 1.30
 NORTON = 20e3
-FULL_SCALE_INPUT = 2.3e-6     # peak differential Norton current for 100 mV peak output
+# peak differential Norton current for 100 mV peak output at 1 MHz, from the function run at tt
+FULL_SCALE_INPUT = 1.27e-6
 
 
 @dataclass

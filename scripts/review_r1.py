@@ -15,13 +15,13 @@ PERIODS = 8
 
 
 def run(s, gm_code, q_code, frequency, amplitude, name):
-    body = "\n".join([bench.supplies(s), bench.core_static(s, gm_code, q_code),
+    body = "\n".join([bench.core_static(s, gm_code, q_code),
                       bench.start_point(s, gm_code, q_code),
                       transient.tones((frequency, amplitude))])
     probes = ["v(outp)-v(outn)"] + [f"v(xdut.xsection{k}.n{n}p)-v(xdut.xsection{k}.n{n}n)"
                                     for k, n in NODES]
     time, signals, _ = transient.record(s, name, body, RECORD, 1e-9, probes=probes)
-    window = time >= RECORD - PERIODS / frequency
+    window = time >= RECORD - PERIODS / frequency - 5e-9
     return time[window], [signal[window] for signal in signals]
 
 

@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the specification and the
+plan, and a second review added four cases. Each finding below names the test or run that
+covers it. Figures come from the schematic (transistors, no layout) unless a row says
+otherwise, and each names the run that made it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - high
+     - Nodes scaled for a 1 MHz and a 15 MHz tone only; band-pass nodes peak inside the
+       passband and a 5 MHz tone at full output would overdrive section 2's node 1.
+     - Every node is scaled to its largest swing over DC to fp and over 1.5 to 10 fp
+       (palm/synthesis.py, ``design``), for 200 mV peak-to-peak output anywhere in the
+       passband.
+     - ``python3 scripts/review_r1.py`` (trim, then transients at 0.5 fp and 0.9 fp at
+       full output, tt): R1_RESULT
+   * - R2
+     - medium
+     - Two 40 uA DAC strings and the OTA bias dropped 40 mV in the 1 kohm reference source,
+       so code 31 gave 1.26 V.
+     - Strings of 0.96 Mohm, OTA bias of 0.65 uA mirrored up from the reference.
+     - ``python3 scripts/review_rails.py r2`` (rails at codes 0 and 31 with the 1 kohm
+       source, tt, ss_cold, ff_hot): R2_RESULT
+   * - R3
+     - medium
+     - A span from 0.80 V left the low codes near threshold, with steps of 5 to 18% of gm.
+     - Span 0.95 to 1.30 V in 31 steps of 11.3 mV.
+     - ``python3 scripts/review_r3.py`` (unit gm against Vdd, three corners): R3_RESULT
+   * - R4
+     - medium
+     - With q_code far below gm_code the quad's common-mode conductance falls under that of
+       the drivers and the common-mode loop latches.
+     - Every transconductor carries its own full-size quad (common-mode loop gain about
+       1/4); the trim keeps q_code within 8 codes of gm_code and rejects a code whose
+       section 1 common mode leaves Vddq/2 +- 50 mV.
+     - ``python3 scripts/review_rails.py r4`` (q_code 0 to 31 at gm_code 16, tt):
+       R4_RESULT; tests/test_trim.py rejects a code outside the window.
+   * - R5
+     - high
+     - A Q trim bisecting on ripple walks to an end of the span.
+     - q_code is searched on the gain near fp less the gain at DC, a figure that rises with
+       Q. The fp point follows the measured cutoff, so a response left up to one gm step
+       high does not read as extra Q.
+     - tests/test_trim.py, section 1's Q at 0.8 and 1.2 times nominal from both sides.
+   * - R6
+     - high
+     - The rail pole fell below the crossover at code 0, ss_cold, for about 28 degrees of
+       phase margin.
+     - A 100 uA bleed on each rail, decoupling of 0.1 pF per unit load (38 pF on vdd,
+       17 pF on vddq), and a nulling resistor in the Miller path.
+     - regloop at codes 0, 16 and 31, every corner, in CI: R6_RESULT
+   * - R7
+     - medium
+     - Pass device, OTA second stage and level shifter saw 3.6 V at vddh = 3.6 V.
+     - Every node that swings from vss to vddh is split across two stacked sg13_hv devices.
+     - Regulator enable transient at ff_hot (scripts/dev_rails.py): R7_RESULT
+   * - R8
+     - medium
+     - Codes registered one flop per bit could read as a mixture, and ready came at
+       2.03 to 2.09 us.
+     - Two flops per bit, a word taken only when two samples agree; ready at cycle 56.
+     - tests/rtl/palm_control_tb.sv (17 cases: skewed bits for 15 to 16, 16 to 15, 0 to 31
+       and 31 to 0 on both codes, ready at most 2.0 us after enable), all pass.
+   * - R9
+     - high
+     - A gm trim aimed at the cutoff with half a step either way leaves a third of the cases
+       above 1.0 dB of ripple.
+     - The final gm pass takes the lowest code whose cutoff is not below the synthesised
+       value.
+     - tests/test_trim.py on synthetic responses bracketing the target in both directions;
+       the response bench prints cutoff ratio and ripple together.
+   * - R10
+     - medium
+     - Extraction adds capacitance on section 1 that the schematic sections only estimate.
+     - Bottom plates on vss; section 1's capacitors are to be resized after extraction.
+     - Waits for section 1's layout, which is not drawn yet (pending).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run
+   * - 1
+     - The rails could overshoot 1.30 V at every wake-up, at the highest usable code.
+     - The regulator's set point follows a current ramp on a third input device, so the
+       rail approaches its target from below.
+     - Row ``rail_peak`` (bench railpeak, code 29 on both rails from enable, every corner,
+       at most 1.30 V): CASE1_RESULT
+   * - 2
+     - With the planned skew of 2.5%, a higher Vddq made the integrators lossier. A run
+       of the cell with no skew confirmed it (differential output loss from 0.046 to
+       0.074 of gm as Vddq rose from 0.95 to 1.30 V, tt).
+     - Cross pair 7.5% wider than the diode pair, damping by transconductors on vdd.
+     - Row ``q_slope`` (bench qslope, section 1's Q at vddq codes 12 and 20 with vdd at code
+       16, every corner, at least 0.5% per code): CASE2_RESULT
+   * - 3
+     - No transistor run checked that range_5m reaches the capacitor banks through
+       palm_control.
+     - A whole-circuit run in the 5 MHz range with the range pin applied through
+       palm_control.
+     - Rows ``function_5m`` (1 MHz over 7.5 MHz, at least 40 dB) and ``function_5m_edge``
+       (5 MHz against 1 MHz within 1.0 dB): CASE3_RESULT
+   * - 4
+     - In the 5 MHz range ready rose 0.7 us before section 1 had rung down.
+     - Ready at cycle 88 when range_5m is high.
+     - tests/rtl/palm_control_tb.sv case ``ready_88_5m``, which passes.
