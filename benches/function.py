@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Whole circuit with palm_control acting: a 1 MHz tone against a 15 MHz tone."""
-import argparse
 import sys
 from pathlib import Path
 
@@ -15,17 +14,7 @@ PERIODS = 4
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=None)
-    parser.add_argument("--codes", type=int, nargs=2, help="skip the trim (development only)")
-    arguments = parser.parse_args()
-    s = bench.setup("function", arguments.corner, range_5m=0)
-
-    if arguments.codes:
-        gm_code, q_code = arguments.codes
-    else:
-        result = bench.trimmed(s)
-        gm_code, q_code = result["gm_code"], result["q_code"]
+    s, gm_code, q_code = bench.bench_codes("function", 0, __doc__)
 
     # equal tones, each half of full scale, so their sum stays inside the input range
     amplitude = bench.FULL_SCALE_INPUT / 2

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Whole circuit in the 5 MHz range, selected through palm_control's range pin."""
-import argparse
 import sys
 from pathlib import Path
 
@@ -16,16 +15,7 @@ PERIODS = 4
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=None)
-    parser.add_argument("--codes", type=int, nargs=2, help="skip the trim (development only)")
-    arguments = parser.parse_args()
-    s = bench.setup("function_5m", arguments.corner, range_5m=1)
-    if arguments.codes:
-        gm_code, q_code = arguments.codes
-    else:
-        result = bench.trimmed(s)
-        gm_code, q_code = result["gm_code"], result["q_code"]
+    s, gm_code, q_code = bench.bench_codes("function_5m", 1, __doc__)
 
     # three equal tones, a third of full scale each
     amplitude = bench.FULL_SCALE_INPUT / 3

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Third harmonic of a 1 MHz tone at 200 mV peak-to-peak differential output."""
-import argparse
 import sys
 from pathlib import Path
 
@@ -26,16 +25,7 @@ def run(s, gm_code, q_code, amplitude, name):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=None)
-    parser.add_argument("--codes", type=int, nargs=2, help="skip the trim (development only)")
-    arguments = parser.parse_args()
-    s = bench.setup("hd3", arguments.corner, range_5m=0)
-    if arguments.codes:
-        gm_code, q_code = arguments.codes
-    else:
-        result = bench.trimmed(s)
-        gm_code, q_code = result["gm_code"], result["q_code"]
+    s, gm_code, q_code = bench.bench_codes("hd3", 0, __doc__)
 
     # the passband gain at 1 MHz scales the input once, so the output sits at full scale
     amplitude = bench.FULL_SCALE_INPUT

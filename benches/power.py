@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Supply power in operation, 10 MHz range, and the current with enable low."""
-import argparse
 import sys
 from pathlib import Path
 
@@ -17,16 +16,7 @@ IDLE = (5.5e-6, 6.0e-6)
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=None)
-    parser.add_argument("--codes", type=int, nargs=2, help="skip the trim (development only)")
-    arguments = parser.parse_args()
-    s = bench.setup("power", arguments.corner, range_5m=0)
-    if arguments.codes:
-        gm_code, q_code = arguments.codes
-    else:
-        result = bench.trimmed(s)
-        gm_code, q_code = result["gm_code"], result["q_code"]
+    s, gm_code, q_code = bench.bench_codes("power", 0, __doc__)
 
     control = transient.clock_and_control(s, gm_code=gm_code, q_code=q_code)
     control = control.replace(

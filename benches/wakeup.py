@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Wake-up from enable low: output tone and both rails against their settled values."""
-import argparse
 import sys
 from pathlib import Path
 
@@ -18,16 +17,7 @@ RAIL_BAND = 0.016
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=None)
-    parser.add_argument("--codes", type=int, nargs=2, help="skip the trim (development only)")
-    arguments = parser.parse_args()
-    s = bench.setup("wakeup", arguments.corner, range_5m=0)
-    if arguments.codes:
-        gm_code, q_code = arguments.codes
-    else:
-        result = bench.trimmed(s)
-        gm_code, q_code = result["gm_code"], result["q_code"]
+    s, gm_code, q_code = bench.bench_codes("wakeup", 0, __doc__)
 
     body = "\n".join([
         bench.supplies(s),

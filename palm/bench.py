@@ -154,6 +154,15 @@ def norton(ac=1.0, tran=""):
     ])
 
 
+def core_operating_point(s, gm_code, q_code, enable=1):
+    """Deck lines up to an operating point of the core that is kept as the next start."""
+    return [s.includes(), ".option method=gear reltol=1e-4", core_static(s, gm_code, q_code, enable),
+            norton(), start_point(s, gm_code, q_code), ".control", "op",
+            f"wrnodev {s.folder / 'operating_point.raw'}",
+            "let cm1 = (v(xdut.xsection1.n1p) + v(xdut.xsection1.n1n)) / 2",
+            "let vq = v(xdut.vddq)", "let vd = v(xdut.vdd)"]
+
+
 def ac_response(s, gm_code, q_code, name=None, points=20, edge_points=141, nodes=False):
     """AC of the whole core at fixed codes: frequency, gain in dB, node common mode, vddq.
 
@@ -169,17 +178,7 @@ def ac_response(s, gm_code, q_code, name=None, points=20, edge_points=141, nodes
                    for k in (1, 2, 3) for n in (1, 2)]
     deck = "\n".join([
         f"* palm_core ac at gm_code {gm_code} q_code {q_code}",
-        s.includes(),
-        ".option method=gear reltol=1e-4",
-        core_static(s, gm_code, q_code),
-        norton(),
-        start_point(s, gm_code, q_code),
-        ".control",
-        "op",
-        f"wrnodev {s.folder / 'operating_point.raw'}",
-        "let cm1 = (v(xdut.xsection1.n1p) + v(xdut.xsection1.n1n)) / 2",
-        "let vq = v(xdut.vddq)",
-        "let vd = v(xdut.vdd)",
+        *core_operating_point(s, gm_code, q_code),
         "print cm1 vq vd",
         f"ac dec {points} {fp / 100:g} {fp * 20:g}",
         f"wrdata {wide} " + " ".join(probes),
@@ -270,17 +269,7 @@ def operating_point(s, gm_code, q_code, name=None, enable=1):
     name = name or f"op_g{gm_code}_q{q_code}"
     deck = "\n".join([
         f"* palm_core operating point at gm_code {gm_code} q_code {q_code}",
-        s.includes(),
-        ".option method=gear reltol=1e-4",
-        core_static(s, gm_code, q_code, enable),
-        norton(),
-        start_point(s, gm_code, q_code),
-        ".control",
-        "op",
-        f"wrnodev {s.folder / 'operating_point.raw'}",
-        "let cm1 = (v(xdut.xsection1.n1p) + v(xdut.xsection1.n1n)) / 2",
-        "let vq = v(xdut.vddq)",
-        "let vd = v(xdut.vdd)",
+        *core_operating_point(s, gm_code, q_code, enable),
         "let vref_pin = v(vref)",
         "let vref_ua = -i(vvref) * 1e6",
         "let vddh_ma = -i(vvddh) * 1e3",
@@ -293,3 +282,17 @@ def operating_point(s, gm_code, q_code, name=None, enable=1):
         if key not in values:
             raise spice.SimulationError(f"{name}: no {key} printed")
     return values
+
+
+def bench_codes(name, range_5m, description):
+    """Command line, corner and trimmed codes shared by the transient benches."""
+    import argparse
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--codes", type=int, nargs=2, help="skip the trim (development only)")
+    arguments = parser.parse_args()
+    s = setup(name, arguments.corner, range_5m=range_5m)
+    if arguments.codes:
+        return s, arguments.codes[0], arguments.codes[1]
+    result = trimmed(s)
+    return s, result["gm_code"], result["q_code"]

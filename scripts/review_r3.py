@@ -36,7 +36,6 @@ def sweep(corner):
         "  echo gm_point = $&gm",
         "end",
         ".endc", ".end", ""])
-    log = s.folder / "r3.log"
     s.run(deck, "r3")
     values = [float(line.split("=")[1]) for line in (s.folder / "r3.log").read_text().splitlines()
               if line.startswith("gm_point")]

@@ -14,3 +14,8 @@ spread of section 1's Q between corners (6.8 at ff_hot, 9.8 at tt, about 14 at s
 equal rails) is larger than the node conductances account for, which points at the
 integrators' excess phase. Shorter unit inverters (L 0.5u) or a larger skew with more damping
 on vdd are the next candidates.
+
+Tried on section 1 alone and not taken (not counted as attempts at the row): cells at
+L 0.5u with the same W/L gave Q 4.25, 6.28 and 9.63 at ff_hot, tt and ss_cold at equal
+rails of 1.13 V, and a cross pair 10% wider gave 11.0, 22.7 and about 106, so both widen
+the spread between corners.
