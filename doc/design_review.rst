@@ -26,19 +26,19 @@ First review
        (palm/synthesis.py, ``design``), for 200 mV peak-to-peak output anywhere in the
        passband.
      - ``python3 scripts/review_r1.py`` (trim, then transients at 0.5 fp and 0.9 fp at
-       full output, tt): R1_RESULT
+       full output, tt): every node stays at or below its design swing (largest ratio 1.07, section 3 node 2 at 0.9 fp), with HD3 of -59.8 dBc at 0.5 fp and -61.0 dBc at 0.9 fp (runs/review/r1_node_swing.md).
    * - R2
      - medium
      - Two 40 uA DAC strings and the OTA bias dropped 40 mV in the 1 kohm reference source,
        so code 31 gave 1.26 V.
      - Strings of 0.96 Mohm, OTA bias of 0.65 uA mirrored up from the reference.
      - ``python3 scripts/review_rails.py r2`` (rails at codes 0 and 31 with the 1 kohm
-       source, tt, ss_cold, ff_hot): R2_RESULT
+       source, tt, ss_cold, ff_hot): code 31 gives 1.2955 V at tt, 1.2959 V at ss_cold and 1.2949 V at ff_hot, with 4.16, 3.69 and 4.73 uA drawn from the reference pin (runs/review/r2_rails.md).
    * - R3
      - medium
      - A span from 0.80 V left the low codes near threshold, with steps of 5 to 18% of gm.
      - Span 0.95 to 1.30 V in 31 steps of 11.3 mV.
-     - ``python3 scripts/review_r3.py`` (unit gm against Vdd, three corners): R3_RESULT
+     - ``python3 scripts/review_r3.py`` (unit gm against Vdd, three corners): one code moves gm by 1.7 to 3.6% at tt, 2.3 to 6.1% at ss_cold and 1.3 to 2.4% at ff_hot (runs/review/r3_unit_gm.md). The trim lands on gm_code 18 at tt and 25 at ss_cold; at ff_hot it stops before a gm_code is final (see the pending list).
    * - R4
      - medium
      - With q_code far below gm_code the quad's common-mode conductance falls under that of
@@ -47,7 +47,7 @@ First review
        1/4); the trim keeps q_code within 8 codes of gm_code and rejects a code whose
        section 1 common mode leaves Vddq/2 +- 50 mV.
      - ``python3 scripts/review_rails.py r4`` (q_code 0 to 31 at gm_code 16, tt):
-       R4_RESULT; tests/test_trim.py rejects a code outside the window.
+       section 1 common mode less Vddq/2 runs from +36 mV at q_code 0 to -10 mV at q_code 31, inside the window at every code, with no latch (runs/review/r4_q_sweep.md).; tests/test_trim.py rejects a code outside the window.
    * - R5
      - high
      - A Q trim bisecting on ripple walks to an end of the span.
@@ -61,12 +61,12 @@ First review
        phase margin.
      - A 100 uA bleed on each rail, decoupling of 0.1 pF per unit load (38 pF on vdd,
        17 pF on vddq), and a nulling resistor in the Miller path.
-     - regloop at codes 0, 16 and 31, every corner, in CI: R6_RESULT
+     - regloop at codes 0, 16 and 31, every corner, in CI: worst phase margin 90.5 degrees on vdd and 92.2 degrees on vddq (ss_cold), crossovers 1.7 to 4.2 MHz, vddh current 0.81 to 5.77 mA from code 0 to 31 (regloop, all corners). A step of gm_code from 0 to 1 at ss_cold moves vdd by 11.27 mV with no overshoot (``python3 scripts/review_r6_step.py``, runs/review/r6_code_step.md).
    * - R7
      - medium
      - Pass device, OTA second stage and level shifter saw 3.6 V at vddh = 3.6 V.
      - Every node that swings from vss to vddh is split across two stacked sg13_hv devices.
-     - Regulator enable transient at ff_hot (scripts/dev_rails.py): R7_RESULT
+     - Regulator enable transient at ff_hot (scripts/dev_rails.py): at most 3.15 V between gate, drain and source; the drain-to-substrate junctions of four nmos cascodes reach 3.60 V while disabled, so the case is still open and listed. This run is a development script and does not run in CI.
    * - R8
      - medium
      - Codes registered one flop per bit could read as a mixture, and ready came at
@@ -104,21 +104,21 @@ Second review
      - The regulator's set point follows a current ramp on a third input device, so the
        rail approaches its target from below.
      - Row ``rail_peak`` (bench railpeak, code 29 on both rails from enable, every corner,
-       at most 1.30 V): CASE1_RESULT
+       at most 1.30 V): peak 1.2735 V at tt, 1.2739 V at ss_cold and 1.2741 V at ff_hot, met. The regulator alone reaches its final value with no overshoot at codes 0, 16 and 31 on every corner (scripts/dev_rails.py).
    * - 2
      - With the planned skew of 2.5%, a higher Vddq made the integrators lossier. A run
        of the cell with no skew confirmed it (differential output loss from 0.046 to
        0.074 of gm as Vddq rose from 0.95 to 1.30 V, tt).
      - Cross pair 7.5% wider than the diode pair, damping by transconductors on vdd.
      - Row ``q_slope`` (bench qslope, section 1's Q at vddq codes 12 and 20 with vdd at code
-       16, every corner, at least 0.5% per code): CASE2_RESULT
+       16, every corner, at least 0.5% per code): 1.85% per code at tt, 5.69% at ss_cold and 0.49% at ff_hot. The case held for the plan; ff_hot is still open and listed, with its attempt in runs/attempts.
    * - 3
      - No transistor run checked that range_5m reaches the capacitor banks through
        palm_control.
      - A whole-circuit run in the 5 MHz range with the range pin applied through
        palm_control.
      - Rows ``function_5m`` (1 MHz over 7.5 MHz, at least 40 dB) and ``function_5m_edge``
-       (5 MHz against 1 MHz within 1.0 dB): CASE3_RESULT
+       (5 MHz against 1 MHz within 1.0 dB): 64.9 dB and -0.01 dB at tt, 65.3 dB and -0.21 dB at ss_cold; at ff_hot the trim stops, as in every trimmed bench there.
    * - 4
      - In the 5 MHz range ready rose 0.7 us before section 1 had rung down.
      - Ready at cycle 88 when range_5m is high.
