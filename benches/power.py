@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from palm import bench, transient  # noqa: E402
+from palm import bench, stress, transient  # noqa: E402
 
 TONE = 1e6
 ACTIVE = (3.0e-6, 4.0e-6)
@@ -26,9 +26,14 @@ def main():
     body = "\n".join([bench.supplies(s), control, transient.channel(s),
                       transient.tones((TONE, bench.FULL_SCALE_INPUT))])
     # supply currents flow out of each source's positive node, so they are negated
-    time, (vddh, vddd, vref), _ = transient.record(
+    nodes, terminals = stress.probes(stress.channel_instances())
+    nodes = [node for node in nodes if node != "0"]
+    time, signals, _ = transient.record(
         s, "power", body, IDLE[1], 1e-9,
-        probes=("-i(vvddh)", "-i(vvddd)", "-i(vvref)"))
+        probes=["-i(vvddh)", "-i(vvddd)", "-i(vvref)"] + nodes)
+    vddh, vddd, vref = signals[:3]
+    hv_peak, hv_where = stress.largest(nodes + ["0"], signals[3:] + [0.0], terminals)
+    print(f"largest sg13_hv terminal voltage at {hv_where}")
     power = s.vddh * vddh + s.vddd * vddd + bench.VREF * vref
     current = vddh + vddd + vref
 
@@ -40,7 +45,8 @@ def main():
 
     bench.emit(power_mw=1e3 * average(power, ACTIVE), pd_current_ua=1e6 * average(current, IDLE),
                vddh_ma=1e3 * average(vddh, ACTIVE), vddd_ua=1e6 * average(vddd, ACTIVE),
-               vref_ua=1e6 * average(vref, ACTIVE), gm_code=gm_code, q_code=q_code)
+               vref_ua=1e6 * average(vref, ACTIVE), hv_terminal_max_v=hv_peak,
+               gm_code=gm_code, q_code=q_code)
 
 
 if __name__ == "__main__":

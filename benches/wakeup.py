@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from palm import bench, measure, transient  # noqa: E402
+from palm import bench, measure, stress, transient  # noqa: E402
 
 TONE = 10e6          # at fp, where section 1 rings longest
 ENABLE_AT = 100e-9
@@ -25,9 +25,14 @@ def main():
         transient.channel(s),
         transient.tones((TONE, bench.FULL_SCALE_INPUT)),
     ])
-    time, (output, vdd, vddq), _ = transient.record(
+    nodes, terminals = stress.probes(stress.channel_instances())
+    nodes = [node for node in nodes if node != "0"]
+    time, signals, _ = transient.record(
         s, "wakeup", body, RECORD, 1e-9,
-        probes=("v(outp)-v(outn)", "v(xdut.xcore.vdd)", "v(xdut.xcore.vddq)"))
+        probes=["v(outp)-v(outn)", "v(xdut.xcore.vdd)", "v(xdut.xcore.vddq)"] + nodes)
+    output, vdd, vddq = signals[:3]
+    hv_peak, hv_where = stress.largest(nodes + ["0"], signals[3:] + [0.0], terminals)
+    print(f"largest sg13_hv terminal voltage at {hv_where}")
 
     settled = time >= RECORD - REFERENCE - 5e-9
     reference = measure.tone_amplitude(time[settled], output[settled], TONE,
@@ -38,7 +43,8 @@ def main():
     peak = max(float(rail[time >= ENABLE_AT].max() - np.mean(rail[settled])) for rail in (vdd, vddq))
     bench.emit(wakeup_us=1e6 * wakeup, rails_settled_us=1e6 * rails,
                rail_overshoot_mv=1e3 * peak, rail_peak_v=float(max(vdd.max(), vddq.max())),
-               reference_mv=1e3 * reference, gm_code=gm_code, q_code=q_code)
+               reference_mv=1e3 * reference, hv_terminal_max_v=hv_peak,
+               gm_code=gm_code, q_code=q_code)
 
 
 if __name__ == "__main__":

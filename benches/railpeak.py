@@ -1,0 +1,42 @@
+#!/usr/bin/env python3
+"""Both rails from enable at gm and q code 29, the highest usable code."""
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from palm import bench, transient  # noqa: E402
+
+CODE = 29
+ENABLE_AT = 100e-9
+RECORD = 1.5e-6
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=None)
+    arguments = parser.parse_args()
+    s = bench.setup("railpeak", arguments.corner, range_5m=0)
+
+    # integrators held and the rails off until reg_en rises, as palm_control drives them
+    body = bench.core_static(s, CODE, CODE, enable=0)
+    body = body.replace(f"vreg_en reg_en_s 0 0.0",
+                        f"vreg_en reg_en_s 0 pwl(0 0 {ENABLE_AT:g} 0 {ENABLE_AT + 1e-9:g} {s.vddd})")
+    body = body.replace("vint_rst int_rst_s 0 0", f"vint_rst int_rst_s 0 {s.vddd}")
+    if "pwl" not in body:
+        raise SystemExit("the enable source was not found in the core's control lines")
+    body += "\n" + bench.norton()
+    time, (vdd, vddq), _ = transient.record(s, "railpeak", body, RECORD, 1e-9,
+                                             probes=("v(xdut.vdd)", "v(xdut.vddq)"))
+    after = time >= ENABLE_AT
+    final = time >= RECORD - 0.2e-6
+    bench.emit(rail_peak_v=float(max(vdd[after].max(), vddq[after].max())),
+               rail_vdd_final_v=float(np.mean(vdd[final])),
+               rail_vddq_final_v=float(np.mean(vddq[final])))
+
+
+if __name__ == "__main__":
+    main()
