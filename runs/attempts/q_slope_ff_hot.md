@@ -19,3 +19,14 @@ Tried on section 1 alone and not taken (not counted as attempts at the row): cel
 L 0.5u with the same W/L gave Q 4.25, 6.28 and 9.63 at ff_hot, tt and ss_cold at equal
 rails of 1.13 V, and a cross pair 10% wider gave 11.0, 22.7 and about 106, so both widen
 the spread between corners.
+
+Analysis after attempt 1 (section 1 alone, equal rails of 1.13 V): node 1's differential
+conductance at 10 MHz, damping included, is 1.084, 1.197 and 0.990 units of gm at tt,
+ff_hot and ss_cold, and one transconductor lags by 7.1 to 8.7 mrad at 10 MHz. With losses
+G1 on node 1 and G2 on node 2, Q = rho gA / (gQ + delta (n1 + rho^2 gA)), where delta is
+the net output loss of one transconductor over its gm and n1 the outputs on node 1. Node 2
+carries only gB's quad but weighs rho^2 gA = 12.9 units, so the gB cell's own loss (-0.67,
++0.29 and -1.22 uS per side) explains most of the spread. The relative sensitivity is about
+(2Q + 1) delta whatever rho, so the spread can only be covered by more Vddq authority. A
+wider cross pair on every quad with whole extra damping units to re-centre it, or a larger
+gB with a damping unit on node 2, are the candidates for attempt 2.
