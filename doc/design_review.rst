@@ -66,7 +66,13 @@ First review
      - medium
      - Pass device, OTA second stage and level shifter saw 3.6 V at vddh = 3.6 V.
      - Every node that swings from vss to vddh is split across two stacked sg13_hv devices.
-     - Regulator enable transient at ff_hot (scripts/dev_rails.py): at most 3.15 V between gate, drain and source; the drain-to-substrate junctions of four nmos cascodes reach 3.60 V while disabled, so the case is still open and listed. This run is a development script and does not run in CI.
+     - The power and wakeup benches print the largest voltage between any two terminals of
+       every sg13_hv device in both rails (palm/stress.py): 3.30 V at tt and 3.00 V at ss_cold,
+       across the drain-to-bulk junction of the level shifter's nmos cascode while disabled.
+       At ff_hot both benches stop in the trim; the regulator's own enable transient there
+       (scripts/dev_rails.py, a development script outside CI) gives 3.15 V between gate,
+       drain and source and 3.60 V from the drains of four nmos cascodes to the substrate.
+       The case is still open and listed.
    * - R8
      - medium
      - Codes registered one flop per bit could read as a mixture, and ready came at
@@ -118,7 +124,7 @@ Second review
      - A whole-circuit run in the 5 MHz range with the range pin applied through
        palm_control.
      - Rows ``function_5m`` (1 MHz over 7.5 MHz, at least 40 dB) and ``function_5m_edge``
-       (5 MHz against 1 MHz within 1.0 dB): 64.9 dB and -0.01 dB at tt, 65.3 dB and -0.21 dB at ss_cold; at ff_hot the trim stops, as in every trimmed bench there.
+       (5 MHz against 1 MHz within 1.0 dB): 64.8 dB and +0.08 dB at tt, 65.3 dB and -0.21 dB at ss_cold (CI run); at ff_hot the trim stops, as in every trimmed bench there.
    * - 4
      - In the 5 MHz range ready rose 0.7 us before section 1 had rung down.
      - Ready at cycle 88 when range_5m is high.

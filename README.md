@@ -25,25 +25,27 @@ from power-down and holds the tuning codes.
 ## Results
 
 Figures are from the schematic (transistors, no extracted layout) and come from the
-project's benches run by `signoff sim signoff/palm.toml BENCH --corner CORNER`; `signoff run`
-in CI makes the same runs. Each trimmed bench runs its own trim at its corner and range.
+project's benches in the CI run of `signoff run signoff/palm.toml` (`.ci/run`, 1126 s). Each trimmed bench runs its own trim at its corner and range.
 At ff_hot the trim cannot reach section 1's Q, so every trimmed bench stops there (see
 Open items). A dash marks a figure that no run has made.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | function, 1 MHz over 15 MHz | at least 40 dB | 61.8 | 63.4 | - | function |
-| function_5m, 1 MHz over 7.5 MHz | at least 40 dB | 64.9 | 65.3 | - | function_5m |
+| function_5m, 1 MHz over 7.5 MHz | at least 40 dB | 64.8 | 65.3 | - | function_5m |
+| function_5m_edge, 5 MHz against 1 MHz | -1.0 to 1.0 dB | +0.08 | -0.21 | - | function_5m |
 | cutoff over synthesised, 10 / 5 MHz | 0.94 to 1.06 | 1.001 / 1.014 | 1.011 / 1.005 | - | response |
 | cutoff before trim, 10 / 5 MHz | printed | 0.979 / 0.987 | 0.752 / 0.745 | - | response |
 | ripple, 10 / 5 MHz | at most 1.0 dB | 0.91 / 0.76 | 1.12 / 0.79 | - | response |
 | stopband 1.5 to 10 fp, 10 / 5 MHz | at least 40 dB | 61.3 / 60.2 | 62.3 / 61.0 | - | response |
 | stopband, 10 mismatch samples each range | at least 40 dB | 59.4 to 62.1 (15 of 20 trimmed) | | | response |
-| HD3, 1 MHz at 200 mV pp | at most -35 dBc | -61.8 | -67.7 | - | hd3 |
+| HD3, 1 MHz at 200 mV pp | at most -35 dBc | -61.9 | -67.7 | - | hd3 |
 | wake-up | at most 2.0 us | 1.70 | 1.59 | - | wakeup |
 | rails within 16 mV | at most 1.0 us | 0.57 | 0.79 | - | wakeup |
 | phase margin, vdd / vddq | at least 50 deg | 93.6 / 95.2 | 90.5 / 92.2 | 93.7 / 95.2 | regloop |
-| power, 10 MHz range | at most 12 mW | 10.70 | | | power |
+| power, 10 MHz range | at most 12 mW | 10.65 | | | power |
+| current with enable low (stretch) | at most 2 uA at ff_hot | 0.013 | | - | power |
+| largest sg13_hv terminal voltage (review R7) | 3.3 V | 3.30 | 3.00 | - | power, wakeup |
 | rail peak at code 29 | at most 1.30 V | 1.2735 | 1.2739 | 1.2741 | railpeak |
 | section 1 Q rise per q_code | at least 0.5% | 1.85 | 5.69 | 0.49 | qslope |
 
