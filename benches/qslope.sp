@@ -1,4 +1,5 @@
 * qslope: section 1's Q against vddq, four codes either side of code 16
+.include $ROOT/spice/capacitors.spice
 .include $ROOT/spice/section1.spice
 
 .param rail = '0.95+16*0.35/31'

@@ -9,7 +9,8 @@ import numpy as np
 from palm import spice
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ("section1", "section2", "section3", "palm_core", "palm_logic", "palm_channel")
+BLOCKS = ("capacitors", "section1", "section2", "section3", "palm_core", "palm_logic",
+          "palm_channel")
 CELLS = ("transconductor", "current_mirror", "inverter_stage", "string_dac", "regulator")
 
 # plain runs outside signoff use the same corners as the locked limits

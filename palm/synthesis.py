@@ -32,6 +32,19 @@ C_IN_UNIT = 9e-15
 C_OUT_UNIT = 12e-15
 C_MIRROR_OUT = 8e-15
 
+# unit capacitor: cap_cmim of 5.72 um square, 50.0 fF at tt in a one-device ac run
+UNIT_CAP = 50.0e-15
+UNIT_CAP_SIDE = "5.72u"
+
+# C1 scaling of each section, C2 by its inverse, from the first-cut runs of each section on
+# ideal rails at tt: the mirror's output conductance and the integrators' excess phase move Q
+Q_CORRECTION = (0.973, 1.0567, 1.1053)
+
+# per side: wire estimate, reset gates, and bank switch junction per pF of bank
+NODE_EXTRA = 22e-15
+SWITCH_UM_PER_PF = 8.0
+SWITCH_JUNCTION_PER_UM = 0.5e-15
+
 # the counts that spice/section1..3 carry, section 1 first as the architecture orders them;
 # section 3 has no c1, its zeros lie so far out that the residual s term is harmless
 NETLISTED = (
@@ -432,6 +445,42 @@ def design(fp=FP, g_u=G_UNIT, g_load=None, c_in_unit=C_IN_UNIT, c_out_unit=C_OUT
                        "input_current": input_current * g_u},
         "units": units, "supply_current": units * UNIT_CURRENT,
         "warnings": warnings}
+
+
+def unit_capacitors(g_u=71e-6, fp=FP, c_in_unit=23e-15, c_out_unit=56e-15,
+                    c_mirror_out=4.4e-15):
+    """Whole unit capacitors for each node of the netlisted sections, main array and bank.
+
+    The main array is the node's capacitance less its device, wire and switch load; the bank
+    equals the whole node, so that closing its switch halves the section's frequency.
+    """
+    result = design(fp=fp, g_u=g_u, counts=NETLISTED, c_in_unit=c_in_unit,
+                    c_out_unit=c_out_unit, c_mirror_out=c_mirror_out)
+    nodes = {}
+    for index, section in enumerate(result["sections"]):
+        k = Q_CORRECTION[index]
+        cap = section["capacitance"]
+        total1, total2 = cap["c1_total"] * k, cap["c2_total"] / k
+        load1, load2 = (parasitic + NODE_EXTRA + SWITCH_JUNCTION_PER_UM * SWITCH_UM_PER_PF * total * 1e12
+                        for parasitic, total in ((cap["c1_parasitic"], total1),
+                                                 (cap["c2_parasitic"], total2)))
+
+        # node 2 is rounded first; node 1 then keeps C1 C2, and so f0, in each range,
+        # leaving the small Q error to q_code
+        main2 = round((total2 - load2) / UNIT_CAP)
+        bank2 = round(total2 / UNIT_CAP)
+        node2 = main2 * UNIT_CAP + load2
+        main1 = round((total1 * total2 / node2 - load1) / UNIT_CAP)
+        node1 = main1 * UNIT_CAP + load1
+        bank1 = round((4 * total1 * total2 / (node2 + bank2 * UNIT_CAP) - node1) / UNIT_CAP)
+        for node, main, bank, total, load, actual, doubled in (
+                ("node1", main1, bank1, total1, load1, node1, node1 + bank1 * UNIT_CAP),
+                ("node2", main2, bank2, total2, load2, node2, node2 + bank2 * UNIT_CAP)):
+            nodes[f"{section['name']}_{node}"] = {
+                "total": total, "load": load, "main": main, "bank": bank,
+                "main_error": actual / total - 1, "bank_error": doubled / (2 * total) - 1,
+                "switch_um": round(SWITCH_UM_PER_PF * total * 1e12, 1)}
+    return nodes
 
 
 def report(result):

@@ -31,26 +31,26 @@ xc2c n2p n2n outp outn vdd vddq vss transconductor
 xc2d n2p n2n outp outn vdd vddq vss transconductor
 xc2e n2p n2n outp outn vdd vddq vss transconductor
 
-* node 1: 10.36 pF per side in all, less 0.60 pF of device and wire load
-xcap1p n1p vss cap_cmim w=80.54u l=80.54u
-xcap1n n1n vss cap_cmim w=80.54u l=80.54u
+* node 1: 10.361 pF per side in all, 192 unit capacitors on 0.62 pF of device and wire load
+xcap1p n1p vss section1_node1_main
+xcap1n n1n vss section1_node1_main
 cwire1p n1p vss 20f
 cwire1n n1n vss 20f
 
-* node 2: 0.847 pF per side in all, less 0.36 pF of device and wire load
-xcap2p n2p vss cap_cmim w=18.05u l=18.05u
-xcap2n n2n vss cap_cmim w=18.05u l=18.05u
+* node 2: 0.847 pF per side in all, 10 unit capacitors on 0.36 pF of device and wire load
+xcap2p n2p vss section1_node2_main
+xcap2n n2n vss section1_node2_main
 cwire2p n2p vss 20f
 cwire2n n2n vss 20f
 
-* 5 MHz banks: each equals its node's total capacitance
+* 5 MHz banks: node 2's doubles its node, node 1's is set so that f0 halves exactly
 * switch width 8 um per pF keeps the bank's series RC equal on every node
-xbank1p n1p bank1p cap_cmim w=83.00u l=83.00u
-xbank1n n1n bank1n cap_cmim w=83.00u l=83.00u
+xbank1p n1p bank1p section1_node1_bank
+xbank1n n1n bank1n section1_node1_bank
 xswitch1p bank1p bank_en vss vss sg13_lv_nmos w=83u l=0.13u ng=8
 xswitch1n bank1n bank_en vss vss sg13_lv_nmos w=83u l=0.13u ng=8
-xbank2p n2p bank2p cap_cmim w=23.73u l=23.73u
-xbank2n n2n bank2n cap_cmim w=23.73u l=23.73u
+xbank2p n2p bank2p section1_node2_bank
+xbank2n n2n bank2n section1_node2_bank
 xswitch2p bank2p bank_en vss vss sg13_lv_nmos w=6.8u l=0.13u ng=1
 xswitch2n bank2n bank_en vss vss sg13_lv_nmos w=6.8u l=0.13u ng=1
 

@@ -28,25 +28,25 @@ xc2c n2p n2n outp outn vdd vddq vss transconductor
 xc2d n2p n2n outp outn vdd vddq vss transconductor
 xc2e n2p n2n outp outn vdd vddq vss transconductor
 
-* node 1: 6.39 pF per side in all, less 0.49 pF of device and wire load
-xcap1p n1p vss cap_cmim w=62.60u l=62.60u
-xcap1n n1n vss cap_cmim w=62.60u l=62.60u
+* node 1: 6.386 pF per side in all, 118 unit capacitors on 0.49 pF of device and wire load
+xcap1p n1p vss section2_node1_main
+xcap1n n1n vss section2_node1_main
 cwire1p n1p vss 20f
 cwire1n n1n vss 20f
 
-* node 2: 0.867 pF per side in all, less 0.27 pF of device and wire load
-xcap2p n2p vss cap_cmim w=20.00u l=20.00u
-xcap2n n2n vss cap_cmim w=20.00u l=20.00u
+* node 2: 0.867 pF per side in all, 12 unit capacitors on 0.27 pF of device and wire load
+xcap2p n2p vss section2_node2_main
+xcap2n n2n vss section2_node2_main
 cwire2p n2p vss 20f
 cwire2n n2n vss 20f
 
-* 5 MHz banks, switches 8 um per pF as in section1
-xbank1p n1p bank1p cap_cmim w=65.20u l=65.20u
-xbank1n n1n bank1n cap_cmim w=65.20u l=65.20u
+* 5 MHz banks and switches as in section1
+xbank1p n1p bank1p section2_node1_bank
+xbank1n n1n bank1n section2_node1_bank
 xswitch1p bank1p bank_en vss vss sg13_lv_nmos w=51u l=0.13u ng=4
 xswitch1n bank1n bank_en vss vss sg13_lv_nmos w=51u l=0.13u ng=4
-xbank2p n2p bank2p cap_cmim w=24.00u l=24.00u
-xbank2n n2n bank2n cap_cmim w=24.00u l=24.00u
+xbank2p n2p bank2p section2_node2_bank
+xbank2n n2n bank2n section2_node2_bank
 xswitch2p bank2p bank_en vss vss sg13_lv_nmos w=6.9u l=0.13u ng=1
 xswitch2n bank2n bank_en vss vss sg13_lv_nmos w=6.9u l=0.13u ng=1
 

@@ -26,25 +26,25 @@ xc2d n2p n2n outp outn vdd vddq vss transconductor
 xc2e n2p n2n outp outn vdd vddq vss transconductor
 xc2f n2p n2n outp outn vdd vddq vss transconductor
 
-* node 1: 3.73 pF per side in all, less 0.34 pF of device and wire load
-xcap1p n1p vss cap_cmim w=47.48u l=47.48u
-xcap1n n1n vss cap_cmim w=47.48u l=47.48u
+* node 1: 3.734 pF per side in all, 68 unit capacitors on 0.34 pF of device and wire load
+xcap1p n1p vss section3_node1_main
+xcap1n n1n vss section3_node1_main
 cwire1p n1p vss 20f
 cwire1n n1n vss 20f
 
-* node 2: 1.55 pF per side in all, less 0.25 pF of device and wire load
-xcap2p n2p vss cap_cmim w=29.39u l=29.39u
-xcap2n n2n vss cap_cmim w=29.39u l=29.39u
+* node 2: 1.545 pF per side in all, 26 unit capacitors on 0.25 pF of device and wire load
+xcap2p n2p vss section3_node2_main
+xcap2n n2n vss section3_node2_main
 cwire2p n2p vss 20f
 cwire2n n2n vss 20f
 
-* 5 MHz banks, switches 8 um per pF as in section1
-xbank1p n1p bank1p cap_cmim w=49.83u l=49.83u
-xbank1n n1n bank1n cap_cmim w=49.83u l=49.83u
+* 5 MHz banks and switches as in section1
+xbank1p n1p bank1p section3_node1_bank
+xbank1n n1n bank1n section3_node1_bank
 xswitch1p bank1p bank_en vss vss sg13_lv_nmos w=29.9u l=0.13u ng=2
 xswitch1n bank1n bank_en vss vss sg13_lv_nmos w=29.9u l=0.13u ng=2
-xbank2p n2p bank2p cap_cmim w=32.05u l=32.05u
-xbank2n n2n bank2n cap_cmim w=32.05u l=32.05u
+xbank2p n2p bank2p section3_node2_bank
+xbank2n n2n bank2n section3_node2_bank
 xswitch2p bank2p bank_en vss vss sg13_lv_nmos w=12.4u l=0.13u ng=1
 xswitch2n bank2n bank_en vss vss sg13_lv_nmos w=12.4u l=0.13u ng=1
 

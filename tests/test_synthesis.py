@@ -231,3 +231,21 @@ def test_netlisted_design_holds_the_prototype():
     for section in result["sections"]:
         assert abs(section["errors"]["f0"]) < 1e-9 and abs(section["errors"]["q"]) < 1e-9
         assert abs(section["errors"]["fz"]) <= section["fz_tolerance"]
+
+
+def test_capacitor_arrays_match_their_generator(tmp_path):
+    import subprocess
+    import sys
+    root = Path(__file__).resolve().parent.parent
+    out = tmp_path / "capacitors.spice"
+    subprocess.run([sys.executable, str(root / "scripts" / "gen_capacitors.py"), str(out)], check=True)
+    assert out.read_text() == (root / "spice" / "capacitors.spice").read_text()
+
+
+def test_unit_capacitors_keep_each_section_frequency():
+    nodes = synthesis.unit_capacitors()
+    for k in (1, 2, 3):
+        one, two = nodes[f"section{k}_node1"], nodes[f"section{k}_node2"]
+        for key in ("main_error", "bank_error"):
+            assert abs((1 + one[key]) * (1 + two[key]) - 1) < 0.004
+        assert one["main"] >= 1 and two["main"] >= 1
