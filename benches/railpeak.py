@@ -28,7 +28,11 @@ def main():
     body = body.replace("vint_rst int_rst_s 0 0", f"vint_rst int_rst_s 0 {s.vddd}")
     if "pwl" not in body:
         raise SystemExit("the enable source was not found in the core's control lines")
+    # with enable low the rails sit at vss and the open strings hold both taps at vref; ss_cold's
+    # cold operating point fails without this start
     body += "\n" + bench.norton()
+    body += (f"\n.nodeset v(xdut.vdd)=0 v(xdut.vddq)=0 v(xdut.tap_gm)={bench.VREF} "
+             f"v(xdut.tap_q)={bench.VREF}")
     time, (vdd, vddq), _ = transient.record(s, "railpeak", body, RECORD, 1e-9,
                                              probes=("v(xdut.vdd)", "v(xdut.vddq)"))
     after = time >= ENABLE_AT

@@ -38,7 +38,7 @@ First review
      - medium
      - A span from 0.80 V left the low codes near threshold, with steps of 5 to 18% of gm.
      - Span 0.95 to 1.30 V in 31 steps of 11.3 mV.
-     - ``python3 scripts/review_r3.py`` (unit gm against Vdd, three corners): one code moves gm by 1.7 to 3.6% at tt, 2.3 to 6.1% at ss_cold and 1.3 to 2.4% at ff_hot (runs/review/r3_unit_gm.md). The trim lands on gm_code 18 at tt and 25 at ss_cold; at ff_hot it stops before a gm_code is final (see the pending list).
+     - ``python3 scripts/review_r3.py`` (unit gm against Vdd, three corners): one code moves gm by 1.7 to 3.6% at tt, 2.3 to 6.1% at ss_cold and 1.3 to 2.4% at ff_hot (runs/review/r3_unit_gm.md). The trim lands on gm_code 19 at tt and 25 at ss_cold; at ff_hot it stops before a gm_code is final (see the pending list).
    * - R4
      - medium
      - With q_code far below gm_code the quad's common-mode conductance falls under that of
@@ -117,14 +117,14 @@ Second review
        0.074 of gm as Vddq rose from 0.95 to 1.30 V, tt).
      - Cross pair 7.5% wider than the diode pair, damping by transconductors on vdd.
      - Row ``q_slope`` (bench qslope, section 1's Q at vddq codes 12 and 20 with vdd at code
-       16, every corner, at least 0.5% per code): 1.85% per code at tt, 5.69% at ss_cold and 0.49% at ff_hot. The case held for the plan; ff_hot is still open and listed, with its attempt in runs/attempts.
+       16, every corner, at least 0.5% per code): 1.82% per code at tt, 5.51% at ss_cold and 0.48% at ff_hot (CI run). The case held for the plan; ff_hot is still open and listed, with its attempt in runs/attempts.
    * - 3
      - No transistor run checked that range_5m reaches the capacitor banks through
        palm_control.
      - A whole-circuit run in the 5 MHz range with the range pin applied through
        palm_control.
      - Rows ``function_5m`` (1 MHz over 7.5 MHz, at least 40 dB) and ``function_5m_edge``
-       (5 MHz against 1 MHz within 1.0 dB): 64.8 dB and +0.08 dB at tt, 65.3 dB and -0.21 dB at ss_cold (CI run); at ff_hot the trim stops, as in every trimmed bench there.
+       (5 MHz against 1 MHz within 1.0 dB): 64.6 dB and +0.13 dB at tt, 65.4 dB and -0.12 dB at ss_cold (CI run); at ff_hot the trim stops, as in every trimmed bench there.
    * - 4
      - In the 5 MHz range ready rose 0.7 us before section 1 had rung down.
      - Ready at cycle 88 when range_5m is high.

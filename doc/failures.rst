@@ -51,7 +51,7 @@ The trim finds no q_code for section 1 at ff_hot
 At ff_hot the q figure stays near -2 dB up to the top of the q window (q_code 20 with
 gm_code 12), so every trimmed bench stops there with TrimError. Section 1 alone on ideal
 rails at code 16 gives Q = 6.8 at ff_hot, 9.8 at tt and about 14 at ss_cold, and q_code
-moves it by 0.49%, 1.85% and 5.69% per step (bench qslope). The DC output conductances of
+moves it by 0.48%, 1.82% and 5.51% per step (bench qslope, CI run). The DC output conductances of
 the cells on node 1 account for about a third of that spread. Mirror devices at L 2u
 (attempt 1) moved ff_hot from 6.7 to 6.9. Cells at L 0.5u and a wider cross pair were
 tried on section 1 alone and widened the spread, so neither was taken. This failure is
@@ -61,5 +61,5 @@ Ripple at ss_cold
 -----------------
 
 At ss_cold one q_code step moves section 1's Q by 5.7%, and the trimmed response in the
-10 MHz range shows 1.12 dB of ripple against the 1.0 dB limit (response bench, ss_cold). It
+10 MHz range shows 1.13 dB of ripple against the 1.0 dB limit (response bench, ss_cold). It
 is still open.

@@ -25,39 +25,39 @@ from power-down and holds the tuning codes.
 ## Results
 
 Figures are from the schematic (transistors, no extracted layout) and come from the
-project's benches in the CI run of `signoff run signoff/palm.toml` (`.ci/run`, 1126 s). Each trimmed bench runs its own trim at its corner and range.
+project's benches in the CI run of `signoff run signoff/palm.toml` (`.ci/run`). Each trimmed bench runs its own trim at its corner and range.
 At ff_hot the trim cannot reach section 1's Q, so every trimmed bench stops there (see
 Open items). A dash marks a figure that no run has made.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function, 1 MHz over 15 MHz | at least 40 dB | 61.8 | 63.4 | - | function |
-| function_5m, 1 MHz over 7.5 MHz | at least 40 dB | 64.8 | 65.3 | - | function_5m |
-| function_5m_edge, 5 MHz against 1 MHz | -1.0 to 1.0 dB | +0.08 | -0.21 | - | function_5m |
-| cutoff over synthesised, 10 / 5 MHz | 0.94 to 1.06 | 1.001 / 1.014 | 1.011 / 1.005 | - | response |
-| cutoff before trim, 10 / 5 MHz | printed | 0.979 / 0.987 | 0.752 / 0.745 | - | response |
-| ripple, 10 / 5 MHz | at most 1.0 dB | 0.91 / 0.76 | 1.12 / 0.79 | - | response |
-| stopband 1.5 to 10 fp, 10 / 5 MHz | at least 40 dB | 61.3 / 60.2 | 62.3 / 61.0 | - | response |
-| stopband, 10 mismatch samples each range | at least 40 dB | 59.4 to 62.1 (15 of 20 trimmed) | | | response |
-| HD3, 1 MHz at 200 mV pp | at most -35 dBc | -61.9 | -67.7 | - | hd3 |
-| wake-up | at most 2.0 us | 1.70 | 1.59 | - | wakeup |
+| function, 1 MHz over 15 MHz | at least 40 dB | 63.1 | 63.2 | - | function |
+| function_5m, 1 MHz over 7.5 MHz | at least 40 dB | 64.6 | 65.4 | - | function_5m |
+| function_5m_edge, 5 MHz against 1 MHz | -1.0 to 1.0 dB | +0.13 | -0.12 | - | function_5m |
+| cutoff over synthesised, 10 / 5 MHz | 0.94 to 1.06 | 1.018 / 1.015 | 1.008 / 1.007 | - | response |
+| cutoff before trim, 10 / 5 MHz | printed | 0.980 / 0.988 | 0.755 / 0.746 | - | response |
+| ripple, 10 / 5 MHz | at most 1.0 dB | 0.87 / 0.80 | 1.13 / 0.68 | - | response |
+| stopband 1.5 to 10 fp, 10 / 5 MHz | at least 40 dB | 61.2 / 60.2 | 62.4 / 60.9 | - | response |
+| stopband, 10 mismatch samples each range | at least 40 dB | 59.6 to 62.2 (14 of 20 trimmed) | | | response |
+| HD3, 1 MHz at 200 mV pp | at most -35 dBc | -61.8 | -67.6 | - | hd3 |
+| wake-up | at most 2.0 us | 1.58 | 1.64 | - | wakeup |
 | rails within 16 mV | at most 1.0 us | 0.57 | 0.79 | - | wakeup |
 | phase margin, vdd / vddq | at least 50 deg | 93.6 / 95.2 | 90.5 / 92.2 | 93.7 / 95.2 | regloop |
-| power, 10 MHz range | at most 12 mW | 10.65 | | | power |
+| power, 10 MHz range | at most 12 mW | 11.15 | | | power |
 | current with enable low (stretch) | at most 2 uA at ff_hot | 0.013 | | - | power |
 | largest sg13_hv terminal voltage (review R7) | 3.3 V | 3.30 | 3.00 | - | power, wakeup |
 | rail peak at code 29 | at most 1.30 V | 1.2735 | 1.2739 | 1.2741 | railpeak |
-| section 1 Q rise per q_code | at least 0.5% | 1.85 | 5.69 | 0.49 | qslope |
+| section 1 Q rise per q_code | at least 0.5% | 1.82 | 5.51 | 0.48 | qslope |
 
-Trimmed codes (gm_code / q_code): 18 / 22 at tt and 25 / 18 at ss_cold in the 10 MHz range.
+Trimmed codes (gm_code / q_code) in the 10 MHz range: 19 / 24 at tt and 25 / 19 at ss_cold.
 The trimmed response at tt is in doc/response_tt.png (`make main`).
 
 ## Open items
 
 The Verilog-A model, the logic bench and flow, section 1's layout, the datasheet and the
 planted faults are not built yet. At ff_hot section 1's Q stays near 6.8 where 9.5 is
-needed and q_code moves it by only 0.49% per step, so the trim stops there, and under
-mismatch at tt 5 of 20 samples stop the same way. Ripple at ss_cold is 1.12 dB in the
+needed and q_code moves it by only 0.48% per step, so the trim stops there, and under
+mismatch at tt 6 of 20 samples stop the same way. Ripple at ss_cold is 1.13 dB in the
 10 MHz range. signoff/pending lists each of these with its figure, and doc/failures.rst
 and runs/attempts/ hold what has been tried.
 

@@ -30,3 +30,6 @@ carries only gB's quad but weighs rho^2 gA = 12.9 units, so the gB cell's own lo
 (2Q + 1) delta whatever rho, so the spread can only be covered by more Vddq authority. A
 wider cross pair on every quad with whole extra damping units to re-centre it, or a larger
 gB with a damping unit on node 2, are the candidates for attempt 2.
+
+After attempt 1 the integrating capacitors were split into 50 fF unit arrays, a change not
+aimed at this row; the CI run after it gives Q 6.63 and 6.89, 0.48% per code at ff_hot.
