@@ -27,6 +27,13 @@ def main():
     stop = SETTLED_FROM + PERIODS / PASS_TONE
     time, (output,), _ = transient.record(s, "function", body, stop, 1e-9)
     window = time >= SETTLED_FROM - 5e-9
+
+    # a dead or unreleased filter gives a ratio of two noise floors, so the passband tone
+    # must stand at least at half its expected level first
+    passed = measure.tone_amplitude(time[window], output[window], PASS_TONE, periods=PERIODS)
+    expected = 0.1 * amplitude / bench.FULL_SCALE_INPUT
+    if passed < 0.5 * expected:
+        raise SystemExit(f"passband tone {1e3 * passed:.2f} mV, expected about {1e3 * expected:.1f} mV")
     rejection = measure.rejection_db(time[window], output[window], PASS_TONE, STOP_TONE,
                                      periods=PERIODS)
     bench.emit(rejection_db=rejection, gm_code=gm_code, q_code=q_code,

@@ -28,6 +28,13 @@ def main():
     time, (output,), _ = transient.record(s, "function_5m", body, SETTLED_FROM + PERIODS / PASS_TONE,
                                           1e-9)
     window = time >= SETTLED_FROM - 5e-9
+
+    # a dead or unreleased filter gives a ratio of two noise floors, so the passband tone
+    # must stand at least at half its expected level first
+    passed = measure.tone_amplitude(time[window], output[window], PASS_TONE, periods=PERIODS)
+    expected = 0.1 * amplitude / bench.FULL_SCALE_INPUT
+    if passed < 0.5 * expected:
+        raise SystemExit(f"passband tone {1e3 * passed:.2f} mV, expected about {1e3 * expected:.1f} mV")
     t, y = time[window], output[window]
     bench.emit(rejection_db=measure.rejection_db(t, y, PASS_TONE, STOP_TONE, periods=PERIODS),
                edge_db=-measure.rejection_db(t, y, PASS_TONE, EDGE_TONE, periods=PERIODS),

@@ -30,8 +30,10 @@ def main():
     nodes = [node for node in nodes if node != "0"]
     time, signals, _ = transient.record(
         s, "power", body, IDLE[1], 1e-9,
-        probes=["-i(vvddh)", "-i(vvddd)", "-i(vvref)"] + nodes)
-    vddh, vddd, vref = signals[:3]
+        probes=["-i(vvddh)", "-i(vvddd)", "-i(vvref)", "v(xdut.xcore.vdd)",
+                "v(xdut.xcore.vddq)"] + nodes)
+    vddh, vddd, vref, rail_vdd, rail_vddq = signals[:5]
+    signals = signals[:3] + signals[5:]
     hv_peak, hv_where = stress.largest(nodes + ["0"], signals[3:] + [0.0], terminals)
     print(f"largest sg13_hv terminal voltage at {hv_where}")
     power = s.vddh * vddh + s.vddd * vddd + bench.VREF * vref
@@ -42,6 +44,14 @@ def main():
         if mask.sum() < 10:
             raise ValueError(f"window {window} holds too few points")
         return float(np.trapezoid(values[mask], time[mask]) / (time[mask][-1] - time[mask][0]))
+
+    # a filter that never woke would meet the power limit, so its rails are checked first
+    active = (time >= ACTIVE[0]) & (time <= ACTIVE[1])
+    for name, rail, code in (("vdd", rail_vdd, gm_code), ("vddq", rail_vddq, q_code)):
+        level = float(np.mean(rail[active]))
+        if abs(level - bench.rail_voltage(code)) > 0.02:
+            raise SystemExit(f"{name} at {level:.4f} V in the active window, not near "
+                             f"{bench.rail_voltage(code):.4f} V for code {code}")
 
     bench.emit(power_mw=1e3 * average(power, ACTIVE), pd_current_ua=1e6 * average(current, IDLE),
                vddh_ma=1e3 * average(vddh, ACTIVE), vddd_ua=1e6 * average(vddd, ACTIVE),

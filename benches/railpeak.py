@@ -37,6 +37,13 @@ def main():
                                              probes=("v(xdut.vdd)", "v(xdut.vddq)"))
     after = time >= ENABLE_AT
     final = time >= RECORD - 0.2e-6
+
+    # a rail that never comes up would meet the limit, so both must reach their code first
+    target = bench.rail_voltage(CODE)
+    for name, rail in (("vdd", vdd), ("vddq", vddq)):
+        if abs(float(np.mean(rail[final])) - target) > 0.02:
+            raise SystemExit(f"{name} settles at {float(np.mean(rail[final])):.4f} V, "
+                             f"not near {target:.4f} V for code {CODE}")
     bench.emit(rail_peak_v=float(max(vdd[after].max(), vddq[after].max())),
                rail_vdd_final_v=float(np.mean(vdd[final])),
                rail_vddq_final_v=float(np.mean(vddq[final])))

@@ -15,7 +15,11 @@ with 16 unit outputs in sections 2 and 3 (about 1.35 uS each, 15% of their dampi
 Section 1, with a Q of 9.5, is dominated instead by the excess phase of the inverter
 integrators, which raises its Q.
 Each section's C1 was scaled by the ratio of target to simulated Q and C2 by its inverse,
-which keeps f0. The rerun gave 9.435, 2.242 and 0.705.
+which keeps f0 (``Q_CORRECTION`` in palm/synthesis.py). These first-cut figures came from
+development decks that are not kept. ``python3 scripts/section_q.py`` makes the same run on
+the committed sections and gives Q = 9.647, 2.224 and 0.699 at tt (runs/review/section_q_tt.md).
+It also shows section 3's f0 0.7% below that of sections 1 and 2 (0.9857 of target against
+0.9927 and 0.9932), outside the 0.5% matching budget. That is still open and listed.
 
 xschem leaves parameter defaults off a top-level subcircuit
 -----------------------------------------------------------
@@ -33,7 +37,7 @@ back to a transient operating point. The latches of the level shifters are the l
 cause. Each AC run of the trim then took 30 to 95 seconds and a trim over ten minutes.
 Every AC run of a bench now writes its operating point and the next one starts from it as
 a nodeset, so Newton converges directly (0.74 s against 19 s for a nine-code step in
-q_code, tt). The first run of each bench still takes the slow path.
+q_code, tt, in a development run). The first run of each bench still takes the slow path.
 
 The control logic started its sequence on reset values
 ------------------------------------------------------
@@ -63,3 +67,32 @@ Ripple at ss_cold
 At ss_cold one q_code step moves section 1's Q by 5.7%, and the trimmed response in the
 10 MHz range shows 1.13 dB of ripple against the 1.0 dB limit (response bench, ss_cold). It
 is still open.
+
+The Q figure was read off the coarse sweep
+-------------------------------------------
+
+The trim reads the gain at fp scaled by the measured cutoff. Far from the target (ss_cold,
+gm_code 16, cutoff 7.46 MHz) that point fell outside the fine sweep of 0.9 to 1.2 fp and
+was interpolated on 20 points a decade, so the Q figure jumped by a dB between neighbouring
+gm codes and the first ss_cold trim stopped. The fine sweep now covers 0.6 to 1.3 fp with
+141 points, and the ss_cold trims converge.
+
+Full-scale input was 1.8 times too large
+----------------------------------------
+
+The synthesis puts full scale at 1.95 uA into the mirror, about 2.3 uA from the Norton
+source. The function run at tt gave 90.7 mV at 1 MHz from half that, so the circuit's gain
+is about 1.8 times the synthesised one, and the wakeup and power benches drove the output
+well past 200 mV peak-to-peak. The cause of the extra gain is not found yet. The benches now
+use 1.27 uA, taken from that run, and hd3 and the R1 run scale their input to 100 mV
+themselves.
+
+Operating points of the loop and rail-peak benches
+--------------------------------------------------
+
+With the 1 GH break inductors and 1 F injection capacitors in place, the regloop operating
+point fell back to a transient one that held the sense node near 0 V, and the rail came out
+at 0 V with 13 mA from vddh. The bench now solves the closed loop first, with a 1 pH break
+and a 1 fF injection capacitor, and starts the open loop from that point. The railpeak bench,
+which starts with enable low, failed its transient operating point at ss_cold at a thermal
+node of a string resistor; it now sets the rails to vss and the open taps to vref as nodesets.

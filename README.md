@@ -65,7 +65,7 @@ and runs/attempts/ hold what has been tried.
 
 | Pin | Direction | Description |
 |---|---|---|
-| inp, inn | in | differential signal current into section 1's mirror, about 3.4 kohm per side, fed from a Norton source of 20 kohm per side |
+| inp, inn | in | differential signal current into the four-unit input diode of section 1's mirror, fed from a Norton source of 20 kohm per side |
 | outp, outn | out | differential output voltage, 200 mV peak-to-peak at full scale, into 2 pF per side |
 | vddh | supply | 3.0 to 3.6 V, regulators and level shifters |
 | vddd | supply | 1.08 to 1.32 V, control logic and switch drivers |
