@@ -25,7 +25,7 @@ from power-down and holds the tuning codes.
 ## Results
 
 Figures are from the schematic (transistors, no extracted layout) and come from the
-project's benches in the CI run of `signoff run signoff/palm.toml` (`.ci/run`, 1634 s on
+project's benches in the CI run of `signoff run signoff/palm.toml` (`.ci/run`, 1577 s on
 8 cores). Each trimmed bench runs its own trim at its corner and range. At ff_hot the trim cannot reach section 1's Q, so every trimmed bench stops there (see
 Open items). A dash marks a figure that no run has made.
 
