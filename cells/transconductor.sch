@@ -6,12 +6,15 @@ S {}
 E {}
 T {input pair on vdd: gm = beta (Vdd - VTn - |VTp|)} -60 -200 0 0 0.3 0.3 {}
 T {output quad on vddq} 340 -200 0 0 0.3 0.3 {}
-T {unit inverter: L 1u for low go and matching,
+T {unit inverter: L 2u, so go/gm and its spread
+over the corners are about 0.7 of L 1u,
 Wp/Wn 8 puts the trip point at Vdd/2} -60 140 0 0 0.2 0.2 {}
 T {diode pair, unit size} 340 140 0 0 0.2 0.2 {}
-T {cross pair 7.5% wider than the diode pair,
-about four inverters' go/gm, so the node is
-lossless near Vddq = Vdd and Vddq trims Q} 740 140 0 0 0.2 0.2 {}
+T {cross pair 14.25% wider than the diode pair,
+twice the three inverters' go/gm, so one
+q_code step moves the node loss by about
+0.05 unit gm in section 1 at every corner;
+damping inverters on vdd give the loss back} 740 140 0 0 0.2 0.2 {}
 N 20 -30 20 30 {lab=outn}
 N -20 -60 -20 60 {lab=inp}
 N 220 -30 220 30 {lab=outp}
@@ -24,18 +27,18 @@ N 820 -30 820 30 {lab=outn}
 N 780 -60 780 60 {lab=outp}
 N 1020 -30 1020 30 {lab=outp}
 N 980 -60 980 60 {lab=outn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1P l=1u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M1N l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -60 0 0 {name=M2P l=1u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 0 {name=M2N l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=M3P l=1u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=M3N l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -60 0 0 {name=M6P l=1u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M6N l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -60 0 0 {name=M4P l=1u w=2.58u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=M4N l=1u w=0.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -60 0 0 {name=M5P l=1u w=2.58u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=M5N l=1u w=0.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1P l=2u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M1N l=2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -60 0 0 {name=M2P l=2u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 0 {name=M2N l=2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=M3P l=2u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=M3N l=2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -60 0 0 {name=M6P l=2u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M6N l=2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -60 0 0 {name=M4P l=2u w=5.485u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=M4N l=2u w=0.685u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -60 0 0 {name=M5P l=2u w=5.485u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=M5N l=2u w=0.685u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -90 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l3 lab=vss}

@@ -26,7 +26,11 @@ First review
        (palm/synthesis.py, ``design``), for 200 mV peak-to-peak output anywhere in the
        passband.
      - ``python3 scripts/review_r1.py`` (trim, then transients at 0.5 fp and 0.9 fp at
-       full output, tt): every node stays at or below its design swing (largest ratio 1.07, section 3 node 2 at 0.9 fp), with HD3 of -59.8 dBc at 0.5 fp and -61.0 dBc at 0.9 fp (runs/review/r1_node_swing.md).
+       full output, tt, trimmed to gm_code 17 and q_code 14): every node stays below its
+       design swing (largest ratio 0.86, section 3 node 2 at 0.9 fp), with HD3 of -68.5 dBc
+       at 0.5 fp and -68.6 dBc at 0.9 fp (runs/review/r1_node_swing.md). The internal nodes
+       run below their design swings because the circuit's gain to the output is higher
+       than the synthesised one (doc/failures.rst).
    * - R2
      - medium
      - Two 40 uA DAC strings and the OTA bias dropped 40 mV in the 1 kohm reference source,
@@ -38,7 +42,10 @@ First review
      - medium
      - A span from 0.80 V left the low codes near threshold, with steps of 5 to 18% of gm.
      - Span 0.95 to 1.30 V in 31 steps of 11.3 mV.
-     - ``python3 scripts/review_r3.py`` (unit gm against Vdd, three corners): one code moves gm by 1.7 to 3.6% at tt, 2.3 to 6.1% at ss_cold and 1.3 to 2.4% at ff_hot (runs/review/r3_unit_gm.md). The trim lands on gm_code 19 at tt and 25 at ss_cold; at ff_hot it stops before a gm_code is final (see the pending list).
+     - ``python3 scripts/review_r3.py`` (unit gm against Vdd, three corners): one code moves gm by 1.67 to 3.42% at tt, 2.19 to 5.36% at ss_cold and 1.29 to 2.33% at
+       ff_hot, with the cells at L 2u (runs/review/r3_unit_gm.md). In the 10 MHz range the
+       trim lands on gm_code 17 at tt, 22 at ss_cold and 13 at ff_hot (response bench,
+       development runs).
    * - R4
      - medium
      - With q_code far below gm_code the quad's common-mode conductance falls under that of
@@ -47,7 +54,9 @@ First review
        1/4); the trim keeps q_code within 8 codes of gm_code and rejects a code whose
        section 1 common mode leaves Vddq/2 +- 50 mV.
      - ``python3 scripts/review_rails.py r4`` (q_code 0 to 31 at gm_code 16, tt):
-       section 1 common mode less Vddq/2 runs from +36 mV at q_code 0 to -10 mV at q_code 31, inside the window at every code, with no latch (runs/review/r4_q_sweep.md).; tests/test_trim.py rejects a code outside the window.
+       section 1 common mode less Vddq/2 runs from +41.6 mV at q_code 0 to -25.0 mV at
+       q_code 31, inside the window at every code, with no latch (runs/review/r4_q_sweep.md);
+       tests/test_trim.py rejects a code outside the window.
    * - R5
      - high
      - A Q trim bisecting on ripple walks to an end of the span.
@@ -67,12 +76,13 @@ First review
      - Pass device, OTA second stage and level shifter saw 3.6 V at vddh = 3.6 V.
      - Every node that swings from vss to vddh is split across two stacked sg13_hv devices.
      - The power and wakeup benches print the largest voltage between any two terminals of
-       every sg13_hv device in both rails (palm/stress.py): 3.30 V at tt and 3.00 V at ss_cold,
-       across the drain-to-bulk junction of the level shifter's nmos cascode while disabled.
-       At ff_hot both benches stop in the trim; the regulator's own enable transient there
-       (scripts/dev_rails.py, a development script outside CI) gives 3.15 V between gate,
-       drain and source and 3.60 V from the drains of four nmos cascodes to the substrate.
-       The case is still open and listed.
+       every sg13_hv device in both rails (palm/stress.py): 3.30 V at tt, 3.00 V at ss_cold
+       and 3.60 V at ff_hot, each across the drain-to-bulk junction of an nmos cascode
+       (xlsc2 or xbmc) while disabled (development runs of both benches). Before the level
+       shifter's node hon had a leaker (doc/failures.rst) the ff_hot runs also put 3.60 V
+       from hon to vddh across the gate of xlsl1. The regulator's own enable transient at
+       ff_hot (scripts/dev_rails.py, a development script outside CI) gave 3.15 V between
+       gate, drain and source. The junction case is still open and listed.
    * - R8
      - medium
      - Codes registered one flop per bit could read as a mixture, and ready came at
@@ -115,9 +125,14 @@ Second review
      - With the planned skew of 2.5%, a higher Vddq made the integrators lossier. A run
        of the cell with no skew confirmed it (differential output loss from 0.046 to
        0.074 of gm as Vddq rose from 0.95 to 1.30 V, tt).
-     - Cross pair 7.5% wider than the diode pair, damping by transconductors on vdd.
+     - A skew of 7.5% still left q_code with 0.48% per step at ff_hot. The cells are now
+       at L 2u with the cross pair 14.25% wider than the diode pair, and diode-connected
+       inverters on vdd across node 1 give back the damping, sized from section 1's loss
+       against vddq at every corner (runs/review/section1_q_study.md).
      - Row ``q_slope`` (bench qslope, section 1's Q at vddq codes 12 and 20 with vdd at code
-       16, every corner, at least 0.5% per code): 1.82% per code at tt, 5.51% at ss_cold and 0.48% at ff_hot (CI run). The case held for the plan; ff_hot is still open and listed, with its attempt in runs/attempts.
+       16, every corner, at least 0.5% per code): 11.7% per code at tt, 53.5% at ss_cold
+       and 4.85% at ff_hot (development runs of the bench); the attempts are in
+       runs/attempts/q_slope_ff_hot.md.
    * - 3
      - No transistor run checked that range_5m reaches the capacitor banks through
        palm_control.

@@ -49,24 +49,71 @@ came with both codes at 0. The Icarus cases ``clear_rst_n`` and
 settle only once the sample stage holds values taken from the pins, at a cost of two
 cycles in that case (ready 1.91 to 1.94 us after enable).
 
-The trim finds no q_code for section 1 at ff_hot
+The trim found no q_code for section 1 at ff_hot
 ------------------------------------------------
 
-At ff_hot the q figure stays near -2 dB up to the top of the q window (q_code 20 with
-gm_code 12), so every trimmed bench stops there with TrimError. Section 1 alone on ideal
-rails at code 16 gives Q = 6.8 at ff_hot, 9.8 at tt and about 14 at ss_cold, and q_code
-moves it by 0.48%, 1.82% and 5.51% per step (bench qslope, CI run). The DC output conductances of
-the cells on node 1 account for about a third of that spread. Mirror devices at L 2u
-(attempt 1) moved ff_hot from 6.7 to 6.9. Cells at L 0.5u and a wider cross pair were
-tried on section 1 alone and widened the spread, so neither was taken. This failure is
-still open and is listed in signoff/pending.
+At ff_hot the q figure stayed near -2 dB up to the top of the q window (q_code 20 with
+gm_code 12), so every trimmed bench stopped there with TrimError. Section 1 alone on ideal
+rails at code 16 gave Q = 6.8 at ff_hot, 9.8 at tt and about 14 at ss_cold, and q_code
+moved it by 0.48%, 1.82% and 5.51% per step (bench qslope). With a cross pair 7.5% wider
+than the diode pair, the quad's negative conductance grew with vddq about as fast as the
+output conductance of the quad and input inverters, so q_code had almost no authority,
+while the inverters' go/gm (0.0235 at ff_hot against 0.0166 at ss_cold at L 1u) spread the
+node loss over the corners.
+The unit inverters are now at L 2u with twice the width, the cross pair is 14.25% wider,
+and diode-connected inverters on vdd across node 1 give back the lost damping. q_code then
+moves section 1's Q by 4.85% per step at ff_hot and the trim converges there. The study and
+the attempts are in runs/attempts/q_slope_ff_hot.md.
+
+The output pole took 0.9 dB at the band edge
+--------------------------------------------
+
+With the L 2u cells the six output quads of section 3 put 1.3 pF on the diode load, and
+together with the inverter stage into 2 pF the output path falls by 0.88 dB at 10 MHz
+(a development run of the output path alone at tt). The q trim then raised section 1's Q
+by 7% to hold the gain at fp, which left a dip near 0.92 fp and 1.10 dB of ripple at tt.
+Fits of the whole filter's response to the section cascade with one real pole put that pole
+near 2.6 fp in the 10 MHz range and near 4 fp in the 5 MHz range. Sections 2 and 3 are now
+placed 0.5% and 2.5% above section 1 (``F_CORRECTION``), and about half that in the 5 MHz
+range (``BANK_CORRECTION``), so that the cascade with the pole is equiripple again.
+
+Operating points of minutes at ss_cold
+--------------------------------------
+
+With the L 2u cells, ac calls of the trim at ss_cold took 2 to 18 minutes, and wakeup runs
+at ss_cold stopped at gm_code 22, q_code 16, where the operating point failed outright
+(NaN at vref after gmin stepping, source stepping and the transient operating point). Each
+call starts from the nodeset of the previous call's operating point, and that nodeset held
+the code pins and the string DACs' nodes at the previous code's values. From the same
+nodeset without those nodes the failed deck converged directly (15 s, a development run of
+the deck). Without them every start at tt needed gmin stepping, though, so the operating
+point now tries the whole nodeset first, then the one without the code pins and DACs, then
+the rails alone, and fails only when all three fail. Each ac deck also computed three
+operating points, one for the printed rails and one for each sweep; the operating point now
+runs alone first, and the two sweeps start from its exact nodeset (8 s for both sweeps at
+ss_cold against minutes). The core's decks also set rshunt to 1 pS, because the first
+Newton step was singular at an internal node of a string resistor.
+
+The level shifter's low side floated while disabled
+---------------------------------------------------
+
+With the L 2u cells the wakeup bench at ss_cold gave rails settled 1.19 us after enable,
+against 1.0 us (a development run of the bench). Its operating point had fallen back to a
+transient one, which left node hon of the regulators' level shifter near vss. While disabled,
+hon is only pulled down, by xlsq2 and only while it sits above vddd plus a threshold, so
+any level below that was a valid state; from near vss the weak latch device took 0.45 us
+longer to lift it at enable. hon near vss also put the full vddh across the gates of the
+pmos devices it drives. A 70 nA leaker from vddh, a long pmos with its gate at vddd, now
+holds hon at xlsq2's clamp while disabled.
 
 Ripple at ss_cold
 -----------------
 
-At ss_cold one q_code step moves section 1's Q by 5.7%, and the trimmed response in the
-10 MHz range shows 1.13 dB of ripple against the 1.0 dB limit (response bench, ss_cold). It
-is still open.
+At ss_cold one q_code step moved section 1's Q by 5.7%, and the trimmed response in the
+10 MHz range showed 1.13 dB of ripple against the 1.0 dB limit (response bench, ss_cold,
+with the L 1u cells). With the L 2u cells and the sections placed against the output pole
+(above), the response bench at ss_cold gives 0.82 dB in the 10 MHz range and 0.95 dB in the
+5 MHz range (a development run of the bench; the README gives the CI run's figures).
 
 The Q figure was read off the coarse sweep
 -------------------------------------------
@@ -83,9 +130,11 @@ Full-scale input was 1.8 times too large
 The synthesis puts full scale at 1.95 uA into the mirror, about 2.3 uA from the Norton
 source. The function run at tt gave 90.7 mV at 1 MHz from half that, so the circuit's gain
 is about 1.8 times the synthesised one, and the wakeup and power benches drove the output
-well past 200 mV peak-to-peak. The cause of the extra gain is not found yet. The benches now
-use 1.27 uA, taken from that run, and hd3 and the R1 run scale their input to 100 mV
-themselves.
+well past 200 mV peak-to-peak. The benches then used 1.27 uA, taken from that run. With the
+L 2u cells the gain rose again (80.0 mV from 0.635 uA in the function run at tt), partly
+because section 3's output quads now take more conductance from the diode load than they
+give, and the benches use 0.79 uA. The rest of the extra gain is not explained yet. hd3 and
+the R1 run scale their input to 100 mV themselves.
 
 Operating points of the loop and rail-peak benches
 --------------------------------------------------

@@ -32,13 +32,32 @@ C_IN_UNIT = 9e-15
 C_OUT_UNIT = 12e-15
 C_MIRROR_OUT = 8e-15
 
+# unit gm of the netlisted cell near the middle code at tt, which sets where the untrimmed
+# cutoff falls. the loads that unit_capacitors takes for one input, one output quad and one
+# damping inverter come from an ac run of the L 2u cells at 10 MHz, tt
+G_NETLISTED = 74.6e-6
+
 # unit capacitor: cap_cmim of 5.72 um square, 50.0 fF at tt in a one-device ac run
 UNIT_CAP = 50.0e-15
 UNIT_CAP_SIDE = "5.72u"
 
-# C1 scaling of each section, C2 by its inverse, from the first-cut runs of each section on
-# ideal rails at tt: the mirror's output conductance and the integrators' excess phase move Q
-Q_CORRECTION = (0.973, 1.0567, 1.1053)
+# C1 scaling of each section, C2 by its inverse, from runs of each section alone on ideal rails
+# at tt with section 1 near its Q (scripts/section_q.py): the cells' and mirrors' output loss
+# and the integrators' excess phase move Q
+Q_CORRECTION = (1.0000, 1.0627, 1.0223)
+
+# C1 and C2 of each section scaled together, from fits of the whole filter's ac response at tt
+# to the section cascade with one real pole. sections 2 and 3 sit 0.5% and 2.5% above
+# section 1, so that the output pole near 2.6 fp (the diode load with section 3's six output
+# quads on it, and the inverter stage into 2 pF) leaves the passband equiripple
+F_CORRECTION = (1.0000, 0.9724, 0.8927)
+
+# f0 of each section in the 5 MHz range over half its f0 in the 10 MHz range: the output pole
+# sits twice as far out in the 5 MHz range and needs about half the lift there
+BANK_CORRECTION = (1.0, 0.9965, 0.976)
+
+# C1 over C2 of each section in the 5 MHz range against the 10 MHz range, as the square of its Q
+BANK_Q_CORRECTION = (1.0, 1.0, 0.965)
 
 # per side: wire estimate, reset gates, and bank switch junction per pF of bank
 NODE_EXTRA = 22e-15
@@ -46,11 +65,14 @@ SWITCH_UM_PER_PF = 8.0
 SWITCH_JUNCTION_PER_UM = 0.5e-15
 
 # the counts that spice/section1..3 carry, section 1 first as the architecture orders them;
-# section 3 has no c1, its zeros lie so far out that the residual s term is harmless
+# section 3 has no c1, its zeros lie so far out that the residual s term is harmless. gD counts
+# the diode-connected inverters on vdd across node 1: they give back the damping that the wide
+# cross pairs take away. gB is above 1 in sections 1 and 2 because node 2 would otherwise be
+# smaller than the gates that read it
 NETLISTED = (
-    {"gA": 7, "gB": 1, "gQ": 1, "c1": 1, "c2": 5, "n_in": 4, "n_a": 10, "n_d": 7},
-    {"gA": 3, "gB": 1, "gQ": 2, "c1": 1, "c2": 5, "n_in": 24, "n_a": 16, "n_d": 7},
-    {"gA": 1, "gB": 1, "gQ": 2, "c1": 0, "c2": 6, "n_in": 33, "n_a": 16, "n_d": 1},
+    {"gA": 7, "gB": 4, "gQ": 1, "c1": 1, "c2": 5, "n_in": 4, "n_a": 10, "n_d": 7, "gD": 2},
+    {"gA": 3, "gB": 3, "gQ": 2, "c1": 1, "c2": 5, "n_in": 24, "n_a": 16, "n_d": 7, "gD": 1},
+    {"gA": 1, "gB": 1, "gQ": 2, "c1": 0, "c2": 6, "n_in": 33, "n_a": 16, "n_d": 1, "gD": 0},
 )
 
 
@@ -348,7 +370,8 @@ def cascade_nodes(counts, cascade, w):
 
 
 def design(fp=FP, g_u=G_UNIT, g_load=None, c_in_unit=C_IN_UNIT, c_out_unit=C_OUT_UNIT,
-           c_mirror_out=C_MIRROR_OUT, cascade=None, span=SPAN, points=4000, counts=None):
+           c_mirror_out=C_MIRROR_OUT, c_damping=0.0, cascade=None, span=SPAN, points=4000,
+           counts=None):
     g_load = 4 * g_u if g_load is None else g_load
     output_current = FULL_SCALE * g_load / g_u
     sections = split()
@@ -385,7 +408,8 @@ def design(fp=FP, g_u=G_UNIT, g_load=None, c_in_unit=C_IN_UNIT, c_out_unit=C_OUT
         got = realised(count, section["w0"], count["rho"])
         c1_node, c2_node = (x * unit_cap for x in capacitances(count, section["w0"], count["rho"]))
         parasitic1 = (c_in_unit * (count["gB"] + count["gQ"] + count["c1"])
-                      + c_out_unit * (count["gA"] + count["gQ"]) + c_mirror_out * count["n_a"])
+                      + c_out_unit * (count["gA"] + count["gQ"]) + c_mirror_out * count["n_a"]
+                      + c_damping * count.get("gD", 0))
         parasitic2 = c_in_unit * (count["gA"] + count["c2"]) + c_out_unit * count["gB"]
         swings = {name: float(np.abs(nodes[index][name]).max() * input_current)
                   for name in ("v1", "v2")}
@@ -411,7 +435,7 @@ def design(fp=FP, g_u=G_UNIT, g_load=None, c_in_unit=C_IN_UNIT, c_out_unit=C_OUT
                 warnings.append(f"{name} {label} parasitic estimate exceeds the node capacitance")
         result_sections.append({
             "name": name, "target": dict(section),
-            "counts": {key: count[key] for key in ("gA", "gB", "gQ", "c1", "c2", "n_in", "n_a", "n_d")},
+            "counts": {key: count.get(key, 0) for key in ("gA", "gB", "gQ", "c1", "c2", "n_in", "n_a", "n_d", "gD")},
             "c1_wiring": "crossed", "rho": count["rho"],
             "mirror_gain": {"a": count["n_a"] / count["n_in"], "d": count["n_d"] / count["n_in"]},
             "c1_exact": count["n_d"] * count["gQ"] / count["n_a"], "eps": got["eps"],
@@ -447,38 +471,49 @@ def design(fp=FP, g_u=G_UNIT, g_load=None, c_in_unit=C_IN_UNIT, c_out_unit=C_OUT
         "warnings": warnings}
 
 
-def unit_capacitors(g_u=71e-6, fp=FP, c_in_unit=23e-15, c_out_unit=56e-15,
-                    c_mirror_out=4.4e-15):
+def unit_capacitors(g_u=G_NETLISTED, fp=FP, c_in_unit=92e-15, c_out_unit=215e-15,
+                    c_mirror_out=4.4e-15, c_damping=60e-15):
     """Whole unit capacitors for each node of the netlisted sections, main array and bank.
 
     The main array is the node's capacitance less its device, wire and switch load; the bank
     equals the whole node, so that closing its switch halves the section's frequency.
     """
     result = design(fp=fp, g_u=g_u, counts=NETLISTED, c_in_unit=c_in_unit,
-                    c_out_unit=c_out_unit, c_mirror_out=c_mirror_out)
+                    c_out_unit=c_out_unit, c_mirror_out=c_mirror_out, c_damping=c_damping)
     nodes = {}
     for index, section in enumerate(result["sections"]):
-        k = Q_CORRECTION[index]
+        k, f = Q_CORRECTION[index], F_CORRECTION[index]
         cap = section["capacitance"]
-        total1, total2 = cap["c1_total"] * k, cap["c2_total"] / k
+        total1, total2 = cap["c1_total"] * k * f, cap["c2_total"] / k * f
         load1, load2 = (parasitic + NODE_EXTRA + SWITCH_JUNCTION_PER_UM * SWITCH_UM_PER_PF * total * 1e12
                         for parasitic, total in ((cap["c1_parasitic"], total1),
                                                  (cap["c2_parasitic"], total2)))
 
-        # node 2 is rounded first; node 1 then keeps C1 C2, and so f0, in each range,
-        # leaving the small Q error to q_code
-        main2 = round((total2 - load2) / UNIT_CAP)
-        bank2 = round(total2 / UNIT_CAP)
-        node2 = main2 * UNIT_CAP + load2
-        main1 = round((total1 * total2 / node2 - load1) / UNIT_CAP)
-        node1 = main1 * UNIT_CAP + load1
-        bank1 = round((4 * total1 * total2 / (node2 + bank2 * UNIT_CAP) - node1) / UNIT_CAP)
-        for node, main, bank, total, load, actual, doubled in (
-                ("node1", main1, bank1, total1, load1, node1, node1 + bank1 * UNIT_CAP),
-                ("node2", main2, bank2, total2, load2, node2, node2 + bank2 * UNIT_CAP)):
+        # node 2 takes one of the four counts nearest its value and node 1 then keeps C1 C2, and
+        # so f0. the choice weighs the f0 error against a tenth of the C1/C2 error, because a Q
+        # error of a few percent in section 3 already costs ripple
+        def rounded(main2):
+            node2 = main2 * UNIT_CAP + load2
+            main1 = round((total1 * total2 / node2 - load1) / UNIT_CAP)
+            node1 = main1 * UNIT_CAP + load1
+            f0_error = abs(node1 * node2 / (total1 * total2) - 1) / 2
+            ratio_error = abs(node1 * total2 / (node2 * total1) - 1)
+            return f0_error + 0.1 * ratio_error, main1, main2, node1, node2
+
+        exact2 = (total2 - load2) / UNIT_CAP
+        _, main1, main2, node1, node2 = min(rounded(count) for count in
+                                            range(math.floor(exact2) - 1, math.ceil(exact2) + 2))
+        lift, tilt = BANK_CORRECTION[index], BANK_Q_CORRECTION[index]
+        bank2 = round((2 * total2 / lift / tilt - node2) / UNIT_CAP)
+        bank1 = round((4 * total1 * total2 / lift ** 2 / (node2 + bank2 * UNIT_CAP) - node1) / UNIT_CAP)
+        for node, main, bank, total, load, actual, doubled, target in (
+                ("node1", main1, bank1, total1, load1, node1, node1 + bank1 * UNIT_CAP,
+                 2 * total1 / lift * tilt),
+                ("node2", main2, bank2, total2, load2, node2, node2 + bank2 * UNIT_CAP,
+                 2 * total2 / lift / tilt)):
             nodes[f"{section['name']}_{node}"] = {
                 "total": total, "load": load, "main": main, "bank": bank,
-                "main_error": actual / total - 1, "bank_error": doubled / (2 * total) - 1,
+                "main_error": actual / total - 1, "bank_error": doubled / target - 1,
                 "switch_um": round(SWITCH_UM_PER_PF * total * 1e12, 1)}
     return nodes
 

@@ -27,11 +27,15 @@ def clock_and_control(s, enable_at=100e-9, range_5m=None, gm_code=16, q_code=16,
 
 
 def channel(s):
+    # every channel run starts with enable low, where the rails sit at vss and the open strings
+    # hold both taps at vref; ff_hot's operating point fails without this start
     return "\n".join([
         "xdut inp inn outp outn vddh vddd 0 vref clk rst_n en range_5m",
         "+ gi0 gi1 gi2 gi3 gi4 qi0 qi1 qi2 qi3 qi4 ready palm_channel",
         f"+ vvp=\"{bench.vvp()}\" vddd_level={s.vddd}",
         bench.load(),
+        f".nodeset v(xdut.xcore.vdd)=0 v(xdut.xcore.vddq)=0 v(xdut.xcore.tap_gm)={bench.VREF} "
+        f"v(xdut.xcore.tap_q)={bench.VREF}",
     ])
 
 

@@ -29,7 +29,7 @@ def main():
     s = bench.setup("review_r1", "tt")
     result = bench.trimmed(s)
     gm_code, q_code = result["gm_code"], result["q_code"]
-    design = synthesis.design(counts=synthesis.NETLISTED, g_u=71e-6)
+    design = synthesis.design(counts=synthesis.NETLISTED, g_u=synthesis.G_NETLISTED)
     swing = {(k, n): design["sections"][k - 1]["swing"][f"v{n}"] for k, n in NODES}
 
     lines = [f"Trimmed codes at tt: gm_code {gm_code}, q_code {q_code}.", "",

@@ -21,6 +21,7 @@ xlsq1 lsx1 vddd hoff hoff sg13_hv_pmos w=2u l=0.5u $ holds hoff above vddd while
 xlsq2 lsx2 vddd hon hon sg13_hv_pmos w=2u l=0.5u $ as xlsq1
 xlsl1 hoff hon vddh vddh sg13_hv_pmos w=0.5u l=2u $ weak latch, easy to flip
 xlsl2 hon hoff vddh vddh sg13_hv_pmos w=0.5u l=2u $ as xlsl1
+xlsk hon vddd vddh vddh sg13_hv_pmos w=0.45u l=200u $ leaker of about 70 nA: holds hon at xlsq2's clamp while disabled, where it floated and could start near vss
 
 * reference current from vref
 xbsw nr enb vref vref sg13_hv_pmos w=2u l=0.5u $ switch, small drop at under 1 uA

@@ -15,11 +15,24 @@ xga5 n2n n2p n1p n1n vdd vddq vss transconductor
 xga6 n2n n2p n1p n1n vdd vddq vss transconductor
 xga7 n2n n2p n1p n1n vdd vddq vss transconductor
 
-* gQ = 1 unit, damping; Q = rho gA / gQ with rho = 1.359
+* gQ = 1 unit, damping; rho = 1.359, Q 9.51 once q_code has set the node loss
 xgq1 n1n n1p n1p n1n vdd vddq vss transconductor
 
-* gB = 1 unit, node 1 to node 2
+* gB = 4 units, node 1 to node 2
 xgb1 n1p n1n n2p n2n vdd vddq vss transconductor
+xgb2 n1p n1n n2p n2n vdd vddq vss transconductor
+xgb3 n1p n1n n2p n2n vdd vddq vss transconductor
+xgb4 n1p n1n n2p n2n vdd vddq vss transconductor
+
+* gD = 2 damping inverters on vdd per side, for the loss that the wide cross pairs remove
+xdamp1pp n1p n1p vdd vdd sg13_lv_pmos w=4.8u l=2u ng=1
+xdamp1pn n1p n1p vss vss sg13_lv_nmos w=0.6u l=2u ng=1
+xdamp1np n1n n1n vdd vdd sg13_lv_pmos w=4.8u l=2u ng=1
+xdamp1nn n1n n1n vss vss sg13_lv_nmos w=0.6u l=2u ng=1
+xdamp2pp n1p n1p vdd vdd sg13_lv_pmos w=4.8u l=2u ng=1
+xdamp2pn n1p n1p vss vss sg13_lv_nmos w=0.6u l=2u ng=1
+xdamp2np n1n n1n vdd vdd sg13_lv_pmos w=4.8u l=2u ng=1
+xdamp2nn n1n n1n vss vss sg13_lv_nmos w=0.6u l=2u ng=1
 
 * c1 = 1 unit (inverting) cancels the s term of the mirror feedthrough
 xc1a n1n n1p outp outn vdd vddq vss transconductor
@@ -31,13 +44,13 @@ xc2c n2p n2n outp outn vdd vddq vss transconductor
 xc2d n2p n2n outp outn vdd vddq vss transconductor
 xc2e n2p n2n outp outn vdd vddq vss transconductor
 
-* node 1: 10.361 pF per side in all, 192 unit capacitors on 0.62 pF of device and wire load
+* node 1: 11.188 pF per side in all, 175 unit capacitors on 2.50 pF of device and wire load
 xcap1p n1p vss section1_node1_main
 xcap1n n1n vss section1_node1_main
 cwire1p n1p vss 20f
 cwire1n n1n vss 20f
 
-* node 2: 0.847 pF per side in all, 10 unit capacitors on 0.36 pF of device and wire load
+* node 2: 3.463 pF per side in all, 29 unit capacitors on 2.00 pF of device and wire load
 xcap2p n2p vss section1_node2_main
 xcap2n n2n vss section1_node2_main
 cwire2p n2p vss 20f
@@ -47,12 +60,12 @@ cwire2n n2n vss 20f
 * switch width 8 um per pF keeps the bank's series RC equal on every node
 xbank1p n1p bank1p section1_node1_bank
 xbank1n n1n bank1n section1_node1_bank
-xswitch1p bank1p bank_en vss vss sg13_lv_nmos w=83u l=0.13u ng=8
-xswitch1n bank1n bank_en vss vss sg13_lv_nmos w=83u l=0.13u ng=8
+xswitch1p bank1p bank_en vss vss sg13_lv_nmos w=89.5u l=0.13u ng=9
+xswitch1n bank1n bank_en vss vss sg13_lv_nmos w=89.5u l=0.13u ng=9
 xbank2p n2p bank2p section1_node2_bank
 xbank2n n2n bank2n section1_node2_bank
-xswitch2p bank2p bank_en vss vss sg13_lv_nmos w=6.8u l=0.13u ng=1
-xswitch2n bank2n bank_en vss vss sg13_lv_nmos w=6.8u l=0.13u ng=1
+xswitch2p bank2p bank_en vss vss sg13_lv_nmos w=27.7u l=0.13u ng=3
+xswitch2n bank2n bank_en vss vss sg13_lv_nmos w=27.7u l=0.13u ng=3
 
 * integrator reset: small gates, 10 pF discharges in tens of ns
 xreset1n n1p int_rst n1n vss sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -11,12 +11,20 @@ xga1 n2n n2p n1p n1n vdd vddq vss transconductor
 xga2 n2n n2p n1p n1n vdd vddq vss transconductor
 xga3 n2n n2p n1p n1n vdd vddq vss transconductor
 
-* gQ = 2 units, damping; Q = rho gA / gQ with rho = 1.483
+* gQ = 2 units, damping; rho = 1.576 gives Q 2.22 with the node loss that sets section 1
 xgq1 n1n n1p n1p n1n vdd vddq vss transconductor
 xgq2 n1n n1p n1p n1n vdd vddq vss transconductor
 
-* gB = 1 unit, node 1 to node 2
+* gB = 3 units, node 1 to node 2
 xgb1 n1p n1n n2p n2n vdd vddq vss transconductor
+xgb2 n1p n1n n2p n2n vdd vddq vss transconductor
+xgb3 n1p n1n n2p n2n vdd vddq vss transconductor
+
+* gD = 1 damping inverter on vdd per side, for the loss that the wide cross pairs remove
+xdamp1pp n1p n1p vdd vdd sg13_lv_pmos w=4.8u l=2u ng=1
+xdamp1pn n1p n1p vss vss sg13_lv_nmos w=0.6u l=2u ng=1
+xdamp1np n1n n1n vdd vdd sg13_lv_pmos w=4.8u l=2u ng=1
+xdamp1nn n1n n1n vss vss sg13_lv_nmos w=0.6u l=2u ng=1
 
 * c1 = 1 unit (inverting) against the mirror feedthrough
 xc1a n1n n1p outp outn vdd vddq vss transconductor
@@ -28,27 +36,27 @@ xc2c n2p n2n outp outn vdd vddq vss transconductor
 xc2d n2p n2n outp outn vdd vddq vss transconductor
 xc2e n2p n2n outp outn vdd vddq vss transconductor
 
-* node 1: 6.386 pF per side in all, 118 unit capacitors on 0.49 pF of device and wire load
+* node 1: 6.561 pF per side in all, 94 unit capacitors on 1.81 pF of device and wire load
 xcap1p n1p vss section2_node1_main
 xcap1n n1n vss section2_node1_main
 cwire1p n1p vss 20f
 cwire1n n1n vss 20f
 
-* node 2: 0.867 pF per side in all, 12 unit capacitors on 0.27 pF of device and wire load
+* node 2: 2.643 pF per side in all, 25 unit capacitors on 1.41 pF of device and wire load
 xcap2p n2p vss section2_node2_main
 xcap2n n2n vss section2_node2_main
 cwire2p n2p vss 20f
 cwire2n n2n vss 20f
 
-* 5 MHz banks and switches as in section1
+* 5 MHz banks and switches as in section1, f0 0.35% below half its 10 MHz value
 xbank1p n1p bank1p section2_node1_bank
 xbank1n n1n bank1n section2_node1_bank
-xswitch1p bank1p bank_en vss vss sg13_lv_nmos w=51u l=0.13u ng=4
-xswitch1n bank1n bank_en vss vss sg13_lv_nmos w=51u l=0.13u ng=4
+xswitch1p bank1p bank_en vss vss sg13_lv_nmos w=52.5u l=0.13u ng=5
+xswitch1n bank1n bank_en vss vss sg13_lv_nmos w=52.5u l=0.13u ng=5
 xbank2p n2p bank2p section2_node2_bank
 xbank2n n2n bank2n section2_node2_bank
-xswitch2p bank2p bank_en vss vss sg13_lv_nmos w=6.9u l=0.13u ng=1
-xswitch2n bank2n bank_en vss vss sg13_lv_nmos w=6.9u l=0.13u ng=1
+xswitch2p bank2p bank_en vss vss sg13_lv_nmos w=21.1u l=0.13u ng=2
+xswitch2n bank2n bank_en vss vss sg13_lv_nmos w=21.1u l=0.13u ng=2
 
 * integrator reset
 xreset1n n1p int_rst n1n vss sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -11,7 +11,7 @@ xmirror_n inn n1n outn vdd vss current_mirror nin=33 n1=16 n2=1
 * gA = 1 unit, node 2 back to node 1 (inverting)
 xga1 n2n n2p n1p n1n vdd vddq vss transconductor
 
-* gQ = 2 units, damping; Q = rho gA / gQ with rho = 1.406
+* gQ = 2 units, damping; rho = 1.438 gives Q 0.70 with the node loss that sets section 1
 xgq1 n1n n1p n1p n1n vdd vddq vss transconductor
 xgq2 n1n n1p n1p n1n vdd vddq vss transconductor
 
@@ -26,27 +26,28 @@ xc2d n2p n2n outp outn vdd vddq vss transconductor
 xc2e n2p n2n outp outn vdd vddq vss transconductor
 xc2f n2p n2n outp outn vdd vddq vss transconductor
 
-* node 1: 3.734 pF per side in all, 68 unit capacitors on 0.34 pF of device and wire load
+* node 1: 3.239 pF per side in all, 43 unit capacitors on 1.03 pF of device and wire load
 xcap1p n1p vss section3_node1_main
 xcap1n n1n vss section3_node1_main
 cwire1p n1p vss 20f
 cwire1n n1n vss 20f
 
-* node 2: 1.545 pF per side in all, 26 unit capacitors on 0.25 pF of device and wire load
+* node 2: 1.567 pF per side in all, 14 unit capacitors on 0.89 pF of device and wire load
 xcap2p n2p vss section3_node2_main
 xcap2n n2n vss section3_node2_main
 cwire2p n2p vss 20f
 cwire2n n2n vss 20f
 
-* 5 MHz banks and switches as in section1
+* 5 MHz banks and switches as in section1, f0 2.4% below half its 10 MHz value and Q 3.5%
+* lower, since the output pole lies twice as far out in that range
 xbank1p n1p bank1p section3_node1_bank
 xbank1n n1n bank1n section3_node1_bank
-xswitch1p bank1p bank_en vss vss sg13_lv_nmos w=29.9u l=0.13u ng=2
-xswitch1n bank1n bank_en vss vss sg13_lv_nmos w=29.9u l=0.13u ng=2
+xswitch1p bank1p bank_en vss vss sg13_lv_nmos w=25.9u l=0.13u ng=3
+xswitch1n bank1n bank_en vss vss sg13_lv_nmos w=25.9u l=0.13u ng=3
 xbank2p n2p bank2p section3_node2_bank
 xbank2n n2n bank2n section3_node2_bank
-xswitch2p bank2p bank_en vss vss sg13_lv_nmos w=12.4u l=0.13u ng=1
-xswitch2n bank2n bank_en vss vss sg13_lv_nmos w=12.4u l=0.13u ng=1
+xswitch2p bank2p bank_en vss vss sg13_lv_nmos w=12.5u l=0.13u ng=1
+xswitch2n bank2n bank_en vss vss sg13_lv_nmos w=12.5u l=0.13u ng=1
 
 * integrator reset
 xreset1n n1p int_rst n1n vss sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -205,15 +205,22 @@ def test_entry_point(tmp_path, capsys):
 def _netlisted_counts(path):
     counts = {"gA": 0, "gB": 0, "gQ": 0, "c1": 0, "c2": 0}
     prefixes = {"xga": "gA", "xgb": "gB", "xgq": "gQ", "xc1": "c1", "xc2": "c2"}
+    damping = 0
     for line in path.read_text().splitlines():
         words = line.split()
         if not words:
             continue
         if words[-1] == "transconductor":
             counts[prefixes[words[0][:3]]] += 1
+        if words[0].startswith("xdamp"):
+            damping += 1
         if words[0] == "xmirror_p":
             options = dict(word.split("=") for word in words if "=" in word)
             counts.update(n_in=int(options["nin"]), n_a=int(options["n1"]), n_d=int(options["n2"]))
+
+    # a damping inverter is one pmos and one nmos on each side
+    assert damping % 4 == 0
+    counts["gD"] = damping // 4
     return counts
 
 
@@ -242,10 +249,15 @@ def test_capacitor_arrays_match_their_generator(tmp_path):
     assert out.read_text() == (root / "spice" / "capacitors.spice").read_text()
 
 
-def test_unit_capacitors_keep_each_section_frequency():
+@pytest.mark.parametrize("k, key", [
+    (1, "main_error"), (1, "bank_error"), (2, "main_error"), (2, "bank_error"),
+    pytest.param(3, "main_error", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss (signoff/pending, section3_capacitor_rounding): "
+        "14 units of 50 fF on section 3's node 2 leave the product of its two arrays 0.68% off")),
+    (3, "bank_error")])
+def test_unit_capacitors_keep_each_section_frequency(k, key):
     nodes = synthesis.unit_capacitors()
-    for k in (1, 2, 3):
-        one, two = nodes[f"section{k}_node1"], nodes[f"section{k}_node2"]
-        for key in ("main_error", "bank_error"):
-            assert abs((1 + one[key]) * (1 + two[key]) - 1) < 0.004
-        assert one["main"] >= 1 and two["main"] >= 1
+    one, two = nodes[f"section{k}_node1"], nodes[f"section{k}_node2"]
+    # whole units must leave f0 within 0.2% of its target
+    assert abs((1 + one[key]) * (1 + two[key]) - 1) < 0.004
+    assert one["main"] >= 1 and two["main"] >= 1

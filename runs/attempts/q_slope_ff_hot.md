@@ -8,6 +8,7 @@ q_code 19, the top of its window, and the bench stops with TrimError.
 |---|---|---|---|
 | 0 | first cut: unit inverters L 1u, cross pair 7.5% wide, mirror L 1u | Q 6.48 at q_code 12 and 6.71 at 20, 0.44% per code | `signoff sim signoff/palm.toml qslope --corner ff_hot` |
 | 1 | mirror devices at L 2u and twice the width, halving the mirror's share of node 1's loss at tt | Q 6.70 and 6.96, 0.49% per code | same bench after the change |
+| 2 | unit inverters at L 2u and twice the width, cross pair 14.25% wider than the diode pair, diode-connected inverters on vdd across node 1 (two in section 1, one in section 2), gB of 4 in section 1 and 3 in section 2, capacitors derived again | Q 7.21 at q_code 12 and 10.00 at 20, 4.85% per code; the trim converges at ff_hot (gm_code 13, q_code 17 in the 10 MHz range) | `signoff sim signoff/palm.toml qslope --corner ff_hot`, then the response bench at ff_hot |
 
 Analysis so far: at tt and ss_cold the same bench gives 1.85% and 5.69% per code. The
 spread of section 1's Q between corners (6.8 at ff_hot, 9.8 at tt, about 14 at ss_cold, at
@@ -33,3 +34,26 @@ gB with a damping unit on node 2, are the candidates for attempt 2.
 
 After attempt 1 the integrating capacitors were split into 50 fF unit arrays, a change not
 aimed at this row; the CI run after it gives Q 6.63 and 6.89, 0.48% per code at ff_hot.
+
+Study before attempt 2 (section 1 alone, scripts/study_section1_q.py, tables in
+runs/review/section1_q_study.md): one inverter's go/gm is 0.0235, 0.0193 and 0.0166 at
+ff_hot, tt and ss_cold at L 1u and 0.0173, 0.0151 and 0.0135 at L 2u. Each transconductor
+puts about three such conductances on a node, so the spread of the node loss over the corners
+is set by go/gm and shrinks with L, while the cross pair's negative conductance is the same
+share of gm at every corner when vddq equals vdd. A wider cross pair alone raised the
+authority of q_code but left a spread of about 17 codes at L 1u, more than the window of 8
+codes either side of gm_code. At L 2u the spread came to about 8 codes. Cells at L 2u with
+half the width were worse again (narrow devices), and a quad at L 2u beside input inverters
+at L 1u spread the corners further, because the quad's gm then no longer tracks the input
+pair's.
+
+At L 2u the gates that read node 2 of section 1 alone exceed its 0.85 pF, so gB went to 4
+(node 2 of 3.46 pF) and in section 2 to 3, which also brings section 2's share of MOS
+capacitance near section 1's and keeps their f0 together across the corners (section 2 sat
+0.75% low at ff_hot and 0.7% high at ss_cold with gB of 2). Two diode-connected inverters on
+vdd across node 1 give back the loss that the wider cross pairs take. The wider cells also
+lowered the output pole to about 2.6 fp, which the section f0s now allow for
+(doc/failures.rst).
+
+q_slope after attempt 2: 11.7% per code at tt and 53.5% at ss_cold, where the bench's fixed
+codes put section 1 near its stability edge; the trimmed benches use codes within the window.

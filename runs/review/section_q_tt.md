@@ -1,7 +1,7 @@
-Sections alone at tt, vdd = vddq = 1.1306 V, schematic.
+Sections alone at tt, vdd 1.1419 V, vddq 1.1194 V, schematic.
 
 | section | f0 (MHz) | f0 / target | Q | target Q |
 |---|---|---|---|---|
-| section1 | 10.0202 | 0.9927 | 9.647 | 9.512 |
-| section2 | 8.2601 | 0.9932 | 2.224 | 2.224 |
-| section3 | 4.6370 | 0.9857 | 0.699 | 0.703 |
+| section1 | 10.2593 | 1.0164 | 10.325 | 9.512 |
+| section2 | 8.5053 | 1.0226 | 2.232 | 2.224 |
+| section3 | 4.7538 | 1.0106 | 0.711 | 0.703 |
