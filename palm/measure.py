@@ -71,6 +71,21 @@ def cutoff(freq, gain_db):
     return math.exp(x0 + (level - y0) * (x1 - x0) / (y1 - y0))
 
 
+def bandpass_peak(freq, magnitude):
+    """Centre frequency and Q of a band-pass magnitude (linear), from its -3 dB points."""
+    freq, magnitude = _pair("freq", freq, "magnitude", magnitude, minimum=3)
+    peak = int(np.argmax(magnitude))
+    if peak in (0, len(magnitude) - 1) or magnitude[peak] <= 0:
+        raise ValueError("no band-pass peak inside the sweep")
+    half = magnitude[peak] / math.sqrt(2)
+    if magnitude[0] > half or magnitude[-1] > half:
+        raise ValueError("the sweep does not reach both -3 dB points")
+    low = float(np.interp(half, magnitude[:peak + 1], freq[:peak + 1]))
+    high = float(np.interp(-half, -magnitude[peak:], freq[peak:]))
+    centre = math.sqrt(low * high)
+    return centre, centre / (high - low)
+
+
 def _band(freq, gain_db, low, high):
     if low < freq[0] * (1 - 1e-9) or high > freq[-1] * (1 + 1e-9):
         raise ValueError(f"the record {freq[0]:g}..{freq[-1]:g} Hz does not cover "

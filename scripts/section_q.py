@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from palm import bench  # noqa: E402
+from palm import bench, measure  # noqa: E402
 
 TARGETS = {1: (10.094e6, 9.512), 2: (8.317e6, 2.224), 3: (4.704e6, 0.703)}
 
@@ -29,15 +29,7 @@ def section(s, index, rail, quad=None):
         f"wrdata {data} mag(v(xsection.n1p) - v(xsection.n1n))", ".endc", ".end", ""])
     s.run(deck, f"section{index}")
     table = np.loadtxt(data)
-    freq, v1 = table[:, 0], table[:, 1]
-    peak = int(np.argmax(v1))
-    if peak in (0, len(v1) - 1):
-        raise SystemExit(f"section{index}: no band-pass peak inside the sweep")
-    half = v1[peak] / np.sqrt(2)
-    low = np.interp(half, v1[:peak + 1], freq[:peak + 1])
-    high = np.interp(-half, -v1[peak:], freq[peak:])
-    centre = np.sqrt(low * high)
-    return centre, centre / (high - low)
+    return measure.bandpass_peak(table[:, 0], table[:, 1])
 
 
 def main():

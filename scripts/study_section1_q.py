@@ -16,7 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from palm import bench  # noqa: E402
+from palm import bench, measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 GM_CODES = {"ff_hot": 12, "tt": 19, "ss_cold": 25}
@@ -93,14 +93,10 @@ def damping(job):
                       f"wrdata {data} mag(v(xsection.n1p) - v(xsection.n1n))", ".endc", ".end", ""])
     s.run(deck, "section1")
     table = np.loadtxt(data)
-    freq, v1 = table[:, 0], table[:, 1]
-    peak = int(np.argmax(v1))
-    if peak in (0, len(v1) - 1):
-        raise SystemExit(f"{name} {corner} q{q_code}: no peak inside the sweep")
-    half = v1[peak] / np.sqrt(2)
-    low = np.interp(half, v1[:peak + 1], freq[:peak + 1])
-    high = np.interp(-half, -v1[peak:], freq[peak:])
-    return np.sqrt(low * high) / (high - low)
+    try:
+        return measure.bandpass_peak(table[:, 0], table[:, 1])[1]
+    except ValueError as error:
+        raise SystemExit(f"{name} {corner} q{q_code}: {error}") from None
 
 
 def conductance(job):

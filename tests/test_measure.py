@@ -379,3 +379,37 @@ def test_phase_margin_no_crossing():
 def test_phase_margin_garbled(label, freq, loop):
     with pytest.raises(ValueError):
         measure.phase_margin(freq, loop)
+
+
+def bandpass(freq, centre, q):
+    x = freq / centre
+    return (x / q) / np.sqrt((1 - x ** 2) ** 2 + (x / q) ** 2)
+
+
+@pytest.mark.parametrize("centre, q", [(10e6, 9.5), (4.7e6, 0.7), (8.3e6, 2.2)])
+def test_bandpass_peak_reads_centre_and_q(centre, q):
+    freq = np.linspace(0.3e6, 100e6, 200001)
+    found_centre, found_q = measure.bandpass_peak(freq, bandpass(freq, centre, q))
+    assert found_centre == pytest.approx(centre, rel=1e-3)
+    assert found_q == pytest.approx(q, rel=1e-3)
+
+
+def test_bandpass_peak_tells_two_sections_apart():
+    freq = np.linspace(1e6, 40e6, 40001)
+    narrow = measure.bandpass_peak(freq, bandpass(freq, 10e6, 8.0))[1]
+    wide = measure.bandpass_peak(freq, bandpass(freq, 10e6, 4.0))[1]
+    assert narrow == pytest.approx(2 * wide, rel=1e-2)
+
+
+def test_bandpass_peak_refuses_a_sweep_without_both_edges():
+    freq = np.linspace(9e6, 40e6, 3001)
+    with pytest.raises(ValueError):
+        measure.bandpass_peak(freq, bandpass(freq, 10e6, 2.0))
+    with pytest.raises(ValueError):
+        measure.bandpass_peak(freq, bandpass(freq, 50e6, 2.0))
+
+
+@pytest.mark.parametrize("name, freq, magnitude", GARBLED)
+def test_bandpass_peak_refuses_garbled_input(name, freq, magnitude):
+    with pytest.raises(ValueError):
+        measure.bandpass_peak(freq, magnitude)
