@@ -44,8 +44,8 @@ First review
      - Span 0.95 to 1.30 V in 31 steps of 11.3 mV.
      - ``python3 scripts/review_r3.py`` (unit gm against Vdd, three corners): one code moves gm by 1.67 to 3.42% at tt, 2.19 to 5.36% at ss_cold and 1.29 to 2.33% at
        ff_hot, with the cells at L 2u (runs/review/r3_unit_gm.md). In the 10 MHz range the
-       trim lands on gm_code 17 at tt, 22 at ss_cold and 13 at ff_hot (response bench,
-       development runs).
+       trim lands on gm_code 17 at tt, 22 at ss_cold and 13 at ff_hot (response bench, CI
+       run of commit 25166d9).
    * - R4
      - medium
      - With q_code far below gm_code the quad's common-mode conductance falls under that of
@@ -70,7 +70,9 @@ First review
        phase margin.
      - A 100 uA bleed on each rail, decoupling of 0.1 pF per unit load (38 pF on vdd,
        17 pF on vddq), and a nulling resistor in the Miller path.
-     - regloop at codes 0, 16 and 31, every corner, in CI: worst phase margin 90.5 degrees on vdd and 92.2 degrees on vddq (ss_cold), crossovers 1.7 to 4.2 MHz, vddh current 0.81 to 5.77 mA from code 0 to 31 (regloop, all corners). A step of gm_code from 0 to 1 at ss_cold moves vdd by 11.27 mV with no overshoot (``python3 scripts/review_r6_step.py``, runs/review/r6_code_step.md).
+     - regloop at codes 0, 16 and 31, every corner, in CI: worst phase margin 91.7 degrees on vdd and 93.5 degrees on vddq (ss_cold),
+       crossovers 1.4 to 4.0 MHz, vddh current 0.93 to 6.25 mA from code 0 to 31 (regloop, all
+       corners, CI run of commit 25166d9). A step of gm_code from 0 to 1 at ss_cold moves vdd by 11.27 mV with no overshoot (``python3 scripts/review_r6_step.py``, runs/review/r6_code_step.md).
    * - R7
      - medium
      - Pass device, OTA second stage and level shifter saw 3.6 V at vddh = 3.6 V.
@@ -78,7 +80,7 @@ First review
      - The power and wakeup benches print the largest voltage between any two terminals of
        every sg13_hv device in both rails (palm/stress.py): 3.30 V at tt, 3.00 V at ss_cold
        and 3.60 V at ff_hot, each across the drain-to-bulk junction of an nmos cascode
-       (xlsc2 or xbmc) while disabled (development runs of both benches). Before the level
+       (xlsc2 or xbmc) while disabled (CI run of commit 25166d9). Before the level
        shifter's node hon had a leaker (doc/failures.rst) the ff_hot runs also put 3.60 V
        from hon to vddh across the gate of xlsl1. The regulator's own enable transient at
        ff_hot (scripts/dev_rails.py, a development script outside CI) gave 3.15 V between
@@ -120,7 +122,8 @@ Second review
      - The regulator's set point follows a current ramp on a third input device, so the
        rail approaches its target from below.
      - Row ``rail_peak`` (bench railpeak, code 29 on both rails from enable, every corner,
-       at most 1.30 V): peak 1.2735 V at tt, 1.2739 V at ss_cold and 1.2741 V at ff_hot, met. The regulator alone reaches its final value with no overshoot at codes 0, 16 and 31 on every corner (scripts/dev_rails.py).
+       at most 1.30 V): peak 1.2734 V at tt, 1.2736 V at ss_cold and 1.2736 V at ff_hot, met (CI run of
+       commit 25166d9). The regulator alone reaches its final value with no overshoot at codes 0, 16 and 31 on every corner (scripts/dev_rails.py).
    * - 2
      - With the planned skew of 2.5%, a higher Vddq made the integrators lossier. A run
        of the cell with no skew confirmed it (differential output loss from 0.046 to
@@ -131,7 +134,7 @@ Second review
        against vddq at every corner (runs/review/section1_q_study.md).
      - Row ``q_slope`` (bench qslope, section 1's Q at vddq codes 12 and 20 with vdd at code
        16, every corner, at least 0.5% per code): 11.7% per code at tt, 53.5% at ss_cold
-       and 4.85% at ff_hot (development runs of the bench); the attempts are in
+       and 4.85% at ff_hot, met at every corner (CI run of commit 25166d9); the attempts are in
        runs/attempts/q_slope_ff_hot.md.
    * - 3
      - No transistor run checked that range_5m reaches the capacitor banks through
@@ -139,7 +142,8 @@ Second review
      - A whole-circuit run in the 5 MHz range with the range pin applied through
        palm_control.
      - Rows ``function_5m`` (1 MHz over 7.5 MHz, at least 40 dB) and ``function_5m_edge``
-       (5 MHz against 1 MHz within 1.0 dB): 64.6 dB and +0.13 dB at tt, 65.4 dB and -0.12 dB at ss_cold (CI run); at ff_hot the trim stops, as in every trimmed bench there.
+       (5 MHz against 1 MHz within 1.0 dB): 65.4 dB and +0.25 dB at tt, 64.9 dB and -0.15 dB
+       at ss_cold, 62.9 dB and -0.38 dB at ff_hot (CI run of commit 25166d9).
    * - 4
      - In the 5 MHz range ready rose 0.7 us before section 1 had rung down.
      - Ready at cycle 88 when range_5m is high.

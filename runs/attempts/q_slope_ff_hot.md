@@ -55,5 +55,7 @@ vdd across node 1 give back the loss that the wider cross pairs take. The wider 
 lowered the output pole to about 2.6 fp, which the section f0s now allow for
 (doc/failures.rst).
 
-q_slope after attempt 2: 11.7% per code at tt and 53.5% at ss_cold, where the bench's fixed
-codes put section 1 near its stability edge; the trimmed benches use codes within the window.
+q_slope after attempt 2: 11.7% per code at tt, 53.5% at ss_cold (where the bench's fixed
+codes put section 1 near its stability edge; the trimmed benches use codes within the window)
+and 4.85% at ff_hot, met at every corner in the CI run of commit 25166d9, where every
+trimmed bench also converges at ff_hot. The row is met after attempt 2.
