@@ -38,6 +38,8 @@ First review
      - Strings of 0.96 Mohm, OTA bias of 0.65 uA mirrored up from the reference.
      - ``python3 scripts/review_rails.py r2`` (rails at codes 0 and 31 with the 1 kohm
        source, tt, ss_cold, ff_hot): code 31 gives 1.2955 V at tt, 1.2959 V at ss_cold and 1.2949 V at ff_hot, with 4.16, 3.69 and 4.73 uA drawn from the reference pin (runs/review/r2_rails.md).
+       These come from operating points; the power bench's transient gives the same
+       4.16 uA at tt and 4.73 uA at ff_hot (CI run of commit 25166d9).
    * - R3
      - medium
      - A span from 0.80 V left the low codes near threshold, with steps of 5 to 18% of gm.
@@ -72,7 +74,8 @@ First review
        17 pF on vddq), and a nulling resistor in the Miller path.
      - regloop at codes 0, 16 and 31, every corner, in CI: worst phase margin 91.7 degrees on vdd and 93.5 degrees on vddq (ss_cold),
        crossovers 1.4 to 4.0 MHz, vddh current 0.93 to 6.25 mA from code 0 to 31 (regloop, all
-       corners, CI run of commit 25166d9). A step of gm_code from 0 to 1 at ss_cold moves vdd by 11.27 mV with no overshoot (``python3 scripts/review_r6_step.py``, runs/review/r6_code_step.md).
+       corners, CI run of commit 25166d9; the currents are read at the loop's operating
+       point, and the power bench's transient gives 3.20 mA at tt, gm_code 17). A step of gm_code from 0 to 1 at ss_cold moves vdd by 11.27 mV with no overshoot (``python3 scripts/review_r6_step.py``, runs/review/r6_code_step.md).
    * - R7
      - medium
      - Pass device, OTA second stage and level shifter saw 3.6 V at vddh = 3.6 V.

@@ -16,10 +16,13 @@ Section 1, with a Q of 9.5, is dominated instead by the excess phase of the inve
 integrators, which raises its Q.
 Each section's C1 was scaled by the ratio of target to simulated Q and C2 by its inverse,
 which keeps f0 (``Q_CORRECTION`` in palm/synthesis.py). These first-cut figures came from
-development decks that are not kept. ``python3 scripts/section_q.py`` makes the same run on
-the committed sections and gives Q = 9.647, 2.224 and 0.699 at tt (runs/review/section_q_tt.md).
-It also shows section 3's f0 0.7% below that of sections 1 and 2 (0.9857 of target against
-0.9927 and 0.9932), outside the 0.5% matching budget. That is still open and listed.
+development decks that are not kept. With the L 1u cells, ``python3 scripts/section_q.py``
+then gave Q = 9.647, 2.224 and 0.699 at tt, and section 3's f0 0.7% below sections 1 and 2.
+With the L 2u cells the sections are placed apart on purpose against the output pole (see
+"The output pole took 0.9 dB at the band edge"), and the same script at the trimmed rails of
+tt (vdd 1.1419 V, vddq 1.1194 V) gives f0 1.0163, 1.0225 and 1.0508 of the bare targets and
+Q 10.33, 2.232 and 0.705 (runs/review/section_q_tt.md). No run yet measures each section's
+pole inside the filter against the 0.5% matching budget; that stays listed.
 
 xschem leaves parameter defaults off a top-level subcircuit
 -----------------------------------------------------------
@@ -91,7 +94,7 @@ point now tries the whole nodeset first, then the one without the code pins and 
 the rails alone, and fails only when all three fail. Each ac deck also computed three
 operating points, one for the printed rails and one for each sweep; the operating point now
 runs alone first, and the two sweeps start from its exact nodeset (8 s for both sweeps at
-ss_cold against minutes). The core's decks also set rshunt to 1 pS, because the first
+ss_cold against minutes, a development run of the same deck). The core's decks also set rshunt to 1 pS, because the first
 Newton step was singular at an internal node of a string resistor.
 
 The level shifter's low side floated while disabled
@@ -105,6 +108,15 @@ any level below that was a valid state; from near vss the weak latch device took
 longer to lift it at enable. hon near vss also put the full vddh across the gates of the
 pmos devices it drives. A 70 nA leaker from vddh, a long pmos with its gate at vddd, now
 holds hon at xlsq2's clamp while disabled.
+
+Section 3's capacitor arrays miss their rounding bar
+----------------------------------------------------
+
+With the L 2u cells the arrays were derived again, and section 3's node 2 needs only 14
+units of 50 fF, so whole units leave the product of its two main arrays 0.68% off its
+target (f0 about 0.34% high) against the 0.4% that tests/test_synthesis.py allows. The bar
+is kept and the case stays in as a listed miss (xfail, signoff/pending). A smaller unit for
+section 3, or node 2 scaled up with gB, would mend it; neither is done yet.
 
 Ripple at ss_cold
 -----------------

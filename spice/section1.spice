@@ -25,14 +25,14 @@ xgb3 n1p n1n n2p n2n vdd vddq vss transconductor
 xgb4 n1p n1n n2p n2n vdd vddq vss transconductor
 
 * gD = 2 damping inverters on vdd per side, for the loss that the wide cross pairs remove
-xdamp1pp n1p n1p vdd vdd sg13_lv_pmos w=4.8u l=2u ng=1
-xdamp1pn n1p n1p vss vss sg13_lv_nmos w=0.6u l=2u ng=1
-xdamp1np n1n n1n vdd vdd sg13_lv_pmos w=4.8u l=2u ng=1
-xdamp1nn n1n n1n vss vss sg13_lv_nmos w=0.6u l=2u ng=1
-xdamp2pp n1p n1p vdd vdd sg13_lv_pmos w=4.8u l=2u ng=1
-xdamp2pn n1p n1p vss vss sg13_lv_nmos w=0.6u l=2u ng=1
-xdamp2np n1n n1n vdd vdd sg13_lv_pmos w=4.8u l=2u ng=1
-xdamp2nn n1n n1n vss vss sg13_lv_nmos w=0.6u l=2u ng=1
+xdamp1pp n1p n1p vdd vdd sg13_lv_pmos w=4.8u l=2u ng=1 $ the unit inverter's pmos, so the damping tracks gm over the corners
+xdamp1pn n1p n1p vss vss sg13_lv_nmos w=0.6u l=2u ng=1 $ the unit inverter's nmos, Wp/Wn 8 keeps node 1 at Vdd/2
+xdamp1np n1n n1n vdd vdd sg13_lv_pmos w=4.8u l=2u ng=1 $ the unit inverter's pmos, so the damping tracks gm over the corners
+xdamp1nn n1n n1n vss vss sg13_lv_nmos w=0.6u l=2u ng=1 $ the unit inverter's nmos, Wp/Wn 8 keeps node 1 at Vdd/2
+xdamp2pp n1p n1p vdd vdd sg13_lv_pmos w=4.8u l=2u ng=1 $ the unit inverter's pmos, so the damping tracks gm over the corners
+xdamp2pn n1p n1p vss vss sg13_lv_nmos w=0.6u l=2u ng=1 $ the unit inverter's nmos, Wp/Wn 8 keeps node 1 at Vdd/2
+xdamp2np n1n n1n vdd vdd sg13_lv_pmos w=4.8u l=2u ng=1 $ the unit inverter's pmos, so the damping tracks gm over the corners
+xdamp2nn n1n n1n vss vss sg13_lv_nmos w=0.6u l=2u ng=1 $ the unit inverter's nmos, Wp/Wn 8 keeps node 1 at Vdd/2
 
 * c1 = 1 unit (inverting) cancels the s term of the mirror feedthrough
 xc1a n1n n1p outp outn vdd vddq vss transconductor
