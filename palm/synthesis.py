@@ -47,9 +47,11 @@ UNIT_CAP_SIDE = "5.72u"
 Q_CORRECTION = (1.0000, 1.0627, 1.0223)
 
 # C1 and C2 of each section scaled together, from fits of the whole filter's ac response at tt
-# to the section cascade with one real pole. sections 2 and 3 sit 0.5% and 2.5% above
-# section 1, so that the output pole near 2.6 fp (the diode load with section 3's six output
-# quads on it, and the inverter stage into 2 pF) leaves the passband equiripple
+# to the section cascade with one real pole. the factors take up what the device-load
+# estimates above miss, and place sections 2 and 3 about 0.5% and 2.5% above section 1 in the
+# filter, so that the output pole near 2.6 fp (the diode load with section 3's six output
+# quads on it, and the inverter stage into 2 pF) leaves the passband equiripple. they are
+# fitted, not derived: no run yet measures each section's pole inside the filter
 F_CORRECTION = (1.0000, 0.9724, 0.8927)
 
 # f0 of each section in the 5 MHz range over half its f0 in the 10 MHz range: the output pole
