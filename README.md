@@ -26,8 +26,9 @@ from power-down and holds the tuning codes.
 
 Figures are from the schematic (transistors, no extracted layout) and come from the
 project's benches in the CI run of `signoff run signoff/palm.toml` (`.ci/run` on a fresh
-clone of commit 25166d9, 1989 s on 8 cores, SIGNOFF OPEN: every row below is met, and what
-stays open is listed in signoff/pending). Each trimmed bench runs its own trim at its corner
+clone of commit 52461ab with an empty HOME, 1998 s on 8 cores, SIGNOFF OPEN: every row below
+is met, and what stays open is listed in signoff/pending). The earlier run of commit 25166d9,
+which the design review cites, gave the same figures. Each trimmed bench runs its own trim at its corner
 and range.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
