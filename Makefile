@@ -4,9 +4,12 @@ PYTHON ?= python3
 CELLS := transconductor current_mirror inverter_stage
 
 .PHONY: all cells test clean main
-all: cells build/palm_control.vvp
+all: cells build/palm_control.vvp layout
 
-cells: $(CELLS:%=build/cells/%.spice)
+cells: $(CELLS:%=build/cells/%.spice) build/cells/section1.spice
+
+build/cells/section1.spice: spice/section1.spice spice/capacitors.spice scripts/section1_netlist.py
+	$(PYTHON) scripts/section1_netlist.py spice/section1.spice spice/capacitors.spice $@
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
 build/cells/%.spice: cells/%.sch scripts/subckt_defaults.py
@@ -16,8 +19,10 @@ build/cells/%.spice: cells/%.sch scripts/subckt_defaults.py
 	$(PYTHON) scripts/subckt_defaults.py $< $@
 
 -include mk/logic.mk
+-include mk/layout.mk
+-include mk/rulecheck.mk
 
-test: all
+test: all rulecheck
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -1,6 +1,6 @@
 * qslope: section 1's Q against vddq, four codes either side of code 16
-.include $ROOT/spice/capacitors.spice
-.include $ROOT/spice/section1.spice
+* the loads are the next section's input mirrors, as schematics
+.include $ROOT/build/cells/current_mirror.spice
 
 .param rail = '0.95+16*0.35/31'
 .param quad = '0.95+12*0.35/31'

@@ -28,7 +28,14 @@ def main():
     gm_code, q_code = result["gm_code"], result["q_code"]
     final = bench.ac_response(s, gm_code, q_code, name="trimmed", points=200, edge_points=151)
     trimmed = figures(s, final)
-    bench.emit(**trimmed,
+
+    # the q step's margin: ripple one q code either side of the trimmed code, on the nominal
+    # run only, because mismatch samples judge the stopband alone
+    neighbours = {}
+    for side, code in () if s.seed else (("below", q_code - 1), ("above", q_code + 1)):
+        response = bench.ac_response(s, gm_code, code, name=f"q_{side}", points=100, edge_points=151)
+        neighbours[f"ripple_q_{side}_db"] = figures(s, response)["ripple_db"]
+    bench.emit(**trimmed, **neighbours,
                untrimmed_cutoff_ratio=figures(s, untrimmed)["cutoff_ratio"],
                gm_code=gm_code, q_code=q_code, trim_calls=result["calls"],
                vdd_v=final["vdd"], vddq_v=final["vddq"], cm1_v=final["cm1"])

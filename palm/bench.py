@@ -10,9 +10,13 @@ import numpy as np
 from palm import spice
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ("capacitors", "section1", "section2", "section3", "palm_core", "palm_logic",
-          "palm_channel")
+BLOCKS = ("capacitors", "section2", "section3", "palm_core", "palm_logic", "palm_channel")
 CELLS = ("transconductor", "current_mirror", "inverter_stage", "string_dac", "regulator")
+
+# section 1 is a drawn cell: signoff's netlist carries it, and a plain run takes the view that
+# PALM_SECTION1 names
+SECTION1_VIEWS = {"extracted": ROOT / "build" / "extracted" / "section1.spice",
+                  "schematic": ROOT / "build" / "cells" / "section1.spice"}
 
 # plain runs outside signoff use the same corners as the locked limits
 CORNERS = {
@@ -21,7 +25,23 @@ CORNERS = {
                     dio="ss"),
     "ff_hot": dict(process="ff", vddh=3.6, vddd=1.32, temp=85, res="bcs", cap="bcs", hbt="bcs",
                    dio="ff"),
+    # crossings of the ranges that the three corners leave out, for plain runs only
+    "x_ss_cold_typ": dict(process="ss", vddh=3.0, vddd=1.08, temp=-20, res="typ", cap="typ",
+                          hbt="typ", dio="ss"),
+    "x_ff_hot_3v0": dict(process="ff", vddh=3.0, vddd=1.08, temp=85, res="bcs", cap="bcs",
+                         hbt="bcs", dio="ff"),
+    "x_ss_bcs": dict(process="ss", vddh=3.0, vddd=1.08, temp=-20, res="bcs", cap="bcs", hbt="bcs",
+                     dio="ss"),
+    "x_ff_wcs": dict(process="ff", vddh=3.6, vddd=1.32, temp=85, res="wcs", cap="wcs", hbt="wcs",
+                     dio="ff"),
+    "x_ss_hot": dict(process="ss", vddh=3.0, vddd=1.08, temp=85, res="wcs", cap="wcs", hbt="wcs",
+                     dio="ss"),
 }
+
+# trimmed codes (gm, q) of the CI run at each corner and range. a trim that starts there
+# needs about five ac runs where one from code 16 needs up to thirteen; other corners start at 16
+TRIM_START = {("tt", 0): (17, 14), ("ss_cold", 0): (22, 15), ("ff_hot", 0): (13, 17),
+              ("tt", 1): (18, 19), ("ss_cold", 1): (24, 21), ("ff_hot", 1): (12, 18)}
 
 FP = {0: 10e6, 1: 5e6}
 CUTOFF_OVER_FP = 1.0276
@@ -93,9 +113,14 @@ def setup(bench, corner=None, range_5m=None):
     netlist = folder / "cells.spice"
     cells = [ROOT / "build" / "cells" / f"{cell}.spice" for cell in CELLS[:3]]
     cells += [ROOT / "spice" / f"{cell}.spice" for cell in CELLS[3:]]
+    view = os.environ.get("PALM_SECTION1", "extracted")
+    if view not in SECTION1_VIEWS:
+        raise spice.SimulationError(f"PALM_SECTION1={view}: not one of {', '.join(SECTION1_VIEWS)}")
+    cells.append(SECTION1_VIEWS[view])
     missing = [str(path) for path in cells if not path.is_file()]
     if missing:
-        raise spice.SimulationError("cells not built (run make): " + ", ".join(missing))
+        raise spice.SimulationError("cells not built (run make, and signoff extract for the "
+                                    "extracted section 1): " + ", ".join(missing))
     netlist.write_text("".join(f".include {path}\n" for path in cells))
     return Setup(corner, values["vddh"], values["vddd"], values["temp"], str(header), str(netlist),
                  folder, "", range_5m)
@@ -281,7 +306,9 @@ def trimmed(s):
     import logging
     from palm import trim
     logging.basicConfig(level=logging.INFO, stream=sys.stderr, format="%(message)s")
-    result = trim.trim(lambda gm, q: ac_response(s, gm, q), s.target_cutoff, s.fp)
+    gm_start, q_start = TRIM_START.get((s.corner, s.range_5m), (16, 16))
+    result = trim.trim(lambda gm, q: ac_response(s, gm, q), s.target_cutoff, s.fp,
+                       gm_start=gm_start, q_start=q_start)
     log = s.folder / "trim.json"
     log.write_text(json.dumps({key: value for key, value in result.items()
                                if isinstance(value, (int, float, str, list))}, indent=1))

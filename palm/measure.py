@@ -252,3 +252,40 @@ def phase_margin(freq, loop_gain_complex):
         at = phase[i] + fraction * (phase[i + 1] - phase[i])
         margins.append((180.0 + at + 180.0) % 360.0 - 180.0)
     return float(min(margins))
+
+
+def rational_fit(freq, response, poles=3, zeros=1, iterations=20):
+    """Poles of a rational fit to a complex response (Sanathanan-Koerner iteration).
+
+    Frequencies are scaled by their geometric mean before the fit, and the poles returned in
+    rad/s. The fit is linear in the coefficients once each step divides by the last
+    denominator, which removes the low-frequency bias of Levy's method.
+    """
+    freq, response = _pair("freq", freq, "response", response, complex_ok=True,
+                           minimum=2 * (poles + zeros) + 2)
+    scale = 2 * math.pi * math.sqrt(freq[0] * freq[-1])
+    s = 1j * 2 * math.pi * freq / scale
+    weight = np.ones_like(s)
+    for _ in range(iterations):
+        # unknowns: b0..b_zeros, a1..a_poles with a0 = 1
+        columns = [s ** k for k in range(zeros + 1)] + [-response * s ** k for k in range(1, poles + 1)]
+        matrix = np.array(columns).T / weight[:, None]
+        target = response / weight
+        stacked = np.vstack([matrix.real, matrix.imag])
+        solution = np.linalg.lstsq(stacked, np.concatenate([target.real, target.imag]), rcond=None)[0]
+        denominator = np.concatenate([[1.0], solution[zeros + 1:]])
+        weight = np.polyval(denominator[::-1], s)
+    numerator = solution[:zeros + 1]
+    fitted = np.polyval(numerator[::-1], s) / np.polyval(denominator[::-1], s)
+    error = float(np.max(np.abs(fitted / response - 1)))
+    return np.roots(denominator[::-1]) * scale, error
+
+
+def pole_pair(freq, response, expected_f0, poles=3, zeros=1):
+    """f0 and Q of the complex pole pair nearest expected_f0, and the fit's worst error."""
+    roots, error = rational_fit(freq, response, poles, zeros)
+    pairs = [root for root in roots if root.imag > 0]
+    if not pairs:
+        raise ValueError("the fit has no complex pole pair")
+    best = min(pairs, key=lambda root: abs(math.log(abs(root) / (2 * math.pi * expected_f0))))
+    return abs(best) / (2 * math.pi), abs(best) / (-2 * best.real), error

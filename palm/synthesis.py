@@ -61,6 +61,13 @@ BANK_CORRECTION = (1.0, 0.9965, 0.976)
 # C1 over C2 of each section in the 5 MHz range against the 10 MHz range, as the square of its Q
 BANK_Q_CORRECTION = (1.0, 1.0, 0.965)
 
+# units that section 1's drawn arrays differ by from the schematic counts, so that each node's
+# differential capacitance, measured by ac on the extracted section at tt, returns to the
+# schematic's with its wire estimate (scripts/node_capacitance.py). the mains are set in the
+# 10 MHz range and the banks in the 5 MHz range, holding C1 C2 within 0.1% in each
+SECTION1_LAYOUT_UNITS = {"section1_node1": {"main": -11, "bank": -2},
+                         "section1_node2": {"main": -4, "bank": 0}}
+
 # per side: wire estimate, reset gates, and bank switch junction per pF of bank
 NODE_EXTRA = 22e-15
 SWITCH_UM_PER_PF = 8.0

@@ -44,17 +44,13 @@ xc2c n2p n2n outp outn vdd vddq vss transconductor
 xc2d n2p n2n outp outn vdd vddq vss transconductor
 xc2e n2p n2n outp outn vdd vddq vss transconductor
 
-* node 1: 11.188 pF per side in all, 175 unit capacitors on 2.50 pF of device and wire load
+* node 1: 11.188 pF per side in all, 175 unit capacitors on 2.50 pF of device and wire load (the wiring comes from extraction)
 xcap1p n1p vss section1_node1_main
 xcap1n n1n vss section1_node1_main
-cwire1p n1p vss 20f
-cwire1n n1n vss 20f
 
 * node 2: 3.463 pF per side in all, 29 unit capacitors on 2.00 pF of device and wire load
 xcap2p n2p vss section1_node2_main
 xcap2n n2n vss section1_node2_main
-cwire2p n2p vss 20f
-cwire2n n2n vss 20f
 
 * 5 MHz banks: node 2's doubles its node, node 1's is set so that f0 halves exactly
 * switch width 8 um per pF keeps the bank's series RC equal on every node
@@ -64,8 +60,8 @@ xswitch1p bank1p bank_en vss vss sg13_lv_nmos w=89.5u l=0.13u ng=9
 xswitch1n bank1n bank_en vss vss sg13_lv_nmos w=89.5u l=0.13u ng=9
 xbank2p n2p bank2p section1_node2_bank
 xbank2n n2n bank2n section1_node2_bank
-xswitch2p bank2p bank_en vss vss sg13_lv_nmos w=27.7u l=0.13u ng=3
-xswitch2n bank2n bank_en vss vss sg13_lv_nmos w=27.7u l=0.13u ng=3
+xswitch2p bank2p bank_en vss vss sg13_lv_nmos w=27.6u l=0.13u ng=3
+xswitch2n bank2n bank_en vss vss sg13_lv_nmos w=27.6u l=0.13u ng=3
 
 * integrator reset: small gates, 10 pF discharges in tens of ns
 xreset1n n1p int_rst n1n vss sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -413,3 +413,32 @@ def test_bandpass_peak_refuses_a_sweep_without_both_edges():
 def test_bandpass_peak_refuses_garbled_input(name, freq, magnitude):
     with pytest.raises(ValueError):
         measure.bandpass_peak(freq, magnitude)
+
+
+def test_pole_pair_of_biquad_behind_real_pole():
+    f0, q, f_pole = 10e6, 9.5, 40e6
+    freq = np.logspace(6, np.log10(4e7), 300)
+    s = 1j * 2 * np.pi * freq
+    w0 = 2 * np.pi * f0
+    response = -3 * w0 ** 2 / (s ** 2 + s * w0 / q + w0 ** 2) / (1 + s / (2 * np.pi * f_pole))
+    fitted_f0, fitted_q, error = measure.pole_pair(freq, response, 9e6)
+    assert abs(fitted_f0 / f0 - 1) < 1e-6
+    assert abs(fitted_q / q - 1) < 1e-5
+    assert error < 1e-6
+
+
+def test_pole_pair_low_q_with_zero():
+    f0, q = 4.7e6, 0.7
+    freq = np.logspace(5.5, 7.5, 200)
+    s = 1j * 2 * np.pi * freq
+    w0 = 2 * np.pi * f0
+    response = (1 + s / (2 * np.pi * 80e6)) * w0 ** 2 / (s ** 2 + s * w0 / q + w0 ** 2) / (
+        1 + s / (2 * np.pi * 30e6))
+    fitted_f0, fitted_q, _ = measure.pole_pair(freq, response, 5e6)
+    assert abs(fitted_f0 / f0 - 1) < 1e-5
+    assert abs(fitted_q / q - 1) < 1e-4
+
+
+def test_pole_pair_needs_points():
+    with pytest.raises(ValueError):
+        measure.pole_pair([1e6, 2e6], [1.0, 1.0], 1e6)

@@ -1,0 +1,488 @@
+import math
+import os
+import re
+import xml.etree.ElementTree as ElementTree
+
+import pya
+
+root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+section_path = globals().get("section", os.path.join(root, "spice/section1.spice"))
+capacitors_path = globals().get("capacitors", os.path.join(root, "spice/capacitors.spice"))
+output_path = globals().get("output", os.path.join(root, "build/layout/section1.gds"))
+
+# netlists
+def instances(text):
+    text = re.sub(r"\n\+", " ", text)
+    found = {}
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words or not words[0].startswith("x"):
+            continue
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        plain = [word for word in words if "=" not in word]
+        found[plain[0]] = (plain[1:-1], plain[-1], params)
+    return found
+
+def microns(value):
+    return float(value.rstrip("u"))
+
+section = instances(open(section_path).read())
+capacitors = open(capacitors_path).read()
+unit_count = {name: len(re.findall(r"^xunit", body, re.M)) for name, body in
+              re.findall(r"^\.subckt (\S+).*?\n(.*?)^\.ends", capacitors, re.M | re.S)}
+
+# layers, from the kit's layer table
+table = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+sources = {}
+for entry in ElementTree.parse(table).getroot().iter("properties"):
+    name, source = entry.findtext("name"), entry.findtext("source")
+    if name and source and "/" in source:
+        sources[name] = tuple(int(n) for n in source.split("@")[0].split("/"))
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("section1")
+
+def layer(name):
+    return layout.layer(*sources[name])
+
+ACTIV, POLY, CONT, NWELL = (layer(f"{n}.drawing") for n in ("Activ", "GatPoly", "Cont", "NWell"))
+METAL = {n: layer(f"{n}.drawing") for n in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")}
+TEXT = {n: layer(f"{n}.text") for n in METAL}
+PIN = {n: layer(f"{n}.pin") for n in METAL}
+STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+# cut layer between STACK[i] and STACK[i+1]: size, space, enclosure
+CUTS = [("Via1", 0.19, 0.22, 0.06), ("Via2", 0.19, 0.22, 0.06), ("Via3", 0.19, 0.22, 0.06),
+        ("Via4", 0.19, 0.22, 0.06), ("TopVia1", 0.42, 0.42, 0.42), ("TopVia2", 0.9, 1.06, 0.5)]
+
+def box(target, x1, y1, x2, y2):
+    top.shapes(target).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+def cuts(name, size, space, x1, y1, x2, y2):
+    # at most three columns, so no array needs the wider space of a large one (V4.b1)
+    count_x = max(1, min(3, int((x2 - x1 + space) // (size + space))))
+    count_y = max(1, int((y2 - y1 + space) // (size + space)))
+    x0 = (x1 + x2 - count_x * size - (count_x - 1) * space) / 2
+    y0 = (y1 + y2 - count_y * size - (count_y - 1) * space) / 2
+    for i in range(count_x):
+        for j in range(count_y):
+            x, y = x0 + i * (size + space), y0 + j * (size + space)
+            box(layer(f"{name}.drawing"), x, y, x + size, y + size)
+
+def stack(x, y, low, high, width=0.4, height=0.4):
+    for index in range(STACK.index(low), STACK.index(high)):
+        name, size, space, enclosure = CUTS[index]
+        w, h = max(width, size + 2 * enclosure), max(height, size + 2 * enclosure)
+        for metal in STACK[index:index + 2]:
+            box(METAL[metal], x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+        cuts(name, size, space, x - w / 2 + enclosure, y - h / 2 + enclosure, x + w / 2 - enclosure, y + h / 2 - enclosure)
+
+def label(metal, net, x, y):
+    box(PIN[metal], x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    top.shapes(TEXT[metal]).insert(pya.DText(net, x, y))
+
+# one kit PCell variant per device, placed many times
+variants = {}
+
+def place(device, x, y, rotation=0, **params):
+    key = (device, tuple(sorted(params.items())))
+    if key not in variants:
+        variants[key] = layout.create_cell(device, "SG13_dev", {k: str(v) for k, v in params.items()})
+    transform = pya.DCplxTrans(1, rotation, False, x, y)
+    top.insert(pya.DCellInstArray(variants[key].cell_index(), transform))
+    return variants[key]
+
+# core rows: nmos below, gate contacts, pmos above, tracks on Metal3 over the row
+PITCH = 3.2
+ROW = 13.6
+NMOS_Y, GATE_Y, DRAIN_Y, PMOS_Y, NTAP_Y = 2.3, 3.5, 3.9, 5.0, 11.4
+UNIT = {"wp": 4.8, "wn": 0.6}
+WIDE = {"wp": 5.485, "wn": 0.685}
+drops = []  # (x, y, net): a pad that drops on Metal2 to its track
+
+def inverter(x, base, gate, drain, wp, wn):
+    place("nmos", x, base + NMOS_Y, w=f"{wn}u", l="2u", ng=1)
+    place("pmos", x, base + PMOS_Y, w=f"{wp}u", l="2u", ng=1)
+    box(POLY, x + 0.34, base + NMOS_Y + wn, x + 2.34, base + PMOS_Y)
+    box(CONT, x + 1.0, base + GATE_Y - 0.08, x + 1.16, base + GATE_Y + 0.08)
+    box(CONT, x + 1.34, base + GATE_Y - 0.08, x + 1.5, base + GATE_Y + 0.08)
+    box(METAL["Metal1"], x + 0.9, base + GATE_Y - 0.15, x + 1.6, base + GATE_Y + 0.15)
+    box(METAL["Metal1"], x + 2.45, base + NMOS_Y, x + 2.61, base + PMOS_Y)
+    box(METAL["Metal1"], x + 2.38, base + DRAIN_Y - 0.15, x + 2.68, base + DRAIN_Y + 0.15)
+    box(METAL["Metal1"], x + 0.07, base + 1.0, x + 0.23, base + NMOS_Y)
+    box(METAL["Metal1"], x + 0.07, base + PMOS_Y + wp, x + 0.23, base + NTAP_Y)
+    drops.append((x + 1.25, base + GATE_Y, gate))
+    drops.append((x + 2.53, base + DRAIN_Y, drain))
+
+def dummy(x, base, wp, wn):
+    # split gate: the nmos is tied off to vss and the pmos to its well, so LVS drops both
+    place("nmos", x, base + NMOS_Y, w=f"{wn}u", l="2u", ng=1)
+    place("pmos", x, base + PMOS_Y, w=f"{wp}u", l="2u", ng=1)
+    low, high = base + NMOS_Y + wn, base + PMOS_Y
+    box(POLY, x + 0.34, low, x + 2.34, low + 0.55)
+    box(POLY, x + 0.34, high - 0.55, x + 2.34, high)
+    for y in (low + 0.3, high - 0.3):
+        box(CONT, x + 1.26, y - 0.08, x + 1.42, y + 0.08)
+        box(METAL["Metal1"], x + 0.9, y - 0.15, x + 2.61, y + 0.15)
+    box(METAL["Metal1"], x + 2.45, base + 1.0, x + 2.61, low + 0.45)
+    box(METAL["Metal1"], x + 2.45, high - 0.45, x + 2.61, high)
+    box(METAL["Metal1"], x + 2.45, high + wp, x + 2.61, base + NTAP_Y)
+    box(METAL["Metal1"], x + 0.07, base + 1.0, x + 0.23, base + NMOS_Y)
+    box(METAL["Metal1"], x + 0.07, base + PMOS_Y + wp, x + 0.23, base + NTAP_Y)
+
+def transmission_gate(x, base, left, right, gate_n, gate_p):
+    # reset switch: the gates leave sideways on poly to keep the four drops apart
+    device = x + 0.4
+    place("nmos", device, base + NMOS_Y, w="0.5u", l="0.13u", ng=1)
+    place("pmos", device, base + PMOS_Y, w="1u", l="0.13u", ng=1)
+    for strip, net in ((0.07, left), (0.58, right)):
+        box(METAL["Metal1"], device + strip, base + NMOS_Y, device + strip + 0.16, base + PMOS_Y)
+        pad_y = base + (GATE_Y if net == left else DRAIN_Y + 0.3)
+        box(METAL["Metal1"], device + strip - 0.07, pad_y - 0.15, device + strip + 0.23, pad_y + 0.15)
+        drops.append((device + strip + 0.08, pad_y, net))
+    for y_end, y_bar, x_pad, net in ((NMOS_Y - 0.18, NMOS_Y - 0.9, 2.05, gate_n),
+                                     (PMOS_Y + 1.18, PMOS_Y + 1.6, 2.75, gate_p)):
+        box(POLY, device + 0.34, base + y_end, device + 0.47, base + y_bar + (0.3 if y_bar < y_end else 0))
+        box(POLY, device + 0.34, base + y_bar, x + x_pad + 0.15, base + y_bar + 0.3)
+        box(CONT, x + x_pad - 0.08, base + y_bar + 0.07, x + x_pad + 0.08, base + y_bar + 0.23)
+        box(METAL["Metal1"], x + x_pad - 0.15, base + y_bar, x + x_pad + 0.15, base + y_bar + 0.3)
+        drops.append((x + x_pad, base + y_bar + 0.15, net))
+
+# section netlist: transconductor groups, mirrors, damping, reset gates
+transconductors = {name: nets[:4] for name, (nets, model, _) in section.items() if model == "transconductor"}
+groups = {}
+for name in transconductors:
+    groups.setdefault(re.match(r"x(.*?)(\d+|(?<=\d)[a-z])$", name).group(1), []).append(name)
+mirrors = {name: (nets, params) for name, (nets, model, params) in section.items() if model == "current_mirror"}
+damping = [nets for name, (nets, model, _) in section.items() if name.startswith("xdamp") and "pmos" in model]
+resets = {}
+for name, (nets, model, _) in section.items():
+    if name.startswith("xreset"):
+        resets.setdefault(name[6:-1], {})["p" if "pmos" in model else "n"] = nets
+
+# common centroid: gQ (the first one-unit group) sits on the centre line and every other group
+# is split into halves at mirrored places. The unit left over by an odd group goes to an outer
+# end, left and right in turn, and a dummy unit evens out the shorter side.
+centre = [name for group in groups.values() if len(group) == 1 for name in group][:1]
+left, right, odd = [], [], []
+for members in groups.values():
+    members = [name for name in members if name not in centre]
+    half = len(members) // 2
+    left += members[:half]
+    right += members[half:2 * half]
+    odd += members[2 * half:]
+for index, name in enumerate(odd):
+    (right if index % 2 else left).append(name)
+spare = len(left) - len(right)
+
+def halves(name):
+    inp, inn, outp, outn = transconductors[name]
+    first = [(inp, outn, UNIT), (inn, outp, UNIT)]
+    second = [(outp, outp, UNIT), (outn, outn, UNIT), (outp, outn, WIDE), (outn, outp, WIDE)]
+    return first, second
+
+def mirror_columns(name):
+    (inn, out1, out2, _, _), params = mirrors[name]
+    count = {key: int(params[key]) for key in ("nin", "n1", "n2")}
+    outer, inner = [(inn, out1, UNIT)] * count["n1"], [(inn, out2, UNIT)] * count["n2"]
+    diode = [(inn, inn, UNIT)] * count["nin"]
+    return (outer[:count["n1"] // 2] + inner[:count["n2"] // 2] + diode
+            + inner[count["n2"] // 2:] + outer[count["n1"] // 2:])
+
+def oriented(name, row, mirrored):
+    columns = halves(name)[row]
+    return list(reversed(columns)) if mirrored else columns
+
+damp_columns = [(nets[1], nets[0], UNIT) for nets in damping]
+mirror_names = sorted(mirrors)
+core_extent = []
+reset_names = sorted(resets)
+for row in (0, 1):
+    base = row * ROW
+    width = len(halves(centre[0])[row])
+    before = [column for name in reversed(left) for column in oriented(name, row, False)]
+    after = [column for name in right for column in oriented(name, row, True)]
+    before = ["dummy"] * (width * max(0, -spare)) + before
+    after += ["dummy"] * (width * max(0, spare))
+    if row == 0:
+        before = (mirror_columns(mirror_names[1]) + [c for c in damp_columns if c[0].endswith("p")] + before)
+        after += [c for c in damp_columns if not c[0].endswith("p")] + mirror_columns(mirror_names[0])
+    before, after = ["dummy"] + before, after + ["dummy"]
+    middle = oriented(centre[0], row, False)
+    x = -PITCH * (len(before) + width / 2)
+    start = x
+    if row == 0:
+        start -= 4.0
+        gate = resets[reset_names[0]]
+        transmission_gate(start, base, gate["n"][2], gate["n"][0], gate["n"][1], gate["p"][1])
+    for column in before + middle + after:
+        if column == "dummy":
+            dummy(x, base, **UNIT)
+        else:
+            inverter(x, base, column[0], column[1], **column[2])
+        x += PITCH
+    end = x
+    if row == 0:
+        gate = resets[reset_names[1]]
+        transmission_gate(end, base, gate["n"][2], gate["n"][0], gate["n"][1], gate["p"][1])
+        end += 4.0
+    core_extent.append((start - 0.5, end + 0.3))
+    length = end - start + 0.8
+    place("ptap1", end + 0.3, base, rotation=90, w="1u", l=f"{length:.3f}u")
+    place("ntap1", end + 0.3, base + NTAP_Y, rotation=90, w="1u", l=f"{length:.3f}u")
+    box(METAL["Metal1"], start - 0.5, base, end + 0.3, base + 1.0)
+    box(METAL["Metal1"], start - 0.5, base + NTAP_Y, end + 0.3, base + NTAP_Y + 1.0)
+    box(NWELL, start - 0.74, base + PMOS_Y - 0.31, end + 0.54, base + NTAP_Y + 1.24)
+    box(layer("pSD.drawing"), start - 0.18, base + PMOS_Y - 0.3, end + 0.2, base + PMOS_Y + WIDE["wp"] + 0.3)
+
+# the integrator nodes keep apart from each other, with the static reset lines between them
+TRACKS = [["n1p", "int_rst", "n1n", "inp", "n2p", "int_rst_n", "n2n", "inn", "outp", "outn"],
+          ["n1p", "outp", "n2p", "n1n", "outn", "n2n"]]
+TRACK_PITCH = [0.9, 1.4]
+reach = {}
+
+def track_y(row, net):
+    return row * ROW + 1.6 + TRACK_PITCH[row] * TRACKS[row].index(net)
+
+def via3(x, row, net):
+    y = track_y(row, net)
+    cuts("Via3", 0.19, 0.22, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    reach.setdefault((row, net), []).append(x)
+
+for x, y, net in drops:
+    row = int(y // ROW)
+    target = track_y(row, net)
+    reach.setdefault((row, net), []).append(x)
+    low, high = min(y, target) - 0.15, max(y, target) + 0.15
+    if high - low < 0.5:
+        low, high = (low + high) / 2 - 0.25, (low + high) / 2 + 0.25
+    box(METAL["Metal2"], x - 0.15, low, x + 0.15, high)
+    cuts("Via1", 0.19, 0.22, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    cuts("Via2", 0.19, 0.22, x - 0.1, target - 0.1, x + 0.1, target + 0.1)
+
+# capacitor arrays: 7 um pitch keeps the MIM (0.6 um) and TopMetal1 (1.64 um) spaces
+CAP = 5.72
+CAP_PITCH = 7.0
+
+def unit(x, y):
+    place("cmim", x, y, w=f"{CAP}u", l=f"{CAP}u")
+
+def sheet(x1, y1, x2, y2):
+    # TopMetal1 over a block of units, from the first plate's corner to the last one's
+    box(METAL["TopMetal1"], x1 + 0.34, y1 + 0.34, x2 + CAP - 0.34, y2 + CAP - 0.34)
+
+def topvias(x, y1, y2, step=CAP_PITCH):
+    y = y1
+    while y <= y2 + 1e-6:
+        cuts("TopVia2", 0.9, 1.06, x - 0.45, y - 0.45, x + 0.45, y + 0.45)
+        y += step
+
+def block_shape(count):
+    columns = max(1, math.ceil(math.sqrt(count)))
+    return columns, math.ceil(count / columns)
+
+def bank(x0, y0, count):
+    columns, rows = block_shape(count)
+    for index in range(count):
+        unit(x0 + (index % columns) * CAP_PITCH, y0 + (index // columns) * CAP_PITCH)
+    x2, y2 = x0 + (columns - 1) * CAP_PITCH, y0 + (rows - 1) * CAP_PITCH
+    box(METAL["Metal5"], x0 - 0.6, y0 - 0.6, x2 + CAP + 0.6, y2 + CAP + 0.6)
+    sheet(x0, y0, x2, y2)
+    return x2 + CAP + 0.6
+
+def main_array(x0, y0, count, p_net, n_net):
+    half_p, half_n = (count + 1) // 2, count // 2
+    columns, rows = block_shape(max(half_p, half_n))
+    total_x, total_y = 2 * columns + 2, 2 * rows + 2
+    centre_x, centre_y = x0 + (total_x * CAP_PITCH - (CAP_PITCH - CAP)) / 2, y0 + (total_y * CAP_PITCH - (CAP_PITCH - CAP)) / 2
+    # quadrants: p at top left and bottom right, n at the other two
+    quadrants = {(0, 1): (p_net, half_p), (1, 0): (p_net, count - half_p),
+                 (1, 1): (n_net, half_n), (0, 0): (n_net, count - half_n)}
+    sheets = []
+    for (qx, qy), (net, needed) in quadrants.items():
+        slots = [(1 + qx * columns + i, 1 + qy * rows + j) for i in range(columns) for j in range(rows)]
+        # empty slots go to the quadrant's outer corner
+        def distance(slot):
+            return math.hypot(x0 + slot[0] * CAP_PITCH + CAP / 2 - centre_x, y0 + slot[1] * CAP_PITCH + CAP / 2 - centre_y)
+        for i, j in sorted(slots, key=distance)[:needed]:
+            unit(x0 + i * CAP_PITCH, y0 + j * CAP_PITCH)
+        i1, j1 = 1 + qx * columns, 1 + qy * rows
+        sheet(x0 + i1 * CAP_PITCH, y0 + j1 * CAP_PITCH, x0 + (i1 + columns - 1) * CAP_PITCH, y0 + (j1 + rows - 1) * CAP_PITCH)
+        sheets.append((net, qx, y0 + j1 * CAP_PITCH + CAP / 2, y0 + (j1 + rows - 1) * CAP_PITCH + CAP / 2))
+    # dummy ring, both plates on vss through TopVia1 in the margin
+    for i in range(total_x):
+        for j in range(total_y):
+            if i in (0, total_x - 1) or j in (0, total_y - 1):
+                unit(x0 + i * CAP_PITCH, y0 + j * CAP_PITCH)
+    x2, y2 = x0 + (total_x - 1) * CAP_PITCH + CAP, y0 + (total_y - 1) * CAP_PITCH + CAP
+    ring = pya.Region(pya.DBox(x0 - 2.6, y0 - 2.6, x2 + 2.6, y2 + 2.6).to_itype(layout.dbu))
+    ring -= pya.Region(pya.DBox(x0 + CAP - 0.34, y0 + CAP - 0.34, x2 - CAP + 0.34, y2 - CAP + 0.34).to_itype(layout.dbu))
+    top.shapes(METAL["TopMetal1"]).insert(ring)
+    box(METAL["Metal5"], x0 - 3.0, y0 - 3.0, x2 + 3.0, y2 + 3.0)
+    for y in [y0 + CAP_PITCH * j + CAP / 2 for j in range(total_y)]:
+        for x in (x0 - 1.6, x2 + 1.6):
+            cuts("TopVia1", 0.42, 0.42, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    return (x0 - 3.0, y0 - 3.0, x2 + 3.0, y2 + 3.0), sheets, columns * CAP_PITCH
+
+# switches: ng fingers, sources down to a ptap row, drains joined on Metal2, gates on a poly bar
+def switch(x0, y0, width, fingers, outward):
+    device = place("nmos", x0, y0, w=f"{width}u", l="0.13u", ng=fingers)
+    finger = device.dbbox_per_layer(ACTIV).height()
+    span = 0.07 + 0.51 * fingers + 0.23
+    for k in range(fingers + 1):
+        x = x0 + 0.07 + 0.51 * k
+        if k % 2 == 0:
+            box(METAL["Metal1"], x, y0 - 1.2, x + 0.16, y0)
+        else:
+            box(METAL["Metal1"], x - 0.025, y0 + finger - 1.2, x + 0.185, y0 + finger - 0.8)
+            cuts("Via1", 0.19, 0.22, x - 0.015, y0 + finger - 1.1, x + 0.175, y0 + finger - 0.9)
+    drain_y = y0 + finger - 1.0
+    stack_x = x0 - 1.0 if outward < 0 else x0 + span + 1.0
+    box(METAL["Metal2"], min(stack_x, x0), drain_y - 0.25, max(stack_x, x0 + span), drain_y + 0.25)
+    stack(stack_x, drain_y, "Metal2", "Metal5", 0.8, 0.8)
+    box(POLY, x0 + 0.2, y0 + finger + 0.1, x0 + 0.51 * (fingers - 1) + 0.61, y0 + finger + 0.86)
+    for k in range(fingers):
+        x = x0 + 0.325 + 0.51 * k
+        box(CONT, x, y0 + finger + 0.55, x + 0.16, y0 + finger + 0.71)
+    return stack_x, drain_y, y0 + finger + 0.63, span
+
+# node groups: main array on top, the two banks below it with their switches between them
+def node_group(k, x_centre, y_base):
+    p_net, n_net = section[f"xcap{k}p"][0][0], section[f"xcap{k}n"][0][0]
+    width, fingers = microns(section[f"xswitch{k}p"][2]["w"]), int(section[f"xswitch{k}p"][2]["ng"])
+    bank_count = unit_count[f"section1_node{k}_bank"]
+    bank_columns, bank_rows = block_shape(bank_count)
+    bank_width = (bank_columns - 1) * CAP_PITCH + CAP
+    # strip: Metal5 tabs, switches, TopMetal2 joins
+    place("ptap1", x_centre + 8.0, y_base + 0.3, rotation=90, w="1u", l="16u")
+    box(METAL["Metal1"], x_centre - 8.0, y_base + 0.3, x_centre + 8.0, y_base + 1.3)
+    span = 0.07 + 0.51 * fingers + 0.23
+    ends = {}
+    for side, x0 in ((-1, x_centre - 0.8 - span), (1, x_centre + 0.8)):
+        ends[side] = switch(x0, y_base + 2.5, width, fingers, side)
+    gate_y = ends[1][2]
+    box(METAL["Metal1"], x_centre - 0.8 - span + 0.2, gate_y - 0.15, x_centre + 0.8 + span - 0.2, gate_y + 0.15)
+    bank_y = y_base + max(16.0, gate_y - y_base + 3.0)
+    for side, net in ((-1, p_net), (1, n_net)):
+        x0 = x_centre - 8.0 - bank_width if side < 0 else x_centre + 8.0
+        x_end = bank(x0 + 0.6, bank_y + 0.6, bank_count)
+        stack_x, drain_y = ends[side][0], ends[side][1]
+        edge = x_end if side < 0 else x0
+        box(METAL["Metal5"], min(stack_x - 0.6, edge - (1.2 if side < 0 else 0)), drain_y - 0.4,
+            max(stack_x + 0.6, edge + (1.2 if side > 0 else 0)), bank_y + 1.0)
+        ends[side] = (bank_y + 0.6 + CAP / 2, bank_y + 0.6 + (bank_rows - 1) * CAP_PITCH + CAP / 2)
+    main_y = bank_y + 0.6 + bank_rows * CAP_PITCH + 5.0
+    count = unit_count[f"section1_node{k}_main"]
+    columns = block_shape((count + 1) // 2)[0]
+    main_width = (2 * columns + 2) * CAP_PITCH - (CAP_PITCH - CAP)
+    plate, sheets, half = main_array(x_centre - main_width / 2, main_y + 3.0, count, p_net, n_net)
+    # TopMetal2: p over the outer quarter lines, n over the inner ones, joined in the strip
+    inner = max(14.0, round(0.3 * half))
+    outer = max(inner + 8.0, round(0.65 * half))
+    top_y = plate[3] - 3.0
+    lines = {(-1, p_net): -outer, (-1, n_net): -inner, (1, n_net): inner, (1, p_net): outer}
+    for (side, net), offset in lines.items():
+        x = x_centre + offset
+        low = y_base + (1.0 if net == p_net else 6.0)
+        box(METAL["TopMetal2"], x - 1.5, low, x + 1.5, top_y)
+        for sheet_net, qx, y1, y2 in sheets:
+            if sheet_net == net and (qx == 1) == (side > 0):
+                topvias(x, y1, y2)
+        if (net == p_net) == (side < 0):
+            topvias(x, *ends[side])
+    box(METAL["TopMetal2"], x_centre - outer - 7.5, y_base + 1.0, x_centre + outer + 1.5, y_base + 4.0)
+    box(METAL["TopMetal2"], x_centre - inner - 1.5, y_base + 6.0, x_centre + inner + 1.5, y_base + 9.0)
+    stack(x_centre - outer - 6.0, y_base + 2.5, "Metal4", "TopMetal2", 2.0, 2.0)
+    stack(x_centre + inner, y_base + 7.5, "Metal4", "TopMetal2", 2.0, 2.0)
+    # vss under the main array's plate, bank_en from the gate bar
+    stack(x_centre - 2.0, y_base + 0.8, "Metal1", "Metal4", 0.8, 0.8)
+    box(METAL["Metal4"], x_centre - 2.25, y_base + 0.4, x_centre - 1.75, plate[1] + 4.0)
+    cuts("Via4", 0.19, 0.22, x_centre - 2.2, plate[1] + 1.0, x_centre - 1.8, plate[1] + 4.0)
+    stack(x_centre + 2.0, gate_y, "Metal1", "Metal4", 0.4, 0.4)
+    return {p_net: (x_centre - outer - 6.0, y_base + 2.5), n_net: (x_centre + inner, y_base + 7.5),
+            "vss": (x_centre - 2.0, y_base + 0.8), "bank_en": (x_centre + 2.0, gate_y)}
+
+# place the two node groups above the core, side by side
+core_top = 2 * ROW
+channel = {"vss": core_top + 1.0, "bank_en": core_top + 2.5}
+group_y = core_top + 5.0
+# draw each group once aside to learn its extent, then in place
+extent = {}
+real_top = top
+for k in (1, 2):
+    top = layout.create_cell("scratch")
+    node_group(k, 0.0, 0.0)
+    extent[k] = (top.dbbox().left, top.dbbox().right)
+    layout.delete_cell(top.cell_index())
+top = real_top
+gap = 10.0
+total = sum(right - left for left, right in extent.values()) + gap
+x_centre = {1: -total / 2 - extent[1][0]}
+x_centre[2] = x_centre[1] + extent[1][1] + gap - extent[2][0]
+risers = {}
+for k in (1, 2):
+    for net, point in node_group(k, x_centre[k], group_y).items():
+        risers.setdefault(net, []).append(point)
+
+# risers on Metal4 from the groups down to the core tracks and the channel
+vertical = []
+for net in ("n1p", "n1n", "n2p", "n2n"):
+    for x, y in risers[net]:
+        vertical.append(x)
+        box(METAL["Metal4"], x - 0.18, track_y(0, net) - 0.2, x + 0.18, y)
+        for row in (0, 1):
+            via3(x, row, net)
+for net in ("vss", "bank_en"):
+    for x, y in risers[net]:
+        vertical.append(x)
+        box(METAL["Metal4"], x - 0.25, channel[net] - 0.3, x + 0.25, y)
+        cuts("Via3", 0.19, 0.22, x - 0.1, channel[net] - 0.1, x + 0.1, channel[net] + 0.1)
+    xs = [x for x, _ in risers[net]]
+    box(METAL["Metal3"], min(xs) - 0.5, channel[net] - (0.5 if net == "vss" else 0.15),
+        max(xs) + 0.5, channel[net] + (0.5 if net == "vss" else 0.15))
+
+def free(x):
+    return all(abs(x - other) > 2.0 for other in vertical)
+
+row_half = min(-core_extent[1][0], core_extent[1][1]) - 3.0
+for target in (-row_half, -row_half / 2, row_half / 2, row_half):
+    x = target
+    while not free(x):
+        x += 1.0 if target < 0 else -1.0
+    vertical.append(x)
+    box(METAL["Metal4"], x - 0.25, 0.5, x + 0.25, channel["vss"] + 0.3)
+    for row in (0, 1):
+        stack(x, row * ROW + 0.5, "Metal1", "Metal4", 0.5, 0.7)
+    cuts("Via3", 0.19, 0.22, x - 0.1, channel["vss"] - 0.1, x + 0.1, channel["vss"] + 0.1)
+    box(METAL["Metal3"], min(x, -row_half) - 0.5, channel["vss"] - 0.5, max(x, row_half) + 0.5, channel["vss"] + 0.5)
+for net, target in (("outp", -row_half + 6.0), ("outn", row_half - 6.0)):
+    x = target
+    while not free(x):
+        x += 1.0 if target < 0 else -1.0
+    vertical.append(x)
+    box(METAL["Metal4"], x - 0.18, track_y(0, net) - 0.2, x + 0.18, track_y(1, net) + 0.2)
+    for row in (0, 1):
+        via3(x, row, net)
+
+# a riser that lands on another would short two nets, so stop instead
+crowded = sorted(vertical)
+if any(b - a < 1.0 for a, b in zip(crowded, crowded[1:])):
+    raise SystemExit(f"section1: Metal4 risers closer than 1 um: {crowded}")
+
+# each track runs from its first connection to its last
+for (row, net), xs in reach.items():
+    y = track_y(row, net)
+    box(METAL["Metal3"], min(xs) - 0.5, y - 0.15, max(xs) + 0.5, y + 0.15)
+
+# ports and probed nets
+for net in TRACKS[0]:
+    label("Metal3", net, min(reach[(0, net)]), track_y(0, net))
+label("Metal1", "vss", core_extent[0][0] + 0.5, 0.5)
+label("Metal1", "vdd", core_extent[0][0] + 0.5, NTAP_Y + 0.5)
+label("Metal1", "vddq", core_extent[1][0] + 0.5, ROW + NTAP_Y + 0.5)
+label("Metal3", "bank_en", min(x for x, _ in risers["bank_en"]), channel["bank_en"])
+
+os.makedirs(os.path.dirname(output_path), exist_ok=True)
+layout.write(output_path)
+bbox = top.dbbox()
+print(f"section1: {bbox.width():.1f} um x {bbox.height():.1f} um, {len(variants)} PCell variants, written to {output_path}")

@@ -1,0 +1,403 @@
+#!/usr/bin/env python3
+"""Run the shortest bench of each block at the crossings of the specification's ranges.
+
+Every case is a plain run in its own process and folder (build/runs/<bench>/<corner>_r<range>/),
+judged against the rows of signoff/palm.limits.toml and signoff/palm.toml, and recorded in
+runs/crossings/. A case without its figures has failed, whatever the reason.
+"""
+import argparse
+import csv
+import hashlib
+import fcntl
+import json
+import os
+import shutil
+import subprocess
+import sys
+import threading
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from palm import bench, spice  # noqa: E402
+
+CROSSINGS = tuple(name for name in bench.CORNERS if name.startswith("x_"))
+RECORD = ROOT / "runs" / "crossings"
+LOGS = ROOT / "build" / "runs" / "crossings"
+VIEW = "schematic"
+JOBS = 3
+
+# the tree the benches run from; --tree points it at a frozen copy of the repository
+tree = ROOT
+
+# benches in the order they run, with the ranges each one has
+BENCHES = {
+    "response": (0, 1),
+    "regloop": (0,),
+    "railpeak": (0,),
+    "wakeup": (0,),
+    "qslope": (0,),
+    "power": (0,),
+}
+
+# figures printed beside the rows, for the record
+PRINTED = {
+    "response": ("untrimmed_cutoff_ratio", "gm_code", "q_code", "trim_calls", "vdd_v", "vddq_v",
+                 "cm1_v"),
+    "regloop": (),
+    "railpeak": ("rail_vdd_final_v", "rail_vddq_final_v"),
+    "wakeup": ("rail_overshoot_mv", "rail_peak_v", "hv_terminal_max_v", "gm_code", "q_code"),
+    "qslope": ("q_at_code_12", "q_at_code_20"),
+    "power": ("vddh_ma", "vddd_ua", "vref_ua", "hv_terminal_max_v", "gm_code", "q_code"),
+}
+
+lock = threading.Lock()
+
+
+def rows():
+    """Rows of both signoff files, keyed by bench.
+
+    A bench whose rows have left the working tree's files keeps those of the last commit, and
+    each such row says so.
+    """
+    table = {}
+    for name in ("palm.limits.toml", "palm.toml"):
+        for row in tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", []):
+            bench_name, figure = row["figure"].split(".", 1)
+            table.setdefault(bench_name, []).append(dict(row, key=figure, source="working tree"))
+    for name in ("palm.limits.toml", "palm.toml"):
+        committed = subprocess.run(["git", "show", f"HEAD:signoff/{name}"], cwd=ROOT,
+                                   capture_output=True, text=True)
+        if committed.returncode != 0:
+            continue
+        for row in tomllib.loads(committed.stdout).get("spec", []):
+            bench_name, figure = row["figure"].split(".", 1)
+            if bench_name in BENCHES and bench_name not in table:
+                table.setdefault(f"{bench_name}@HEAD", []).append(
+                    dict(row, key=figure, source="HEAD"))
+    for key in [key for key in table if key.endswith("@HEAD")]:
+        table[key.split("@")[0]] = table.pop(key)
+    return table
+
+
+def plan(benches, crossings, ranges):
+    cases = []
+    for name in benches:
+        for range_5m in [value for value in ranges if value in BENCHES[name]]:
+            for corner in crossings:
+                cases.append((name, corner, range_5m))
+    return cases
+
+
+def folder(name, corner, range_5m):
+    return tree / "build" / "runs" / name / f"{corner}_r{range_5m}"
+
+
+def where(path):
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def command(name, corner, range_5m):
+    if name == "qslope":
+        return ["ngspice", "-b", "qslope.sp"]
+    line = [sys.executable, f"benches/{name}.py", "--corner", corner]
+    if name == "response":
+        line += ["--range-5m", str(range_5m)]
+    return line
+
+
+def shown(name, corner, range_5m):
+    """Command as a reader would type it from the repository."""
+    if name == "qslope":
+        line = f"python3 scripts/crossings.py --bench qslope --crossing {corner}"
+        return line if tree == ROOT else f"{line} --tree {where(tree)}"
+    words = command(name, corner, range_5m)
+    line = f"PALM_SECTION1={VIEW} python3 " + " ".join(words[1:])
+    return line if tree == ROOT else f"cd {where(tree)} && {line}"
+
+
+def fingerprint():
+    """Short hash of every file a bench reads from the tree, to tell circuit states apart."""
+    digest = hashlib.sha256()
+    patterns = ("palm/*.py", "benches/*.py", "benches/*.sp", "spice/*.spice", "build/cells/*.spice",
+                "build/palm_control.vvp")
+    for pattern in patterns:
+        for path in sorted(tree.glob(pattern)):
+            digest.update(path.relative_to(tree).as_posix().encode())
+            digest.update(path.read_bytes())
+    return digest.hexdigest()[:12]
+
+
+def qslope_deck(corner):
+    """Plain qslope deck: the corner's header and section 1's cells, then the deck's body."""
+    values = bench.CORNERS[corner]
+    place = folder("qslope", corner, 0)
+    place.mkdir(parents=True, exist_ok=True)
+    models = spice.kit() / "libs.tech" / "ngspice" / "models"
+    header = [
+        f".lib {models / 'cornerMOSlv.lib'} mos_{values['process']}",
+        f".lib {models / 'cornerMOShv.lib'} mos_{values['process']}",
+        f".lib {models / 'cornerRES.lib'} res_{values['res']}",
+        f".lib {models / 'cornerCAP.lib'} cap_{values['cap']}",
+        f".lib {models / 'cornerHBT.lib'} hbt_{values['hbt']}",
+        f".lib {models / 'cornerDIO.lib'} dio_{values['dio']}",
+        f".temp {values['temp']}",
+        f".param vdd={values['vddh']}",
+        f".param vddd={values['vddd']}"]
+    cells = [tree / "build" / "cells" / f"{cell}.spice"
+             for cell in ("section1", "current_mirror", "transconductor")]
+    cells.append(tree / "spice" / "capacitors.spice")
+    missing = [str(path) for path in cells if not path.is_file()]
+    if missing:
+        raise spice.SimulationError("cells not built: " + ", ".join(missing))
+
+    # the deck's own include lines are dropped, because its body is all that is shared
+    source = (tree / "benches" / "qslope.sp").read_text().splitlines()
+    body = [line for line in source[1:] if not line.lower().startswith(".include")]
+    deck = [source[0], *header, *(f".include {path}" for path in cells), *body, ""]
+    (place / "qslope.sp").write_text("\n".join(deck))
+    spice.spiceinit(place)
+    return place
+
+
+def failures(text):
+    return [line.strip() for line in text.splitlines() if spice.FAILURE.search(line)]
+
+
+def values(text):
+    """Every printed figure, with repeats kept in order (regloop prints one set per code)."""
+    found = {}
+    for line in text.splitlines():
+        match = spice.VALUE.match(line)
+        if match:
+            found.setdefault(match.group(1), []).append(float(match.group(2)))
+    return found
+
+
+def judge(row, samples):
+    worst = min(samples) if "min" in row else max(samples)
+    low, high = row.get("min"), row.get("max")
+    if low is None and high is None:
+        return worst, "printed"
+    met = (low is None or worst >= low) and (high is None or worst <= high)
+    return worst, "met" if met else "missed"
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        text = f"{row['min']:g} to {row['max']:g} {unit}"
+    elif "min" in row:
+        text = f"at least {row['min']:g} {unit}"
+    elif "max" in row:
+        text = f"at most {row['max']:g} {unit}"
+    else:
+        text = "printed"
+    return text.strip()
+
+
+def verdicts(name, corner, range_5m, found, table):
+    results = []
+    for row in table.get(name, []):
+        ranges = row.get("at", {}).get("range_5m")
+        if ranges is not None and range_5m not in ranges:
+            continue
+        scope = row.get("corners")
+        entry = dict(row=row["name"], figure=f"{name}.{row['key']}", limit=limit_text(row),
+                     stretch=bool(row.get("stretch")), source=row["source"])
+        samples = found.get(row["key"])
+        if not samples:
+            entry.update(value=None, verdict="failed", note="figure not printed")
+        else:
+            value, verdict = judge(row, samples)
+            entry.update(value=value, verdict=verdict)
+            if scope is not None:
+                # a row held at named corners only is printed here and not judged
+                entry.update(verdict="printed", note=f"row holds at {', '.join(scope)} only")
+            elif len(samples) > 1:
+                entry["note"] = f"worst of {len(samples)}"
+            if row.get("samples"):
+                entry["note"] = "nominal run, no mismatch samples"
+        results.append(entry)
+    for key in PRINTED[name]:
+        if key in found:
+            results.append(dict(row="", figure=f"{name}.{key}", limit="printed",
+                                value=found[key][-1], verdict="printed", stretch=False))
+    return results
+
+
+def run_case(case, table):
+    name, corner, range_5m = case
+    place = folder(name, corner, range_5m)
+
+    # a fresh folder, because a kept operating point from an earlier run would change the start
+    if place.exists():
+        shutil.rmtree(place)
+    logs = LOGS / f"{name}_{corner}_r{range_5m}"
+    logs.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, PALM_SECTION1=VIEW, OMP_NUM_THREADS="1",
+                       OPENBLAS_NUM_THREADS="1", PYTHONUNBUFFERED="1")
+    record = dict(bench=name, crossing=corner, range_5m=range_5m, section1=VIEW,
+                  command=shown(name, corner, range_5m), folder=where(place), tree=where(tree),
+                  tree_hash=fingerprint(), corner=bench.CORNERS[corner])
+
+    start = time.monotonic()
+    try:
+        cwd = tree
+        if name == "qslope":
+            cwd = qslope_deck(corner)
+            environment["SPICE_USERINIT_DIR"] = str(cwd)
+        result = subprocess.run(command(name, corner, range_5m), cwd=cwd, env=environment,
+                                capture_output=True, text=True)
+        code, out, err = result.returncode, result.stdout, result.stderr
+    except (OSError, spice.SimulationError) as error:
+        code, out, err = -1, "", f"{type(error).__name__}: {error}"
+    seconds = time.monotonic() - start
+    (logs / "stdout.txt").write_text(out)
+    (logs / "stderr.txt").write_text(err)
+    record = judged(record, code, out, err, seconds, table)
+    state = record["status"] if record["message"] else summary(record)
+    print(f"{name} {corner} r{range_5m}: {state} in {seconds:.0f} s"
+          + (f" ({record['message']})" if record["message"] else ""), flush=True)
+    return record
+
+
+def judged(record, code, out, err, seconds, table):
+    """Figures, verdicts and the reason of a failure, written beside the logs and merged."""
+    name, corner, range_5m = record["bench"], record["crossing"], record["range_5m"]
+    found = values(out)
+    message = ""
+    bad = failures(out + "\n" + err) if name == "qslope" else []
+    if code != 0:
+        # the last line of a traceback or of a SystemExit holds the reason
+        tail = [line.strip() for line in err.splitlines() if line.strip()]
+        message = f"exit {code}: " + (tail[-1] if tail else "no message")
+    elif bad:
+        message = "ngspice: " + " | ".join(bad[:3])
+    elif not found:
+        message = "no figure printed"
+    record.update(seconds=round(seconds, 1), exit=code, figures=found,
+                  rows=verdicts(name, corner, range_5m, found, table))
+    if not message and any(entry["verdict"] == "failed" for entry in record["rows"]):
+        message = "a row's figure was not printed"
+    record["status"] = "failed" if message else "ran"
+    record["message"] = message
+    (LOGS / f"{name}_{corner}_r{range_5m}" / "record.json").write_text(json.dumps(record, indent=1))
+    save(record)
+    return record
+
+
+def collect(table):
+    """Judge every kept case again from its logs, without running it."""
+    for path in sorted(LOGS.glob("*/record.json")):
+        record = json.loads(path.read_text())
+        out = (path.parent / "stdout.txt").read_text()
+        err = (path.parent / "stderr.txt").read_text()
+        record = judged(record, record["exit"], out, err, record["seconds"], table)
+        print(f"{record['bench']} {record['crossing']} r{record['range_5m']}: "
+              f"{record['message'] or summary(record)}")
+
+
+def summary(record):
+    rated = [entry for entry in record["rows"] if entry["verdict"] in ("met", "missed")
+              and not entry["stretch"]]
+    missed = [entry["row"] for entry in rated if entry["verdict"] == "missed"]
+    return "missed " + ", ".join(missed) if missed else f"met {len(rated)} rows"
+
+
+def save(record):
+    """Merge one case into the record of the whole set."""
+    RECORD.mkdir(parents=True, exist_ok=True)
+    path = RECORD / "results.json"
+
+    # two invocations may run side by side, so the merge holds a file lock as well
+    with lock, open(LOGS.parent / "crossings.lock", "a") as guard:
+        fcntl.flock(guard, fcntl.LOCK_EX)
+        cases = json.loads(path.read_text()) if path.is_file() else []
+        key = (record["bench"], record["crossing"], record["range_5m"])
+        cases = [case for case in cases if (case["bench"], case["crossing"], case["range_5m"]) != key]
+        cases.append(record)
+        order = {name: index for index, name in enumerate(BENCHES)}
+        cases.sort(key=lambda case: (order[case["bench"]], case["range_5m"],
+                                     CROSSINGS.index(case["crossing"])))
+        path.with_suffix(".tmp").write_text(json.dumps(cases, indent=1) + "\n")
+        path.with_suffix(".tmp").replace(path)
+        with open(RECORD / "figures.csv", "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["bench", "crossing", "range_5m", "section1", "status", "seconds",
+                             "figure", "value", "limit", "verdict"])
+            for case in cases:
+                for entry in case["rows"] or [dict(figure="", value=None, limit="", verdict="")]:
+                    value = "" if entry["value"] is None else f"{entry['value']:.6g}"
+                    writer.writerow([case["bench"], case["crossing"], case["range_5m"],
+                                     case["section1"], case["status"], case["seconds"],
+                                     entry["figure"], value, entry["limit"], entry["verdict"]])
+
+
+def table_lines():
+    """Markdown rows of the recorded cases, one per judged figure."""
+    cases = json.loads((RECORD / "results.json").read_text())
+    lines = ["| Crossing | Range | Bench | Figure | Value | Limit | Verdict | Section 1 | Time (s) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for case in cases:
+        entries = [entry for entry in case["rows"] if entry["row"]]
+        if case["status"] == "failed":
+            figures = ", ".join(sorted({entry["figure"] for entry in entries})) or case["bench"]
+            lines.append(f"| {case['crossing']} | {case['range_5m']} | {case['bench']} | "
+                         f"{figures} | none | | failed | {case['section1']} | "
+                         f"{case['seconds']:.0f} |")
+            continue
+        for entry in entries:
+            value = "" if entry["value"] is None else f"{entry['value']:.4g}"
+            verdict = "failed" if case["status"] == "failed" else entry["verdict"]
+            if entry.get("stretch") and verdict in ("met", "missed"):
+                verdict = f"{verdict} (stretch)"
+            lines.append(f"| {case['crossing']} | {case['range_5m']} | {case['bench']} | "
+                         f"{entry['figure']} | {value} | {entry['limit']} | {verdict} | "
+                         f"{case['section1']} | {case['seconds']:.0f} |")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bench", nargs="+", choices=BENCHES, default=list(BENCHES))
+    parser.add_argument("--crossing", nargs="+", choices=CROSSINGS, default=list(CROSSINGS))
+    parser.add_argument("--range-5m", type=int, nargs="+", choices=(0, 1), default=[0, 1])
+    parser.add_argument("--jobs", type=int, default=JOBS, choices=range(1, JOBS + 1))
+    parser.add_argument("--tree", type=Path, default=ROOT,
+                        help="repository copy to run the benches from (default: this one)")
+    parser.add_argument("--list", action="store_true", help="print the plan and stop")
+    parser.add_argument("--table", action="store_true", help="print the recorded cases as a table")
+    parser.add_argument("--collect", action="store_true",
+                        help="judge the kept logs again without running anything")
+    arguments = parser.parse_args()
+
+    global tree
+    tree = arguments.tree.resolve()
+    if arguments.table:
+        print("\n".join(table_lines()))
+        return 0
+    if arguments.collect:
+        collect(rows())
+        return 0
+    cases = plan(arguments.bench, arguments.crossing, arguments.range_5m)
+    if arguments.list:
+        for name, corner, range_5m in cases:
+            print(f"{name:9} {corner:14} r{range_5m}  {shown(name, corner, range_5m)}")
+        return 0
+
+    table = rows()
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        records = list(pool.map(lambda case: run_case(case, table), cases))
+    failed = [record for record in records if record["status"] == "failed"]
+    print(f"{len(records)} cases, {len(failed)} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
