@@ -6,10 +6,14 @@ CELLS := transconductor current_mirror inverter_stage
 .PHONY: all cells test clean main
 all: cells build/palm_control.vvp layout
 
-cells: $(CELLS:%=build/cells/%.spice) build/cells/section1.spice
+cells: $(CELLS:%=build/cells/%.spice) build/cells/section1.spice build/cells/section1_design.spice
 
 build/cells/section1.spice: spice/section1.spice spice/capacitors.spice scripts/section1_netlist.py
 	$(PYTHON) scripts/section1_netlist.py spice/section1.spice spice/capacitors.spice $@
+
+# the section as designed, before layout, for comparison runs
+build/cells/section1_design.spice: spice/section1.spice palm/synthesis.py scripts/section1_netlist.py
+	$(PYTHON) scripts/section1_netlist.py --design spice/section1.spice spice/capacitors.spice $@
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
 build/cells/%.spice: cells/%.sch scripts/subckt_defaults.py

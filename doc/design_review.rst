@@ -106,8 +106,14 @@ First review
    * - R10
      - medium
      - Extraction adds capacitance on section 1 that the schematic sections only estimate.
-     - Bottom plates on vss; section 1's capacitors are to be resized after extraction.
-     - Waits for section 1's layout, which is not drawn yet (pending).
+     - Bottom plates on vss; section 1's arrays are resized after extraction so that each
+       node's differential capacitance returns to the design's.
+     - ``python3 scripts/node_capacitance.py``: the first extraction added 4.37% to node 1
+       and 5.96% to node 2 in the 10 MHz range; after the resize C1 C2 is within 0.098%
+       (10 MHz) and 0.054% (5 MHz) of the design at tt. The response bench with extracted
+       section 1 at tt gives ripple 0.50 and 0.70 dB against 0.66 and 0.72 dB on the design
+       schematic (``signoff sim signoff/palm.toml response --corner tt --samples 0`` and the CI
+       run of commit 52461ab; runs/review/section1_extraction.md).
 
 Second review
 -------------
@@ -151,3 +157,61 @@ Second review
      - In the 5 MHz range ready rose 0.7 us before section 1 had rung down.
      - Ready at cycle 88 when range_5m is high.
      - tests/rtl/palm_control_tb.sv case ``ready_88_5m``, which passes.
+
+Review of the layout and model plan
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R11
+     - high
+     - Bank units interleaved with main units float in the 10 MHz range with their coupling
+       in series onto the node, 4 to 11% of a node, which a resize in one range cannot
+       hold in the other.
+     - Each bank is a block of its own below its main array, its bottom plates on one
+       continuous Metal5 plate between the p and n switches, with no vss plate or other node
+       within 1 um. Mains are sized in the 10 MHz range and banks in the 5 MHz range.
+     - ``python3 scripts/node_capacitance.py --corners tt ss_cold ff_hot`` with bank_en low
+       and high: after the resize C1 C2 is within -0.098% and -0.054% of the design at tt,
+       -0.98% and -0.53% at ss_cold and +0.88% and +0.50% at ff_hot, where the MIM units move
+       with the cap corner and the wiring does not. ``scripts/section_poles.py`` in both
+       ranges at tt: extraction moves section 1's pole by +0.061% and +0.036% against
+       sections 2 and 3 (runs/review/section1_extraction.md).
+   * - R12
+     - high
+     - p and n units interleaved put hundreds of p-to-n plate edges on node 1, which a
+       differential signal sees twice, and 50 fF units cannot hold one node within 0.3%.
+     - p and n arrays in quadrants about a common centre. The resize restores each node's
+       differential capacitance, measured by ac in each range, holding C1 C2 within 0.1% and
+       letting Q move, which q_code takes up.
+     - ``python3 scripts/node_capacitance.py`` prints design against extracted capacitance per
+       node and range and the residual of C1 C2. The drawn section has 80 fF between n1p and
+       n1n and 49 fF between n2p and n2n. Mains -11 and -4 units, banks -2 and 0 units
+       (``SECTION1_LAYOUT_UNITS`` in palm/synthesis.py) leave C1/C2 0.64% and 0.72% below
+       the design, a Q change of about 0.3%.
+   * - R13
+     - high
+     - A model gm taken from a block biased at Vdd/2 or Vddq/2 puts the model's cutoff 2 to
+       3.3% off.
+     - Each block is to be biased at the node common mode of the filter's own operating point.
+     - Not built yet: the model and its bench are listed in signoff/pending (``model``).
+   * - R14
+     - medium
+     - A linear model would report only the distortion of the transistors left around it.
+     - Long records on the model are to be those that a linear model serves.
+     - Not built yet, with the model (``model`` in signoff/pending).
+   * - R15
+     - medium
+     - CI took 1998 s on the schematic alone, and the plan adds a configuration, model runs
+       and the flow.
+     - Each trim starts at the codes that the CI run found at its corner and range
+       (``TRIM_START`` in palm/bench.py), so a trim takes 3 to 6 ac runs instead of up to 13;
+       corners and rows are unchanged.
+     - .ci/run prints each configuration's time and each bench's, and the whole run's.

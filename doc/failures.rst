@@ -157,3 +157,43 @@ at 0 V with 13 mA from vddh. The bench now solves the closed loop first, with a 
 and a 1 fF injection capacitor, and starts the open loop from that point. The railpeak bench,
 which starts with enable low, failed its transient operating point at ss_cold at a thermal
 node of a string resistor; it now sets the rails to vss and the open taps to vref as nodesets.
+
+The first extraction put section 1 several percent slow
+-------------------------------------------------------
+
+With the design's unit counts the extracted section 1 had 4.37% more differential
+capacitance on node 1 and 5.96% more on node 2 in the 10 MHz range
+(``python3 scripts/node_capacitance.py``, tt), and its band-pass peak in the qslope deck sat
+about 7% lower than on the schematic. Part of it is the wiring, and about 100 fF of each
+node comes through the bank's bottom plate, which floats with the switch open. The main
+arrays were resized in the 10 MHz range and the banks in the 5 MHz range
+(``SECTION1_LAYOUT_UNITS`` in palm/synthesis.py, runs/review/section1_extraction.md).
+
+A resize from the linear estimate overshot
+------------------------------------------
+
+Taking the unit changes from the measured excess alone (-14 and -3 units on the mains) gave
+-0.39% on C1 C2 instead of zero, because a changed count also changes the quadrants' shapes,
+the dummy ring and the plate wiring that extraction finds. The counts were then chosen from
+a small grid of drawn and extracted variants, each measured by the same ac run.
+
+p-to-n coupling on node 1
+-------------------------
+
+The first track order of the core put 127 fF between n1p and n1n in the extraction. The
+tracks were reordered and shortened, which brought it to 80 fF.
+
+The filter's benches still took the schematic section 1
+-------------------------------------------------------
+
+With section 1 listed in signoff/palm.toml under a ``netlist`` key, signoff included that
+file as it is, so the first bench run after the layout landed simulated the schematic. The
+cell now has ``layout``, ``schematic`` and ``parasitics = "c"``, and the bench's
+cells.spice holds the extracted ``section1`` (checked in build/signoff/*/spec/response/*/cells.spice).
+
+A bank switch finger off the grid
+---------------------------------
+
+The node 2 bank switch was 27.7 um in three fingers, 9.2333 um each, which is off the 5 nm
+grid, where the kit's PCell draws a broken device. It is now 27.6 um in three fingers of
+9.2 um.

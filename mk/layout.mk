@@ -8,3 +8,8 @@ build/layout/section1.gds: layout/section1.py spice/section1.spice spice/capacit
 	mkdir -p $(@D)
 	PDK_ROOT=$(PDK_ROOT) KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/section1.py \
 		-rd section=spice/section1.spice -rd capacitors=spice/capacitors.spice -rd output=$@
+
+# the committed picture of the layout
+.PHONY: layout-plot
+layout-plot: build/layout/section1.gds
+	PDK_ROOT=$(PDK_ROOT) KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/plot.py

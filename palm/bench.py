@@ -14,9 +14,10 @@ BLOCKS = ("capacitors", "section2", "section3", "palm_core", "palm_logic", "palm
 CELLS = ("transconductor", "current_mirror", "inverter_stage", "string_dac", "regulator")
 
 # section 1 is a drawn cell: signoff's netlist carries it, and a plain run takes the view that
-# PALM_SECTION1 names
+# PALM_SECTION1 names (design is the schematic before layout, with its wire estimates)
 SECTION1_VIEWS = {"extracted": ROOT / "build" / "extracted" / "section1.spice",
-                  "schematic": ROOT / "build" / "cells" / "section1.spice"}
+                  "schematic": ROOT / "build" / "cells" / "section1.spice",
+                  "design": ROOT / "build" / "cells" / "section1_design.spice"}
 
 # plain runs outside signoff use the same corners as the locked limits
 CORNERS = {
@@ -277,7 +278,8 @@ def keep_start_point(s):
 def start_points(s, gm_code, q_code):
     """Starts to try in turn: the last operating point whole, then without the code pins
     and DACs, then the rails alone. Each falls back inside ngspice to gmin stepping, source
-    stepping and a transient operating point before it counts as failed."""
+    stepping and a transient operating point before it counts as failed. operating_point
+    puts the end of a wake-up transient second."""
     starts = [s.folder / "operating_point.ns", s.folder / "operating_point_fresh.ns"]
     return [f".include {path}" for path in starts if path.is_file()] + [
         rail_nodeset(gm_code, q_code, s.vddh)]
@@ -321,11 +323,41 @@ def emit(**figures):
     sys.stdout.flush()
 
 
+def wakeup_start(s, gm_code, q_code, enable, name):
+    """Nodesets from the end of a wake-up transient, the last start when Newton fails.
+
+    The transient starts from zero with uic, so no operating point is needed, and reg_en
+    rises after 50 ns: every latch of the level shifters is then set by its own enable
+    sequence, as in the circuit, rather than by a guess.
+    """
+    high = s.vddd if enable else 0.0
+    path = s.folder / f"{name}_wakeup.raw"
+    static = core_static(s, gm_code, q_code, enable).replace(
+        f"vreg_en reg_en_s 0 {high}", f"vreg_en reg_en_s 0 pwl(0 0 50n 0 60n {high})")
+    deck = "\n".join([
+        f"* palm_core wake-up for a start at gm_code {gm_code} q_code {q_code}",
+        s.includes(), AC_OPTIONS, static, norton(), ".control",
+        "tran 5n 4u uic",
+        f"wrnodev {path}",
+        ".endc", ".end", ""])
+    s.run(deck, f"{name}_wakeup")
+    if not path.is_file():
+        raise spice.SimulationError(f"{path}: the wake-up transient wrote no node voltages")
+    lines = [".nodeset " + line[4:] for line in path.read_text().splitlines()
+             if line.startswith(".ic v(")]
+    start = s.folder / f"{name}_wakeup.ns"
+    start.write_text("\n".join(lines) + "\n")
+    return f".include {start}"
+
+
 def operating_point(s, gm_code, q_code, name=None, enable=1):
     """Rails, tap voltages, node common mode and reference current of the core."""
     name = name or f"op_g{gm_code}_q{q_code}"
     starts = start_points(s, gm_code, q_code)
+    starts.insert(1, None)
     for attempt, start in enumerate(starts):
+        if start is None:
+            start = wakeup_start(s, gm_code, q_code, enable, name)
         deck = "\n".join([
             f"* palm_core operating point at gm_code {gm_code} q_code {q_code}",
             *core_operating_point(s, gm_code, q_code, enable, start=start),

@@ -48,10 +48,11 @@ Q_CORRECTION = (1.0000, 1.0627, 1.0223)
 
 # C1 and C2 of each section scaled together, from fits of the whole filter's ac response at tt
 # to the section cascade with one real pole. the factors take up what the device-load
-# estimates above miss, and place sections 2 and 3 about 0.5% and 2.5% above section 1 in the
-# filter, so that the output pole near 2.6 fp (the diode load with section 3's six output
-# quads on it, and the inverter stage into 2 pF) leaves the passband equiripple. they are
-# fitted, not derived: no run yet measures each section's pole inside the filter
+# estimates above miss, and place sections 2 and 3 above section 1 in the filter, so that the
+# output pole near 2.6 fp (the diode load with section 3's six output quads on it, and the
+# inverter stage into 2 pF) leaves the passband equiripple. they are fitted, not derived. the
+# poles measured inside the trimmed filter at tt (scripts/section_poles.py) put sections 2
+# and 3 0.7% and 4.6% above section 1 against the prototype in the 10 MHz range
 F_CORRECTION = (1.0000, 0.9724, 0.8927)
 
 # f0 of each section in the 5 MHz range over half its f0 in the 10 MHz range: the output pole

@@ -39,6 +39,7 @@ class _Bench:
             point = {"gm_code": gm_code, "q_code": q_code, "cutoff": cutoff, "edge": edge,
                      "q_figure": figures.gain_at(freq, gain, edge)
                      - figures.gain_at(freq, gain, freq[0]),
+                     "ripple": figures.ripple(freq, gain, self.fp),
                      "cm1": float(result["cm1"]), "vddq": float(result["vddq"])}
         except (KeyError, TypeError, ValueError) as error:
             raise TrimError(f"measurement at gm {gm_code}, q {q_code} is unusable: {error}") from error
@@ -101,7 +102,9 @@ def _q_pass(bench, gm_code, q_code):
         raise TrimError(f"q figure does not cross 0 dB within q codes {low}..{high} "
                         f"(gm code {gm_code})")
 
-    # nearest accepted code on each side of the crossing
+    # nearest accepted code on each side of the crossing, and of the two the one with less
+    # ripple: where one q step moves Q by tens of percent, the code nearer a flat edge can
+    # still hold the larger passband peak
     choices = []
     for codes in (range(crossing - 1, low - 1, -1), range(crossing, high + 1)):
         for code in codes:
@@ -111,7 +114,7 @@ def _q_pass(bench, gm_code, q_code):
     if not choices:
         raise TrimError(f"every q code in {low}..{high} puts cm1 outside vddq/2 +- "
                         f"{bench.cm_window * 1e3:.0f} mV (gm code {gm_code})")
-    return min(choices, key=lambda q: (abs(figure(q)), q))
+    return min(choices, key=lambda q: (bench(gm_code, q)["ripple"], q))
 
 
 def trim(measure, target_cutoff, fp, gm_start=16, q_start=16, rounds=ROUNDS, cm_window=CM_WINDOW,

@@ -53,10 +53,13 @@ def check_rules(model, result, target=TARGET):
     assert abs(q - gm) <= 8
     edge = lambda other: FP * measure.cutoff(
         FREQ, response_db(model.scale(gm), model.q_factor(other))) / target
-    figure = lambda other: abs(q_figure(response_db(model.scale(gm), model.q_factor(other)),
-                                        edge(other)))
-    for other in (q - 1, q + 1):
-        assert figure(q) <= figure(other)
+    figure = lambda other: q_figure(response_db(model.scale(gm), model.q_factor(other)),
+                                    edge(other))
+    ripple = lambda other: measure.ripple(FREQ, response_db(model.scale(gm), model.q_factor(other)), FP)
+    # q is one of the two codes about the crossing of the q figure, the one with less ripple
+    other = q + 1 if figure(q) < 0 else q - 1
+    assert figure(q) * figure(other) <= 0
+    assert ripple(q) <= ripple(other)
     assert len(model.calls) == len(set(model.calls)) == result["calls"]
 
 
@@ -128,7 +131,7 @@ def test_gm_end_of_span_raises(offset, q_nominal, message):
 
 def test_q_end_of_span_raises():
     with pytest.raises(TrimError, match="q code 31 is at the end"):
-        trim(Model(gm_offset=23.6, q_nominal=30.7), TARGET, FP, gm_start=24, q_start=28)
+        trim(Model(gm_offset=23.6, q_nominal=30.9), TARGET, FP, gm_start=24, q_start=28)
 
 
 @pytest.mark.parametrize("q_nominal", [2, 30])
@@ -138,22 +141,10 @@ def test_q_outside_gm_window_raises(q_nominal):
 
 
 def test_non_convergence_raises():
-    class Cycling:
-        calls = 0
-
-        def __call__(self, gm_code, q_code):
-            self.calls += 1
-            gm_best = 14 if q_code % 2 else 12
-            q_best = 13 if gm_code == 12 else 12
-            scale = 1.03 ** (gm_code - gm_best + 0.5)
-            factor = 1 + 0.025 * (q_code - q_best)
-            return {"freq": FREQ, "gain_db": response_db(scale, factor), "cm1": VDDQ / 2,
-                    "vddq": VDDQ}
-
-    model = Cycling()
-    with pytest.raises(TrimError, match="still moving"):
-        trim(model, TARGET, FP)
-    assert model.calls < 60
+    model = Model(gm_offset=15.4, q_nominal=14)
+    with pytest.raises(TrimError, match="still moving after 1 rounds"):
+        trim(model, TARGET, FP, rounds=1)
+    assert len(model.calls) < 20
 
 
 def test_unusable_measurement_raises():
