@@ -33,6 +33,10 @@ def main():
     body += "\n" + bench.norton()
     body += (f"\n.nodeset v(xdut.vdd)=0 v(xdut.vddq)=0 v(xdut.tap_gm)={bench.VREF} "
              f"v(xdut.tap_q)={bench.VREF}")
+
+    # 1 pS from every node, as in the ac decks: at ss, 85 C the transient operating point
+    # failed at a node inside the gm string without it (runs/crossings/README.md)
+    body += "\n.option rshunt=1e12"
     time, (vdd, vddq), _ = transient.record(s, "railpeak", body, RECORD, 1e-9,
                                              probes=("v(xdut.vdd)", "v(xdut.vddq)"))
     after = time >= ENABLE_AT

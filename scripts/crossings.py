@@ -2,13 +2,13 @@
 """Run the shortest bench of each block at the crossings of the specification's ranges.
 
 Every case is a plain run in its own process and folder (build/runs/<bench>/<corner>_r<range>/),
-judged against the rows of signoff/palm.limits.toml and signoff/palm.toml, and recorded in
-runs/crossings/. A case without its figures has failed, whatever the reason.
+judged against the rows of the signoff configurations and recorded in runs/crossings/. A case
+without its figures has failed, whatever the reason.
 """
 import argparse
 import csv
-import hashlib
 import fcntl
+import hashlib
 import json
 import os
 import shutil
@@ -59,28 +59,12 @@ lock = threading.Lock()
 
 
 def rows():
-    """Rows of both signoff files, keyed by bench.
-
-    A bench whose rows have left the working tree's files keeps those of the last commit, and
-    each such row says so.
-    """
+    """Rows of every signoff configuration, keyed by bench."""
     table = {}
-    for name in ("palm.limits.toml", "palm.toml"):
-        for row in tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", []):
+    for path in sorted((ROOT / "signoff").glob("*.toml")):
+        for row in tomllib.loads(path.read_text()).get("spec", []):
             bench_name, figure = row["figure"].split(".", 1)
-            table.setdefault(bench_name, []).append(dict(row, key=figure, source="working tree"))
-    for name in ("palm.limits.toml", "palm.toml"):
-        committed = subprocess.run(["git", "show", f"HEAD:signoff/{name}"], cwd=ROOT,
-                                   capture_output=True, text=True)
-        if committed.returncode != 0:
-            continue
-        for row in tomllib.loads(committed.stdout).get("spec", []):
-            bench_name, figure = row["figure"].split(".", 1)
-            if bench_name in BENCHES and bench_name not in table:
-                table.setdefault(f"{bench_name}@HEAD", []).append(
-                    dict(row, key=figure, source="HEAD"))
-    for key in [key for key in table if key.endswith("@HEAD")]:
-        table[key.split("@")[0]] = table.pop(key)
+            table.setdefault(bench_name, []).append(dict(row, key=figure, source=path.name))
     return table
 
 
@@ -304,8 +288,8 @@ def collect(table):
 
 
 def summary(record):
-    rated = [entry for entry in record["rows"] if entry["verdict"] in ("met", "missed")
-              and not entry["stretch"]]
+    rated = [entry for entry in record["rows"]
+             if entry["verdict"] in ("met", "missed") and not entry["stretch"]]
     missed = [entry["row"] for entry in rated if entry["verdict"] == "missed"]
     return "missed " + ", ".join(missed) if missed else f"met {len(rated)} rows"
 
@@ -316,7 +300,8 @@ def save(record):
     path = RECORD / "results.json"
 
     # two invocations may run side by side, so the merge holds a file lock as well
-    with lock, open(LOGS.parent / "crossings.lock", "a") as guard:
+    LOGS.mkdir(parents=True, exist_ok=True)
+    with lock, open(LOGS / ".lock", "a") as guard:
         fcntl.flock(guard, fcntl.LOCK_EX)
         cases = json.loads(path.read_text()) if path.is_file() else []
         key = (record["bench"], record["crossing"], record["range_5m"])
@@ -330,36 +315,39 @@ def save(record):
         with open(RECORD / "figures.csv", "w", newline="") as handle:
             writer = csv.writer(handle)
             writer.writerow(["bench", "crossing", "range_5m", "section1", "status", "seconds",
-                             "figure", "value", "limit", "verdict"])
+                             "figure", "value", "limit", "verdict", "tree_hash", "command",
+                             "message"])
             for case in cases:
                 for entry in case["rows"] or [dict(figure="", value=None, limit="", verdict="")]:
                     value = "" if entry["value"] is None else f"{entry['value']:.6g}"
                     writer.writerow([case["bench"], case["crossing"], case["range_5m"],
                                      case["section1"], case["status"], case["seconds"],
-                                     entry["figure"], value, entry["limit"], entry["verdict"]])
+                                     entry["figure"], value, entry["limit"], entry["verdict"],
+                                     case.get("tree_hash", ""), case["command"], case["message"]])
 
 
 def table_lines():
-    """Markdown rows of the recorded cases, one per judged figure."""
+    """Markdown rows of the recorded cases: one per row of the limits, one per failed case."""
     cases = json.loads((RECORD / "results.json").read_text())
     lines = ["| Crossing | Range | Bench | Figure | Value | Limit | Verdict | Section 1 | Time (s) |",
              "|---|---|---|---|---|---|---|---|---|"]
     for case in cases:
-        entries = [entry for entry in case["rows"] if entry["row"]]
+        head = f"| {case['crossing']} | {case['range_5m']} | {case['bench']} |"
+        tail = f"| {case['section1']} | {case['seconds']:.0f} |"
         if case["status"] == "failed":
-            figures = ", ".join(sorted({entry["figure"] for entry in entries})) or case["bench"]
-            lines.append(f"| {case['crossing']} | {case['range_5m']} | {case['bench']} | "
-                         f"{figures} | none | | failed | {case['section1']} | "
-                         f"{case['seconds']:.0f} |")
+            lines.append(f"{head} none | | | failed {tail}")
             continue
-        for entry in entries:
+        for entry in case["rows"]:
+            if not entry["row"]:
+                continue
             value = "" if entry["value"] is None else f"{entry['value']:.4g}"
-            verdict = "failed" if case["status"] == "failed" else entry["verdict"]
+            verdict = entry["verdict"]
             if entry.get("stretch") and verdict in ("met", "missed"):
                 verdict = f"{verdict} (stretch)"
-            lines.append(f"| {case['crossing']} | {case['range_5m']} | {case['bench']} | "
-                         f"{entry['figure']} | {value} | {entry['limit']} | {verdict} | "
-                         f"{case['section1']} | {case['seconds']:.0f} |")
+            elif entry.get("note", "").startswith("row holds"):
+                verdict = f"printed ({entry['note'].removeprefix('row holds at ')})"
+            figure = entry["figure"].split(".", 1)[1]
+            lines.append(f"{head} {figure} | {value} | {entry['limit']} | {verdict} {tail}")
     return lines
 
 
@@ -369,6 +357,10 @@ def main():
     parser.add_argument("--crossing", nargs="+", choices=CROSSINGS, default=list(CROSSINGS))
     parser.add_argument("--range-5m", type=int, nargs="+", choices=(0, 1), default=[0, 1])
     parser.add_argument("--jobs", type=int, default=JOBS, choices=range(1, JOBS + 1))
+    parser.add_argument("--record", type=Path, default=None,
+                        help="folder for the record and logs instead of runs/crossings/ (trial runs)")
+    parser.add_argument("--view", choices=sorted(bench.SECTION1_VIEWS), default="schematic",
+                        help="section 1's view (default: schematic)")
     parser.add_argument("--tree", type=Path, default=ROOT,
                         help="repository copy to run the benches from (default: this one)")
     parser.add_argument("--list", action="store_true", help="print the plan and stop")
@@ -377,8 +369,12 @@ def main():
                         help="judge the kept logs again without running anything")
     arguments = parser.parse_args()
 
-    global tree
+    global tree, RECORD, LOGS, VIEW
     tree = arguments.tree.resolve()
+    VIEW = arguments.view
+    if arguments.record:
+        RECORD = arguments.record.resolve()
+        LOGS = ROOT / "build" / "runs" / "crossings" / RECORD.name
     if arguments.table:
         print("\n".join(table_lines()))
         return 0
