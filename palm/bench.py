@@ -85,6 +85,21 @@ class Setup:
         return spice.run(deck, self.folder, name, timeout=timeout, may_fail=may_fail)
 
 
+def corner_header(corner):
+    """Model libraries, temperature and supplies of a plain run's corner."""
+    values = CORNERS[corner]
+    models = spice.kit() / "libs.tech" / "ngspice" / "models"
+    return [f".lib {models / 'cornerMOSlv.lib'} mos_{values['process']}",
+            f".lib {models / 'cornerMOShv.lib'} mos_{values['process']}",
+            f".lib {models / 'cornerRES.lib'} res_{values['res']}",
+            f".lib {models / 'cornerCAP.lib'} cap_{values['cap']}",
+            f".lib {models / 'cornerHBT.lib'} hbt_{values['hbt']}",
+            f".lib {models / 'cornerDIO.lib'} dio_{values['dio']}",
+            f".temp {values['temp']}",
+            f".param vdd={values['vddh']}",
+            f".param vddd={values['vddd']}"]
+
+
 def setup(bench, corner=None, range_5m=None):
     """Corner and paths from signoff's environment, or a plain run's own."""
     if range_5m is None:
@@ -99,18 +114,8 @@ def setup(bench, corner=None, range_5m=None):
     values = CORNERS[corner]
     folder = ROOT / "build" / "runs" / bench / f"{corner}_r{range_5m}"
     folder.mkdir(parents=True, exist_ok=True)
-    models = spice.kit() / "libs.tech" / "ngspice" / "models"
     header = folder / "header.spice"
-    header.write_text("\n".join([
-        f".lib {models / 'cornerMOSlv.lib'} mos_{values['process']}",
-        f".lib {models / 'cornerMOShv.lib'} mos_{values['process']}",
-        f".lib {models / 'cornerRES.lib'} res_{values['res']}",
-        f".lib {models / 'cornerCAP.lib'} cap_{values['cap']}",
-        f".lib {models / 'cornerHBT.lib'} hbt_{values['hbt']}",
-        f".lib {models / 'cornerDIO.lib'} dio_{values['dio']}",
-        f".temp {values['temp']}",
-        f".param vdd={values['vddh']}",
-        f".param vddd={values['vddd']}", ""]))
+    header.write_text("\n".join(corner_header(corner)) + "\n")
     netlist = folder / "cells.spice"
     cells = [ROOT / "build" / "cells" / f"{cell}.spice" for cell in CELLS[:3]]
     cells += [ROOT / "spice" / f"{cell}.spice" for cell in CELLS[3:]]

@@ -119,20 +119,9 @@ def fingerprint():
 
 def qslope_deck(corner):
     """Plain qslope deck: the corner's header and section 1's cells, then the deck's body."""
-    values = bench.CORNERS[corner]
     place = folder("qslope", corner, 0)
     place.mkdir(parents=True, exist_ok=True)
-    models = spice.kit() / "libs.tech" / "ngspice" / "models"
-    header = [
-        f".lib {models / 'cornerMOSlv.lib'} mos_{values['process']}",
-        f".lib {models / 'cornerMOShv.lib'} mos_{values['process']}",
-        f".lib {models / 'cornerRES.lib'} res_{values['res']}",
-        f".lib {models / 'cornerCAP.lib'} cap_{values['cap']}",
-        f".lib {models / 'cornerHBT.lib'} hbt_{values['hbt']}",
-        f".lib {models / 'cornerDIO.lib'} dio_{values['dio']}",
-        f".temp {values['temp']}",
-        f".param vdd={values['vddh']}",
-        f".param vddd={values['vddd']}"]
+    header = bench.corner_header(corner)
     cells = [tree / "build" / "cells" / f"{cell}.spice"
              for cell in ("section1", "current_mirror", "transconductor")]
     cells.append(tree / "spice" / "capacitors.spice")

@@ -1,6 +1,7 @@
 import klayout.db as db
 
-# drawing layers, from the kit's DRC deck (rule_decks/layers_def.drc)
+# drawing layers, from the kit's DRC deck (rule_decks/layers_def.drc). this table is kept
+# apart from the checker's, so that a wrong layer number there fails the tests
 LAYERS = {
     "Activ": (1, 0),
     "Cont": (6, 0),
