@@ -32,6 +32,10 @@ test: all rulecheck
 clean:
 	rm -rf build
 
-# the whole filter at tt in both ranges, trimmed, with its response plot
-main: all
-	$(PYTHON) scripts/main_job.py
+# section 1 extracted as signoff extracts it, for plain runs
+build/extracted/section1.spice: build/layout/section1.gds build/cells/section1.spice
+	signoff extract signoff/section1.toml section1
+
+# the whole filter at tt in both ranges, trimmed, with extracted section 1, and its response plot
+main: all build/extracted/section1.spice
+	PALM_SECTION1=extracted $(PYTHON) scripts/main_job.py

@@ -111,9 +111,10 @@ First review
      - ``python3 scripts/node_capacitance.py``: the first extraction added 4.37% to node 1
        and 5.96% to node 2 in the 10 MHz range; after the resize C1 C2 is within 0.098%
        (10 MHz) and 0.054% (5 MHz) of the design at tt. The response bench with extracted
-       section 1 at tt gives ripple 0.50 and 0.70 dB against 0.66 and 0.72 dB on the design
-       schematic (``signoff sim signoff/palm.toml response --corner tt --samples 0`` and the CI
-       run of commit 52461ab; runs/review/section1_extraction.md).
+       section 1 gives ripple 0.50 and 0.61 dB at tt in the CI run of commit 45fae40,
+       against 0.66 and 0.72 dB on the design schematic in the CI run of commit 52461ab,
+       whose trim still took the code nearest a flat edge rather than the less rippling one
+       (runs/review/section1_extraction.md).
 
 Second review
 -------------
@@ -214,4 +215,7 @@ Review of the layout and model plan
      - Each trim starts at the codes that the CI run found at its corner and range
        (``TRIM_START`` in palm/bench.py), so a trim takes 3 to 6 ac runs instead of up to 13;
        corners and rows are unchanged.
-     - .ci/run prints each configuration's time and each bench's, and the whole run's.
+     - .ci/run prints each configuration's time and each bench's, and the whole run's: 1420 s
+       on a fresh clone of commit 45fae40 with an empty HOME, of which signoff/palm.toml took
+       1387 s and signoff/section1.toml 11 s, with extracted section 1 in every bench of the
+       filter. The response bench's 26 runs took 5482 s of the benches' 9527 s.

@@ -39,10 +39,11 @@ CORNERS = {
                      dio="ss"),
 }
 
-# trimmed codes (gm, q) of the CI run at each corner and range. a trim that starts there
-# needs about five ac runs where one from code 16 needs up to thirteen; other corners start at 16
-TRIM_START = {("tt", 0): (17, 14), ("ss_cold", 0): (22, 15), ("ff_hot", 0): (13, 17),
-              ("tt", 1): (18, 19), ("ss_cold", 1): (24, 21), ("ff_hot", 1): (12, 18)}
+# trimmed codes (gm, q) of the CI run of commit 45fae40 at each corner and range. a trim that
+# starts there needs three to six ac runs where one from code 16 needs up to thirteen; other
+# corners start at 16
+TRIM_START = {("tt", 0): (17, 14), ("ss_cold", 0): (22, 15), ("ff_hot", 0): (14, 17),
+              ("tt", 1): (18, 18), ("ss_cold", 1): (24, 21), ("ff_hot", 1): (13, 19)}
 
 FP = {0: 10e6, 1: 5e6}
 CUTOFF_OVER_FP = 1.0276

@@ -24,46 +24,76 @@ from power-down and holds the tuning codes.
 
 ## Results
 
-Figures are from the schematic (transistors, no extracted layout) and come from the
-project's benches in the CI run of `signoff run signoff/palm.toml` (`.ci/run` on a fresh
-clone of commit 52461ab with an empty HOME, 1998 s on 8 cores, SIGNOFF OPEN: every row below
-is met, and what stays open is listed in signoff/pending). The earlier run of commit 25166d9,
-which the design review cites, gave the same figures. Each trimmed bench runs its own trim at its corner
-and range.
+Every figure below comes from transistors, with section 1 extracted from its drawn layout
+(capacitance only) and the rest of the filter as schematic. They come from the project's
+benches in the CI run of commit 45fae40 (`.ci/run` on a fresh clone with an empty HOME,
+1420 s on 8 cores): `signoff run signoff/palm.toml` ends SIGNOFF OPEN, with every row below
+met and only the items of signoff/pending open, and `signoff run signoff/section1.toml` ends
+SIGNOFF PASS. Each trimmed bench runs its own trim at its corner and range.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function, 1 MHz over 15 MHz | at least 40 dB | 61.0 | 61.5 | 60.2 | function |
-| function_5m, 1 MHz over 7.5 MHz | at least 40 dB | 65.4 | 64.9 | 62.9 | function_5m |
-| function_5m_edge, 5 MHz against 1 MHz | -1.0 to 1.0 dB | +0.25 | -0.15 | -0.38 | function_5m |
-| cutoff over synthesised, 10 / 5 MHz | 0.94 to 1.06 | 1.016 / 1.016 | 1.005 / 1.008 | 1.002 / 1.002 | response |
-| cutoff before trim, 10 / 5 MHz | printed | 0.979 / 0.977 | 0.824 / 0.806 | 1.061 / 1.079 | response |
-| ripple, 10 / 5 MHz | at most 1.0 dB | 0.66 / 0.72 | 0.82 / 0.95 | 0.90 / 0.67 | response |
-| stopband 1.5 to 10 fp, 10 / 5 MHz | at least 40 dB | 60.8 / 60.2 | 60.9 / 60.5 | 60.6 / 59.8 | response |
-| stopband, 10 mismatch samples each range, 10 / 5 MHz | at least 40 dB (stretch 55) | 60.3 to 61.1 / 59.6 to 60.4, all 20 trimmed | | | response |
-| HD3, 1 MHz at 200 mV pp | at most -35 dBc | -72.6 | -70.4 | -55.2 | hd3 |
-| wake-up | at most 2.0 us | 1.58 | 1.49 | 1.75 | wakeup |
+| function, 1 MHz over 15 MHz | at least 40 dB | 61.2 | 62.1 | 60.3 | function |
+| function_5m, 1 MHz over 7.5 MHz | at least 40 dB | 65.5 | 65.3 | 64.7 | function_5m |
+| function_5m_edge, 5 MHz against 1 MHz | -1.0 to 1.0 dB | -0.26 | -0.35 | -0.02 | function_5m |
+| cutoff over synthesised, 10 / 5 MHz | 0.94 to 1.06 | 1.016 / 1.018 | 1.008 / 1.009 | 1.019 / 1.017 | response |
+| cutoff before trim, 10 / 5 MHz | printed | 0.980 / 0.977 | 0.828 / 0.808 | 1.057 / 1.076 | response |
+| ripple, 10 / 5 MHz | at most 1.0 dB | 0.50 / 0.61 | 0.79 / 0.89 | 0.63 / 0.62 | response |
+| ripple one q_code below / above, 10 MHz | printed | 0.65 / 0.95 | 1.09 / 0.87 | 0.76 / 0.92 | response |
+| ripple one q_code below / above, 5 MHz | printed | 0.74 / 0.70 | 1.08 / 1.04 | 0.61 / 0.97 | response |
+| stopband 1.5 to 10 fp, 10 / 5 MHz | at least 40 dB | 60.7 / 60.2 | 61.3 / 60.6 | 60.2 / 59.6 | response |
+| stopband, 10 mismatch samples each range, 10 / 5 MHz | at least 40 dB (stretch 55) | 60.5 to 61.2 / 59.9 to 60.7, all 20 trimmed | | | response |
+| HD3, 1 MHz at 200 mV pp | at most -35 dBc | -72.5 | -70.4 | -55.6 | hd3 |
+| wake-up | at most 2.0 us | 1.57 | 1.44 | 1.57 | wakeup |
 | rails within 16 mV | at most 1.0 us | 0.59 | 0.78 | 0.46 | wakeup |
 | phase margin, vdd / vddq, worst of codes 0, 16, 31 | at least 50 deg | 94.0 / 95.6 | 91.7 / 93.5 | 93.8 / 95.2 | regloop |
-| power, 10 MHz range | at most 12 mW at tt | 10.56 | | 14.75 (not a row) | power |
+| power, 10 MHz range | at most 12 mW at tt | 10.56 | | 15.01 (not a row) | power |
 | current with enable low (stretch) | at most 2 uA at ff_hot | 0.15 | | 0.34 | power |
 | largest sg13_hv terminal voltage (review R7) | 3.3 V | 3.30 | 3.00 | 3.60 | power, wakeup |
 | rail peak at code 29 | at most 1.30 V | 1.2734 | 1.2736 | 1.2736 | railpeak |
-| section 1 Q rise per q_code | at least 0.5% | 11.7 | 53.5 | 4.85 | qslope |
+| section 1 Q rise per q_code (section 1 alone, extracted) | at least 0.5% | 11.2 | 48.9 | 4.73 | qslope, signoff/section1.toml |
 
-Trimmed codes (gm_code / q_code): 17 / 14 at tt, 22 / 15 at ss_cold and 13 / 17 at ff_hot
-in the 10 MHz range; 18 / 19, 24 / 21 and 12 / 18 in the 5 MHz range. Under mismatch at tt
-the trimmed ripple runs from 0.45 to 0.92 dB and the cutoff from 1.003 to 1.025 of its
-synthesised value. The trimmed response at tt is in doc/response_tt.png (`make main`).
+Trimmed codes (gm_code / q_code): 17 / 14 at tt, 22 / 15 at ss_cold and 14 / 17 at ff_hot
+in the 10 MHz range; 18 / 18, 24 / 21 and 13 / 19 in the 5 MHz range. Each trim took 3 to 6
+ac runs. Under mismatch at tt the trimmed ripple runs from 0.48 to 0.81 dB and the cutoff
+from 1.001 to 1.021 of its synthesised value over the 20 samples of both ranges. The
+trimmed response at tt, with extracted section 1, is in doc/response_tt.png (`make main`).
+
+CI's time by configuration and bench, from the same run (wall time of each run folder, summed
+over corners and samples; the benches of a configuration run side by side):
+
+| Bench | Runs | Sum (s) | Longest (s) |
+|---|---|---|---|
+| response | 26 | 5482 | 392 |
+| function | 3 | 939 | 382 |
+| function_5m | 3 | 885 | 356 |
+| wakeup | 3 | 754 | 309 |
+| hd3 | 3 | 702 | 357 |
+| power | 2 | 410 | 212 |
+| regloop | 3 | 261 | 98 |
+| railpeak | 3 | 94 | 35 |
+| qslope (signoff/section1.toml) | 3 | 11 | 4 |
+
+signoff/palm.toml took 1387 s and signoff/section1.toml 11 s; the build and unit tests took
+the rest of the 1420 s.
+
+At the crossings of the specification's ranges (runs/crossings/README.md, outside CI) every
+block meets its rows except at ss, 85 C, 3.0 V with worst-case passives, where the gm rail
+reaches 1.30 V with the cutoff 7.1% short in the 10 MHz range and 13.6% short in the 5 MHz
+range. That crossing is beyond the three that the specification names, and it is listed in
+signoff/pending.
 
 ## Open items
 
-The Verilog-A model, the logic bench and flow, section 1's layout (and with it the cutoff
-row with extracted section 1 in place), the datasheet with its noise estimate, the runs at
-the crossings of the ranges and the planted faults are not built yet. The regulators'
-nmos cascodes carry the full vddh across their drain-to-bulk junctions while disabled
-(3.60 V at ff_hot), which design review R7 leaves open. signoff/pending lists each of these,
-and doc/failures.rst and runs/attempts/ hold what has been tried.
+The Verilog-A model, the logic bench and flow, the datasheet with its noise estimate, and
+the planted circuit and logic faults are not built yet. The regulators' nmos cascodes carry
+the full vddh across their drain-to-bulk junctions while disabled (3.60 V at ff_hot), which
+design review R7 leaves open. At ss, 85 C and 3.0 V with worst-case passives the gm rail
+runs out before the cutoff is reached. The trimmed ripple at ss_cold in the 5 MHz range,
+0.89 dB, is above the 0.8 dB margin aimed at, because one q_code step moves section 1's Q by
+about 40% there. Section 3's main arrays stay 0.68% off their product in whole units.
+signoff/pending lists each of these, and doc/failures.rst and runs/attempts/ hold what has
+been tried.
 
 ## Pins
 
@@ -124,7 +154,8 @@ The filter is built and checked with two commands on a machine with the IHP SG13
 ngspice 45, xschem, Icarus Verilog and Python 3 with numpy, scipy and matplotlib:
 
 ```
-make main     # whole filter at tt, trimmed, both ranges: figures and doc/response_tt.png
+make main     # whole filter at tt with extracted section 1, trimmed, both ranges: figures
+              # and doc/response_tt.png
 make test     # builds everything, section 1's GDS included, checks LU.b and wide-metal
               # spacing on it, then the unit tests of synthesis, measurement, trim, logic and
               # the rule check
