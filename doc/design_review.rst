@@ -218,4 +218,5 @@ Review of the layout and model plan
      - .ci/run prints each configuration's time and each bench's, and the whole run's: 1420 s
        on a fresh clone of commit 45fae40 with an empty HOME, of which signoff/palm.toml took
        1387 s and signoff/section1.toml 11 s, with extracted section 1 in every bench of the
-       filter. The response bench's 26 runs took 5482 s of the benches' 9527 s.
+       filter. The response bench's 26 runs took 5482 s of the benches' 9527 s. The run of
+       commit 81474c1, with every trim starting at those codes, took 1331 s.

@@ -29,7 +29,9 @@ Every figure below comes from transistors, with section 1 extracted from its dra
 benches in the CI run of commit 45fae40 (`.ci/run` on a fresh clone with an empty HOME,
 1420 s on 8 cores): `signoff run signoff/palm.toml` ends SIGNOFF OPEN, with every row below
 met and only the items of signoff/pending open, and `signoff run signoff/section1.toml` ends
-SIGNOFF PASS. Each trimmed bench runs its own trim at its corner and range.
+SIGNOFF PASS. The CI run of commit 81474c1, whose trims start at the codes found there, gave
+the same figures at every corner in 1331 s (one mismatch sample's stopband moved by 0.02 dB).
+Each trimmed bench runs its own trim at its corner and range.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
