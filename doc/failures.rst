@@ -197,3 +197,32 @@ A bank switch finger off the grid
 The node 2 bank switch was 27.7 um in three fingers, 9.2333 um each, which is off the 5 nm
 grid, where the kit's PCell draws a broken device. It is now 27.6 um in three fingers of
 9.2 um.
+
+No operating point at two crossings
+-----------------------------------
+
+At x_ss_bcs (ss, -20 C, 3.0 V, bcs passives) the first operating point of the response,
+wakeup and power benches failed from the rail nodeset, and at x_ss_cold_typ the response
+bench failed at gm_code 21, q_code 18 from all three starts, with NaN at vref after gmin
+stepping, source stepping and the transient fallback (schematic runs, runs/crossings/README.md).
+Newton stepped far outside the string DACs' range. operating_point() in palm/bench.py now
+takes the end of a 4 us wake-up transient (uic, reg_en rising at 50 ns) as its second start,
+so that every latch is set by its own enable sequence; every case then ran to its figures
+with extracted section 1. A start that fails still costs minutes before the next is tried.
+
+The rail-peak transient had no operating point at ss, 85 C
+----------------------------------------------------------
+
+The railpeak deck starts with enable low, and at x_ss_hot its transient operating point
+failed at a node inside the gm string. The deck now sets ``rshunt=1e12`` as the ac decks do,
+and the case met its row (1.274 V).
+
+The gm rail runs out at ss, 85 C
+--------------------------------
+
+At x_ss_hot (ss, 85 C, 3.0 V, wcs passives) the trim reaches gm_code 31, vdd 1.30 V, with the
+cutoff at 0.929 of its target in the 10 MHz range and 0.864 in the 5 MHz range (extracted
+section 1, runs/crossings/README.md). The transconductors are slowest hot, and ss_cold does
+not cover this end of the range. The rail cannot rise further because of the rail-peak limit,
+so the fix is more transconductance per volt in the unit cell. It is not made yet and stays
+listed (crossing_ss_hot).

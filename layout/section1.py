@@ -96,6 +96,7 @@ def place(device, x, y, rotation=0, **params):
 PITCH = 3.2
 ROW = 13.6
 NMOS_Y, GATE_Y, DRAIN_Y, PMOS_Y, NTAP_Y = 2.3, 3.5, 3.9, 5.0, 11.4
+# the transconductor cell's unit and cross-pair widths; LVS holds them to its schematic
 UNIT = {"wp": 4.8, "wn": 0.6}
 WIDE = {"wp": 5.485, "wn": 0.685}
 drops = []  # (x, y, net): a pad that drops on Metal2 to its track

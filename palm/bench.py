@@ -363,7 +363,14 @@ def operating_point(s, gm_code, q_code, name=None, enable=1):
     starts.insert(1, None)
     for attempt, start in enumerate(starts):
         if start is None:
-            start = wakeup_start(s, gm_code, q_code, enable, name)
+            try:
+                start = wakeup_start(s, gm_code, q_code, enable, name)
+            except spice.SimulationError:
+                if attempt == len(starts) - 1:
+                    raise
+                print(f"{name}: the wake-up transient failed (its log is kept), trying the "
+                      "next start", file=sys.stderr)
+                continue
         deck = "\n".join([
             f"* palm_core operating point at gm_code {gm_code} q_code {q_code}",
             *core_operating_point(s, gm_code, q_code, enable, start=start),

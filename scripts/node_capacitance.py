@@ -60,7 +60,7 @@ def deck(s, view, node, folder):
         f"chold_p {held}p 0 1",
         f"chold_n {held}n 0 1",
         f"iinj {node}n {node}p dc 0 ac {DRIVE:g}",
-        "xunit unit 0 cap_cmim w=5.72u l=5.72u",
+        f"xunit unit 0 cap_cmim w={synthesis.UNIT_CAP_SIDE} l={synthesis.UNIT_CAP_SIDE}",
         "runit unit 0 1g",
         f"iunit 0 unit dc 0 ac {DRIVE:g}",
         ".option method=gear reltol=1e-4",

@@ -140,12 +140,12 @@ its p and n units in quadrants about a common centre inside a ring of dummy unit
 bank is a block of its own below it, on one continuous bottom plate between the p and n
 switches. Every net has its own Metal3 track per row and Metal4 risers.
 
-signoff/section1.toml passes DRC, LVS (1200 devices and 10 ports), extraction (2072 fF of
-wiring) and the q_slope row at every corner, and its planted layout fault
+In the CI run of commit 81474c1, signoff/section1.toml passes DRC, LVS (1200 devices and 10
+ports), extraction (2072 fF of wiring) and the q_slope row at every corner (extracted), and its planted layout fault
 (tests/faults/section1_mirrored_drains.patch, drains of the units right of the centre
 swapped) is refused by LVS. layout/rulecheck.py measures two of the kit's rules again on the
-GDS in `make test`: LU.b (worst distance from N+ to a substrate tie 11.2 um, limit 20 um) and
-the wide-metal spacing of Metal1 to Metal5 and TopMetal2, with no violation. The arrays carry
+GDS in `make test`: in the same run, LU.b (worst distance from N+ to a substrate tie 11.2 um,
+limit 20 um) and the wide-metal spacing of Metal1 to Metal5 and TopMetal2, with no violation. The arrays carry
 fewer units than the schematic design (`SECTION1_LAYOUT_UNITS` in palm/synthesis.py) so
 that each node's differential capacitance, measured by ac on the extracted section, returns
 to the design's (runs/review/section1_extraction.md).
