@@ -1,9 +1,11 @@
-* qslope: section 1's Q against vddq, four codes either side of code 16
+* qslope: section 1's Q against vddq, q codes 12 and 20 at gm code 16
+* the sweep runs to 28 MHz, because the scaled arrays put the peak near 17 MHz at ff_cold
 * the loads are the next section's input mirrors, as schematics
 .include $ROOT/build/cells/current_mirror.spice
+.include $ROOT/spice/rails.spice
 
-.param rail = '0.95+16*0.35/31'
-.param quad = '0.95+12*0.35/31'
+.param rail = gm_rail_16
+.param quad = q_rail_12
 
 vvdd vdd 0 {rail}
 vvddq vddq 0 {quad}
@@ -19,7 +21,7 @@ xloadn a1n a1n a1n vdd 0 current_mirror nin=24 n1=16 n2=7
 .option method=gear reltol=1e-4
 
 .control
-ac lin 3001 4meg 16meg
+ac lin 6001 4meg 28meg
 let v1 = mag(v(xsection1.n1p) - v(xsection1.n1n))
 meas ac peak max v1
 let edge = peak/sqrt(2)
@@ -28,9 +30,9 @@ meas ac f2 when v1=edge fall=last
 let q = sqrt(f1*f2)/(f2 - f1)
 echo q_at_code_12 = $&q
 
-alterparam quad = 1.175806
+alterparam quad = q_rail_20
 reset
-ac lin 3001 4meg 16meg
+ac lin 6001 4meg 28meg
 let v1 = mag(v(xsection1.n1p) - v(xsection1.n1n))
 meas ac peak max v1
 let edge = peak/sqrt(2)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from palm import bench, measure  # noqa: E402
+from palm import bench, measure, trim  # noqa: E402
 
 
 def figures(s, response):
@@ -35,9 +35,12 @@ def main():
     for side, code in () if s.seed else (("below", q_code - 1), ("above", q_code + 1)):
         response = bench.ac_response(s, gm_code, code, name=f"q_{side}", points=100, edge_points=151)
         neighbours[f"ripple_q_{side}_db"] = figures(s, response)["ripple_db"]
+    # codes left between each trimmed code and the nearer end of its range
+    room = min(min(code - trim.CODE_LOW, trim.CODE_HIGH - code) for code in (gm_code, q_code))
     bench.emit(**trimmed, **neighbours,
                untrimmed_cutoff_ratio=figures(s, untrimmed)["cutoff_ratio"],
-               gm_code=gm_code, q_code=q_code, trim_calls=result["calls"],
+               gm_code=gm_code, q_code=q_code, code_room=room,
+               gm_step_pct=100 * result["gm_step"], trim_calls=result["calls"],
                vdd_v=final["vdd"], vddq_v=final["vddq"], cm1_v=final["cm1"])
 
 

@@ -25,7 +25,7 @@ First review
      - Every node is scaled to its largest swing over DC to fp and over 1.5 to 10 fp
        (palm/synthesis.py, ``design``), for 200 mV peak-to-peak output anywhere in the
        passband.
-     - ``python3 scripts/review_r1.py`` (trim, then transients at 0.5 fp and 0.9 fp at
+     - ``python3 studies/review_r1.py`` (trim, then transients at 0.5 fp and 0.9 fp at
        full output, tt, trimmed to gm_code 17 and q_code 14): every node stays below its
        design swing (largest ratio 0.86, section 3 node 2 at 0.9 fp), with HD3 of -68.5 dBc
        at 0.5 fp and -68.6 dBc at 0.9 fp (runs/review/r1_node_swing.md). The internal nodes
@@ -36,7 +36,7 @@ First review
      - Two 40 uA DAC strings and the OTA bias dropped 40 mV in the 1 kohm reference source,
        so code 31 gave 1.26 V.
      - Strings of 0.96 Mohm, OTA bias of 0.65 uA mirrored up from the reference.
-     - ``python3 scripts/review_rails.py r2`` (rails at codes 0 and 31 with the 1 kohm
+     - ``python3 studies/review_rails.py r2`` (rails at codes 0 and 31 with the 1 kohm
        source, tt, ss_cold, ff_hot): code 31 gives 1.2955 V at tt, 1.2959 V at ss_cold and 1.2949 V at ff_hot, with 4.16, 3.69 and 4.73 uA drawn from the reference pin (runs/review/r2_rails.md).
        These come from operating points; the power bench's transient gives the same
        4.16 uA at tt and 4.73 uA at ff_hot (CI run of commit 25166d9).
@@ -44,7 +44,7 @@ First review
      - medium
      - A span from 0.80 V left the low codes near threshold, with steps of 5 to 18% of gm.
      - Span 0.95 to 1.30 V in 31 steps of 11.3 mV.
-     - ``python3 scripts/review_r3.py`` (unit gm against Vdd, three corners): one code moves gm by 1.67 to 3.42% at tt, 2.19 to 5.36% at ss_cold and 1.29 to 2.33% at
+     - ``python3 studies/review_r3.py`` (unit gm against Vdd, three corners): one code moves gm by 1.67 to 3.42% at tt, 2.19 to 5.36% at ss_cold and 1.29 to 2.33% at
        ff_hot, with the cells at L 2u (runs/review/r3_unit_gm.md). In the 10 MHz range the
        trim lands on gm_code 17 at tt, 22 at ss_cold and 13 at ff_hot (response bench, CI
        run of commit 25166d9).
@@ -55,7 +55,7 @@ First review
      - Every transconductor carries its own full-size quad (common-mode loop gain about
        1/4); the trim keeps q_code within 8 codes of gm_code and rejects a code whose
        section 1 common mode leaves Vddq/2 +- 50 mV.
-     - ``python3 scripts/review_rails.py r4`` (q_code 0 to 31 at gm_code 16, tt):
+     - ``python3 studies/review_rails.py r4`` (q_code 0 to 31 at gm_code 16, tt):
        section 1 common mode less Vddq/2 runs from +41.6 mV at q_code 0 to -25.0 mV at
        q_code 31, inside the window at every code, with no latch (runs/review/r4_q_sweep.md);
        tests/test_trim.py rejects a code outside the window.
@@ -75,7 +75,7 @@ First review
      - regloop at codes 0, 16 and 31, every corner, in CI: worst phase margin 91.7 degrees on vdd and 93.5 degrees on vddq (ss_cold),
        crossovers 1.4 to 4.0 MHz, vddh current 0.93 to 6.25 mA from code 0 to 31 (regloop, all
        corners, CI run of commit 25166d9; the currents are read at the loop's operating
-       point, and the power bench's transient gives 3.20 mA at tt, gm_code 17). A step of gm_code from 0 to 1 at ss_cold moves vdd by 11.27 mV with no overshoot (``python3 scripts/review_r6_step.py``, runs/review/r6_code_step.md).
+       point, and the power bench's transient gives 3.20 mA at tt, gm_code 17). A step of gm_code from 0 to 1 at ss_cold moves vdd by 11.27 mV with no overshoot (``python3 studies/review_r6_step.py``, runs/review/r6_code_step.md).
    * - R7
      - medium
      - Pass device, OTA second stage and level shifter saw 3.6 V at vddh = 3.6 V.
@@ -86,7 +86,7 @@ First review
        (xlsc2 or xbmc) while disabled (CI run of commit 25166d9). Before the level
        shifter's node hon had a leaker (doc/failures.rst) the ff_hot runs also put 3.60 V
        from hon to vddh across the gate of xlsl1. The regulator's own enable transient at
-       ff_hot (scripts/dev_rails.py, a development script outside CI) gave 3.15 V between
+       ff_hot (studies/dev_rails.py, a development script outside CI) gave 3.15 V between
        gate, drain and source. The kit's process specification (IHP, "SG13G2 Process
        Specification", Rev. 1.2, sections 2.4 and 2.5) rates the sg13_hv devices at 3.3 V
        gate-source at most (nmos of L 0.6 um and longer, pmos of 0.5 um and longer), a
@@ -144,7 +144,7 @@ Second review
        rail approaches its target from below.
      - Row ``rail_peak`` (bench railpeak, code 29 on both rails from enable, every corner,
        at most 1.30 V): peak 1.2734 V at tt, 1.2736 V at ss_cold and 1.2736 V at ff_hot, met (CI run of
-       commit 25166d9). The regulator alone reaches its final value with no overshoot at codes 0, 16 and 31 on every corner (scripts/dev_rails.py).
+       commit 25166d9). The regulator alone reaches its final value with no overshoot at codes 0, 16 and 31 on every corner (studies/dev_rails.py).
    * - 2
      - With the planned skew of 2.5%, a higher Vddq made the integrators lossier. A run
        of the cell with no skew confirmed it (differential output loss from 0.046 to
@@ -220,7 +220,7 @@ Review of the layout and model plan
        0.02 to 0.07% of the transistors' (plain runs of benches/model.py; CI figures in the
        README). It prints section 1's gA gm with its input common mode 10 mV either side of
        the bias, -1.19/+1.20% at tt, so the node common modes, which spread over 16 to 38 mV
-       between corners, each matter. ``scripts/review_r13.py`` biases every block at Vdd/2
+       between corners, each matter. ``studies/review_r13.py`` biases every block at Vdd/2
        and at Vddq/2 instead: -2.31 and -0.03% at tt, -5.50 and +0.22% at ss_cold, +3.17 and
        +1.36% at ff_hot in the 10 MHz range (runs/review/r13_model_bias.json).
    * - R14
@@ -249,3 +249,66 @@ Review of the layout and model plan
        the model's 6 runs 273 s, the flow 56 s, the logic 3 s and palm's faults check 68 s,
        while every nominal trim took 3 ac runs. The run of commit 4cdbc2c took 1517 s with
        the same figures.
+
+Review of the tuning window and automatic tuning
+------------------------------------------------
+
+The tuning window, the automatic tuning and the drawn signal path were added to the plan once
+every row stood met at tt, ss_cold and ff_hot. One reviewer read them by hand and with short
+fits of the recorded model sweeps. R18 and R20 belong to the tuning window, which is built.
+R16, R17 and R19 belong to the automatic master-slave tuning, which is not built yet, and are
+covered by its logic bench and calibration rows when it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R16
+     - high
+     - Automatic tuning that moves gm_code against a fixed q_code leaves the common-mode
+       window of R4 at once.
+     - In auto mode q_code is the trial gm_code plus a signed offset from the q pins,
+       clamped to within 8 codes of it in every count window.
+     - Not built. The automatic tuning's logic bench checks both codes in every window for
+       offsets of -8 to +8 near both ends of the codes, and the cutoff and ripple rows run at
+       the calibrated codes.
+   * - R17
+     - high
+     - A 256-cycle count window and an undrawn, undamped master leave little of the 6%
+       cutoff row for the master's own spread.
+     - A 1024-cycle window, a target one count high, master nodes loaded like section 1's
+       node 1, the master drawn and extracted.
+     - Not built. The ratio of the master's frequency to section 1's f0 at every corner in
+       both ranges, spread at most 0.5% per range.
+   * - R18
+     - high
+     - Taps graded for 2.7% per step at tt cannot reach ff_cold, and an equal-ratio span down
+       to 0.80 V gives up to 5.6% per step at ss_hot's top codes.
+     - Lower taps from ff_cold's gm sweep, upper taps from ss_hot's, no cutoff step over 4% at
+       any code where some corner's trim lands, every step a whole number of rppd units.
+     - ``python3 scripts/gen_string_dac.py --steps`` prints the unit gm step at every code and
+       corner on the generated taps (runs/dac/README.md). The response bench prints both
+       trimmed codes, their room to the nearer end (row ``code_room``, at least 2, every
+       corner and range, and ``code_room_mismatch`` over the 20 mismatch samples) and the
+       cutoff step from one gm_code below (``gm_step``, printed). Figures in the README.
+   * - R19
+     - high
+     - A calibration at every wake-up takes about 56 us against the 2 us wake-up row.
+     - The calibrated code and its valid bit are cleared by rst_n only; a wake-up with a valid
+       register keeps ready at cycle 56.
+     - Not built. The logic bench toggles enable with a valid register, and the wake-up row
+       runs in auto mode with a held code at every corner.
+   * - R20
+     - medium
+     - Two more corners add about 1780 core-seconds to CI, and a transistor calibration
+       about 970 s more.
+     - Cuts inside the benches, never corners, rows or samples: each trim starts at its
+       corner's codes (``TRIM_START``), and at the slow corners a bench's first operating
+       point starts from the end of a wake-up transient, where Newton from the rail nodeset
+       had wandered for minutes before it failed.
+     - .ci/run prints each bench's time and the whole run's (README).

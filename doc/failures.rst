@@ -165,6 +165,13 @@ and a 1 fF injection capacitor, and starts the open loop from that point. The ra
 which starts with enable low, failed its transient operating point at ss_cold at a thermal
 node of a string resistor; it now sets the rails to vss and the open taps to vref as nodesets.
 
+Both benches are now plain decks (benches/regloop.sp, benches/railpeak.sp). regloop breaks
+each loop with a 0 V source in the sense line that carries only the ac drive, so the closed
+loop sets the operating point and the other rail stays regulated. With nodesets on the OTA's
+inner nodes its operating point converges directly at tt. At ss_hot code 31 and ss_cold
+codes 0 and 31 ngspice still falls back to a transient operating point, which is a real
+closed-loop point here because nothing in the deck holds a charge.
+
 The first extraction put section 1 several percent slow
 -------------------------------------------------------
 
@@ -227,12 +234,63 @@ and the case met its row (1.274 V).
 The gm rail runs out at ss, 85 C
 --------------------------------
 
-At x_ss_hot (ss, 85 C, 3.0 V, wcs passives) the trim reaches gm_code 31, vdd 1.30 V, with the
+At x_ss_hot (ss, 85 C, 3.0 V, wcs passives) the trim reached gm_code 31, vdd 1.30 V, with the
 cutoff at 0.929 of its target in the 10 MHz range and 0.864 in the 5 MHz range (extracted
-section 1, runs/crossings/README.md). The transconductors are slowest hot, and ss_cold does
+section 1, runs/crossings/README.md). The transconductors are slowest hot, and ss_cold did
 not cover this end of the range. The rail cannot rise further because of the rail-peak limit,
-so the fix is more transconductance per volt in the unit cell. It is not made yet and stays
-listed (crossing_ss_hot).
+and three model studies showed that no array size served both this crossing and ff at -20 C
+(runs/attempts/crossing_ss_hot.md). The fix widens the window downwards: graded taps from
+0.853 V (runs/dac/README.md), arrays sized for 0.81 of the unit gm (``WINDOW_SCALE``), and
+ss_hot and ff_cold as signoff corners.
+
+The 5 MHz range lost Q and cutoff against the 10 MHz range
+----------------------------------------------------------
+
+The 5 MHz range needed two to seven more q codes than the 10 MHz range, and at ss_hot 7% more
+gm at the same codes. Section 1 alone showed that the bank switches' series resistance takes
+6 to 11% of the Q loss and the integrators' excess phase, which halves with the frequency,
+the rest (runs/review/bank_loss.md). The f0 ratio between the ranges moves with the cap corner
+(0.479 at the slow corners, 0.521 at the fast ones), because the MIM banks follow it while the
+device capacitance does not, and no switch size changes that. Section 1's node 1 bank was
+made 8% larger in C1/C2 against node 2's (``BANK_Q_CORRECTION``), which gives back the Q in the
+5 MHz range with f0 held, and the switches were resized to 8 um per pF of the new banks.
+
+Ripple rose above 1.0 dB when the arrays were scaled
+----------------------------------------------------
+
+With every array sized for 0.81 of the unit gm, the 10 MHz range came out with 1.08 dB of
+ripple at tt, 1.15 dB at ff_hot and 1.08 dB at ff_cold, a sag of 0.7 dB near 0.9 fp (plain
+runs of benches/response.py, extracted section 1). The device loads are a larger part of each
+node, so the sections' Q moved apart: fitted inside the trimmed filter
+(``scripts/section_poles.py``), section 2's Q against section 1's was 8% below that of the
+unscaled design and section 3's 6%. Raising both by the full amount overshot into a peak of
+1.3 dB near 0.8 fp at tt. Raising each by half of it (``Q_CORRECTION``), with section 3 giving
+most of it back in the 5 MHz range (``BANK_Q_CORRECTION``), brought the 10 MHz range to 0.69
+dB at tt.
+
+The string DAC's cell had no subcircuit of its name
+---------------------------------------------------
+
+With graded taps the gm and q strings differ, and their first netlist held both subcircuits
+in spice/string_dac.spice under the cell name string_dac. signoff looks up a cell's subcircuit
+by the cell's name, so every bench that listed the cell would have been refused. Each string
+is now a cell of its own, string_dac_gm and string_dac_q, in a file of its own.
+
+Small main arrays left their quadrant lines off the plates
+----------------------------------------------------------
+
+The two TopMetal2 lines that join each node's main-array quadrants sat at fixed offsets from
+the centre. Node 2's main array of 10 units had quadrants of 3 columns, so the p line missed
+the quadrant sheets and its vias landed partly on the dummy ring's vss plate, and LVS found two
+unmatched top-plate nets. The line offsets now follow the quadrant width, every quadrant is at
+least three units wide, and every bank reaches under its p line.
+
+section 1's Q sweep ended below its peak at ff_cold
+---------------------------------------------------
+
+With the smaller arrays section 1's peak at ff_cold lies near 16.6 MHz, above the 16 MHz end of
+benches/qslope.sp's sweep, so its band-edge measure found nothing and the q_slope row had no
+figure. The sweep now runs from 4 to 28 MHz.
 
 The first model drooped 2 dB at the band edge
 ----------------------------------------------

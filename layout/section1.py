@@ -278,12 +278,12 @@ def topvias(x, y1, y2, step=CAP_PITCH):
         cuts("TopVia2", 0.9, 1.06, x - 0.45, y - 0.45, x + 0.45, y + 0.45)
         y += step
 
-def block_shape(count):
-    columns = max(1, math.ceil(math.sqrt(count)))
+def block_shape(count, least=1):
+    columns = max(least, math.ceil(math.sqrt(count)))
     return columns, math.ceil(count / columns)
 
-def bank(x0, y0, count):
-    columns, rows = block_shape(count)
+def bank(x0, y0, count, columns):
+    rows = math.ceil(count / columns)
     for index in range(count):
         unit(x0 + (index % columns) * CAP_PITCH, y0 + (index // columns) * CAP_PITCH)
     x2, y2 = x0 + (columns - 1) * CAP_PITCH, y0 + (rows - 1) * CAP_PITCH
@@ -291,9 +291,9 @@ def bank(x0, y0, count):
     sheet(x0, y0, x2, y2)
     return x2 + CAP + 0.6
 
-def main_array(x0, y0, count, p_net, n_net):
+def main_array(x0, y0, count, p_net, n_net, columns):
     half_p, half_n = (count + 1) // 2, count // 2
-    columns, rows = block_shape(max(half_p, half_n))
+    rows = math.ceil(max(half_p, half_n) / columns)
     total_x, total_y = 2 * columns + 2, 2 * rows + 2
     centre_x, centre_y = x0 + (total_x * CAP_PITCH - (CAP_PITCH - CAP)) / 2, y0 + (total_y * CAP_PITCH - (CAP_PITCH - CAP)) / 2
     # quadrants: p at top left and bottom right, n at the other two
@@ -323,7 +323,7 @@ def main_array(x0, y0, count, p_net, n_net):
     for y in [y0 + CAP_PITCH * j + CAP / 2 for j in range(total_y)]:
         for x in (x0 - 1.6, x2 + 1.6):
             cuts("TopVia1", 0.42, 0.42, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-    return (x0 - 3.0, y0 - 3.0, x2 + 3.0, y2 + 3.0), sheets, columns * CAP_PITCH
+    return (x0 - 3.0, y0 - 3.0, x2 + 3.0, y2 + 3.0), sheets
 
 # switches: ng fingers, sources down to a ptap row, drains joined on Metal2, gates on a poly bar
 def switch(x0, y0, width, fingers, outward):
@@ -347,12 +347,37 @@ def switch(x0, y0, width, fingers, outward):
         box(CONT, x, y0 + finger + 0.55, x + 0.16, y0 + finger + 0.71)
     return stack_x, drain_y, y0 + finger + 0.63, span
 
+# TopMetal2 lines: 3 um wide on a 2 um space, each TopVia2 0.95 um inside its TopMetal1 sheet,
+# which keeps 0.34 um inside the plates
+LINE = 3.0
+LINE_GAP = 8.0
+LANDING = 0.34 + 0.5 + 0.45
+BANK_GAP = 8.0
+
+# n line inner, p line outer, both over the quadrants and over the banks
+def line_offsets(columns):
+    half = columns * CAP_PITCH
+    inner = max(math.ceil(BANK_GAP + 0.6 + LANDING + 0.5), round(0.3 * half))
+    outer = max(inner + LINE_GAP, round(0.65 * half))
+    # the p line must still land inside the quadrant, which ends 0.64 um short of half
+    outer = min(outer, math.floor(half - 0.64 - LANDING))
+    if outer - inner < LINE + 2.0 + 1.0:
+        raise SystemExit(f"section1: quadrant of {columns} columns too narrow for its two lines")
+    return inner, outer
+
 # node groups: main array on top, the two banks below it with their switches between them
 def node_group(k, x_centre, y_base):
     p_net, n_net = section[f"xcap{k}p"][0][0], section[f"xcap{k}n"][0][0]
     width, fingers = microns(section[f"xswitch{k}p"][2]["w"]), int(section[f"xswitch{k}p"][2]["ng"])
+    count = unit_count[f"section1_node{k}_main"]
+    # three columns at least, or a small array's quadrants are too narrow for both lines
+    columns = block_shape((count + 1) // 2, least=3)[0]
+    inner, outer = line_offsets(columns)
+    # the bank must reach out under the p line; the left one is drawn 0.6 um nearer the centre
     bank_count = unit_count[f"section1_node{k}_bank"]
-    bank_columns, bank_rows = block_shape(bank_count)
+    reach_columns = math.ceil((outer + LANDING + 0.6 - BANK_GAP - CAP) / CAP_PITCH) + 1
+    bank_columns = block_shape(bank_count, least=reach_columns)[0]
+    bank_rows = math.ceil(bank_count / bank_columns)
     bank_width = (bank_columns - 1) * CAP_PITCH + CAP
     # strip: Metal5 tabs, switches, TopMetal2 joins
     place("ptap1", x_centre + 8.0, y_base + 0.3, rotation=90, w="1u", l="16u")
@@ -365,21 +390,17 @@ def node_group(k, x_centre, y_base):
     box(METAL["Metal1"], x_centre - 0.8 - span + 0.2, gate_y - 0.15, x_centre + 0.8 + span - 0.2, gate_y + 0.15)
     bank_y = y_base + max(16.0, gate_y - y_base + 3.0)
     for side, net in ((-1, p_net), (1, n_net)):
-        x0 = x_centre - 8.0 - bank_width if side < 0 else x_centre + 8.0
-        x_end = bank(x0 + 0.6, bank_y + 0.6, bank_count)
+        x0 = x_centre - BANK_GAP - bank_width if side < 0 else x_centre + BANK_GAP
+        x_end = bank(x0 + 0.6, bank_y + 0.6, bank_count, bank_columns)
         stack_x, drain_y = ends[side][0], ends[side][1]
         edge = x_end if side < 0 else x0
         box(METAL["Metal5"], min(stack_x - 0.6, edge - (1.2 if side < 0 else 0)), drain_y - 0.4,
             max(stack_x + 0.6, edge + (1.2 if side > 0 else 0)), bank_y + 1.0)
         ends[side] = (bank_y + 0.6 + CAP / 2, bank_y + 0.6 + (bank_rows - 1) * CAP_PITCH + CAP / 2)
     main_y = bank_y + 0.6 + bank_rows * CAP_PITCH + 5.0
-    count = unit_count[f"section1_node{k}_main"]
-    columns = block_shape((count + 1) // 2)[0]
     main_width = (2 * columns + 2) * CAP_PITCH - (CAP_PITCH - CAP)
-    plate, sheets, half = main_array(x_centre - main_width / 2, main_y + 3.0, count, p_net, n_net)
+    plate, sheets = main_array(x_centre - main_width / 2, main_y + 3.0, count, p_net, n_net, columns)
     # TopMetal2: p over the outer quarter lines, n over the inner ones, joined in the strip
-    inner = max(14.0, round(0.3 * half))
-    outer = max(inner + 8.0, round(0.65 * half))
     top_y = plate[3] - 3.0
     lines = {(-1, p_net): -outer, (-1, n_net): -inner, (1, n_net): inner, (1, p_net): outer}
     for (side, net), offset in lines.items():

@@ -9,8 +9,8 @@ build/model/%.osdi: model/%.va
 	mkdir -p $(@D)
 	$(OPENVAF) $< -o $@
 
-# long records on the model, with extracted section 1: cutoff over every gm_code at tt,
-# ss_cold and ff_hot in both ranges (q_code at the corner's trimmed code), and cutoff over
+# long records on the model, with extracted section 1: cutoff over every gm_code at the five
+# corners in both ranges (q_code at the corner's trimmed code), and cutoff over
 # temperature at tt's trimmed codes. a few points also run the transistors' ac to give the
 # model's error there. results and failures go to runs/model/
 .PHONY: model-codes model-temperature

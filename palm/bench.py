@@ -7,11 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-from palm import spice
+from palm import rails, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ("capacitors", "section2", "section3", "palm_core", "palm_logic", "palm_channel")
-CELLS = ("transconductor", "current_mirror", "inverter_stage", "string_dac", "regulator")
+CELLS = ("transconductor", "current_mirror", "inverter_stage", "string_dac_gm", "string_dac_q",
+         "regulator")
 
 # section 1 is a drawn cell: signoff's netlist carries it, and a plain run takes the view that
 # PALM_SECTION1 names (design is the schematic before layout, with its wire estimates)
@@ -26,7 +27,11 @@ CORNERS = {
                     dio="ss"),
     "ff_hot": dict(process="ff", vddh=3.6, vddd=1.32, temp=85, res="bcs", cap="bcs", hbt="bcs",
                    dio="ff"),
-    # crossings of the ranges that the three corners leave out, for plain runs only
+    "ss_hot": dict(process="ss", vddh=3.0, vddd=1.08, temp=85, res="wcs", cap="wcs", hbt="wcs",
+                   dio="ss"),
+    "ff_cold": dict(process="ff", vddh=3.6, vddd=1.32, temp=-20, res="bcs", cap="bcs", hbt="bcs",
+                    dio="ff"),
+    # crossings of the ranges that the five corners leave out, for plain runs only
     "x_ss_cold_typ": dict(process="ss", vddh=3.0, vddd=1.08, temp=-20, res="typ", cap="typ",
                           hbt="typ", dio="ss"),
     "x_ff_hot_3v0": dict(process="ff", vddh=3.0, vddd=1.08, temp=85, res="bcs", cap="bcs",
@@ -39,20 +44,22 @@ CORNERS = {
                      dio="ss"),
 }
 
-# trimmed codes (gm, q) of the CI run of commit 45fae40 at each corner and range. a trim that
-# starts there needs three to six ac runs where one from code 16 needs up to thirteen; other
-# corners start at 16
-TRIM_START = {("tt", 0): (17, 14), ("ss_cold", 0): (22, 15), ("ff_hot", 0): (14, 17),
-              ("tt", 1): (18, 18), ("ss_cold", 1): (24, 21), ("ff_hot", 1): (13, 19)}
+# trimmed codes (gm, q) at each corner and range on the graded taps (runs/dac/README.md). a
+# trim that starts there needs three to six ac runs where one from code 16 needs up to sixteen;
+# other corners start at 16
+TRIM_START = {("tt", 0): (14, 14), ("tt", 1): (14, 14), ("ss_cold", 0): (18, 15),
+              ("ss_cold", 1): (21, 19), ("ff_hot", 0): (10, 14), ("ff_hot", 1): (8, 11),
+              ("ss_hot", 0): (26, 22), ("ss_hot", 1): (27, 26), ("ff_cold", 0): (3, 4),
+              ("ff_cold", 1): (3, 4)}
 
 FP = {0: 10e6, 1: 5e6}
 CUTOFF_OVER_FP = 1.0276
 VREF = 1.30
 NORTON = 20e3
 # peak Norton current for 100 mV peak differential output at 1 MHz: 0.1 V over the product of
-# the stage gains, input division, three sections, diode load and output stage, 126.1 kohm at
-# tt in the 10 MHz range (runs/signal_level/README.md)
-FULL_SCALE_INPUT = 0.793e-6
+# the stage gains, input division, three sections, diode load and output stage, 148.5 kohm at
+# tt in the 10 MHz range at the trimmed codes (runs/signal_level/README.md)
+FULL_SCALE_INPUT = 0.673e-6
 
 
 @dataclass
@@ -66,6 +73,7 @@ class Setup:
     folder: Path
     seed: str = ""
     range_5m: int = 0
+    process: str = "tt"
     calls: list = field(default_factory=list)
 
     @property
@@ -111,7 +119,8 @@ def setup(bench, corner=None, range_5m=None):
         return Setup(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
                      float(os.environ["SIGNOFF_VDDD"]), float(os.environ["SIGNOFF_TEMP"]),
                      os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder,
-                     os.environ.get("SIGNOFF_SEED", ""), range_5m)
+                     os.environ.get("SIGNOFF_SEED", ""), range_5m,
+                     os.environ.get("SIGNOFF_PROCESS", "tt"))
     corner = corner or "tt"
     values = CORNERS[corner]
     folder = ROOT / "build" / "runs" / bench / f"{corner}_r{range_5m}"
@@ -131,7 +140,7 @@ def setup(bench, corner=None, range_5m=None):
                                     "extracted section 1): " + ", ".join(missing))
     netlist.write_text("".join(f".include {path}\n" for path in cells))
     return Setup(corner, values["vddh"], values["vddd"], values["temp"], str(header), str(netlist),
-                 folder, "", range_5m)
+                 folder, "", range_5m, values["process"])
 
 
 def vvp():
@@ -292,15 +301,16 @@ def start_points(s, gm_code, q_code):
         rail_nodeset(gm_code, q_code, s.vddh)]
 
 
-def rail_voltage(code):
-    return 0.95 + code * 0.35 / 31
+def rail_voltage(code, rail="gm"):
+    """Tap voltage of the generated string at a code (palm/rails.py)."""
+    return (rails.GM_RAIL if rail == "gm" else rails.Q_RAIL)[code]
 
 
 def rail_nodeset(gm_code, q_code, vddh=3.3):
     """Start the operating point near the regulated rails, with each latch set."""
     lines = []
     for name, rail, code in (("gm", "vdd", gm_code), ("q", "vddq", q_code)):
-        level = rail_voltage(code)
+        level = rail_voltage(code, name)
         block = f"xdut.xregulator_{name}"
         lines.append(f".nodeset v(xdut.{rail})={level:.4f} v(xdut.tap_{name})={level:.4f}")
         lines.append(f".nodeset v({block}.hon)={vddh:g} v({block}.hoff)=1.1 "
@@ -361,7 +371,10 @@ def operating_point(s, gm_code, q_code, name=None, enable=1):
     """Rails, tap voltages, node common mode and reference current of the core."""
     name = name or f"op_g{gm_code}_q{q_code}"
     starts = start_points(s, gm_code, q_code)
-    starts.insert(1, None)
+    # with slow transistors Newton from the rail nodeset alone wandered for minutes before it
+    # failed (doc/failures.rst), so there a bench's first point starts from the wake-up
+    first = not (s.folder / "operating_point.ns").is_file()
+    starts.insert(0 if first and s.process == "ss" else 1, None)
     for attempt, start in enumerate(starts):
         if start is None:
             try:

@@ -421,7 +421,7 @@ class ModelSetup(bench.Setup):
 
     def __init__(self, s, cells, sections, capacitors=None):
         super().__init__(s.corner, s.vddh, s.vddd, s.temp, s.header, str(cells),
-                         s.folder / "model", s.seed, s.range_5m)
+                         s.folder / "model", s.seed, s.range_5m, s.process)
         self.sections = sections
         self.capacitors = capacitors or ROOT / "spice" / "capacitors.spice"
         self.folder.mkdir(parents=True, exist_ok=True)

@@ -84,5 +84,5 @@ def channel_instances(channel="xdut"):
         connections = {"vref": "vref", "en": f"{channel}.reg_en", "tap": f"{top}.{tap}",
                        "vddd": "vddd", "vss": "0"}
         connections.update({f"code{bit}": f"{channel}.{codes}{bit}" for bit in range(5)})
-        instances[f"{top}.xdac_{name}"] = ("string_dac", connections)
+        instances[f"{top}.xdac_{name}"] = (f"string_dac_{name}", connections)
     return instances

@@ -37,6 +37,11 @@ C_MIRROR_OUT = 8e-15
 # damping inverter come from an ac run of the L 2u cells at 10 MHz, tt
 G_NETLISTED = 74.6e-6
 
+# every integrating array is sized for this fraction of G_NETLISTED, so that the slow hot corner
+# trims below the top of the gm rail and the fast cold one above its bottom
+# (runs/dac/README.md)
+WINDOW_SCALE = 0.81
+
 # unit capacitor: cap_cmim of 5.72 um square, 50.0 fF at tt in a one-device ac run
 UNIT_CAP = 50.0e-15
 UNIT_CAP_SIDE = "5.72u"
@@ -59,8 +64,11 @@ def trim_side(fraction):
 
 # C1 scaling of each section, C2 by its inverse, from runs of each section alone on ideal rails
 # at tt with section 1 near its Q (scripts/section_q.py): the cells' and mirrors' output loss
-# and the integrators' excess phase move Q
-Q_CORRECTION = (1.0000, 1.0627, 1.0223)
+# and the integrators' excess phase move Q. with the arrays scaled for the tuning window the
+# device loads weigh more, and poles fitted in the trimmed filter (scripts/section_poles.py)
+# put sections 2 and 3 8% and 6% low in Q against section 1 in the 10 MHz range. a raise of
+# that size overshot into a peak near section 2's pole, so each was raised by half of it
+Q_CORRECTION = (1.0000, 1.1052, 1.0581)
 
 # C1 and C2 of each section scaled together, from fits of the whole filter's ac response at tt
 # to the section cascade with one real pole. the factors take up what the device-load
@@ -76,14 +84,17 @@ F_CORRECTION = (1.0000, 0.9724, 0.8927)
 BANK_CORRECTION = (1.0, 0.9965, 0.976)
 
 # C1 over C2 of each section in the 5 MHz range against the 10 MHz range, as the square of its Q
-BANK_Q_CORRECTION = (1.0, 1.0, 0.965)
+# (section 3 gives back most of the raise above, which the 5 MHz range did not need).
+# section 1's integrators lose most of their excess phase when f0 halves, which left its Q
+# about 25% low in the 5 MHz range, worth three to four q codes (runs/review/bank_loss.md)
+BANK_Q_CORRECTION = (1.08, 1.0, 0.9417)
 
 # units that section 1's drawn arrays differ by from the schematic counts, so that each node's
 # differential capacitance, measured by ac on the extracted section at tt, returns to the
 # schematic's with its wire estimate (scripts/node_capacitance.py). the mains are set in the
 # 10 MHz range and the banks in the 5 MHz range, holding C1 C2 within 0.1% in each
-SECTION1_LAYOUT_UNITS = {"section1_node1": {"main": -11, "bank": -2},
-                         "section1_node2": {"main": -4, "bank": 0}}
+SECTION1_LAYOUT_UNITS = {"section1_node1": {"main": -2, "bank": -4},
+                         "section1_node2": {"main": -5, "bank": 1}}
 
 # per side: wire estimate, reset gates, and bank switch junction per pF of bank
 NODE_EXTRA = 22e-15
@@ -497,7 +508,7 @@ def design(fp=FP, g_u=G_UNIT, g_load=None, c_in_unit=C_IN_UNIT, c_out_unit=C_OUT
         "warnings": warnings}
 
 
-def unit_capacitors(g_u=G_NETLISTED, fp=FP, c_in_unit=92e-15, c_out_unit=215e-15,
+def unit_capacitors(g_u=G_NETLISTED * WINDOW_SCALE, fp=FP, c_in_unit=92e-15, c_out_unit=215e-15,
                     c_mirror_out=4.4e-15, c_damping=60e-15):
     """Whole unit capacitors for each node of the netlisted sections, main array and bank.
 

@@ -135,7 +135,8 @@ def trim(measure, target_cutoff, fp, gm_start=16, q_start=16, rounds=ROUNDS, cm_
 
     # the cutoff rule must hold at the final q code too
     final = bench(gm_code, q_code)
-    if gm_code > CODE_LOW and bench(gm_code - 1, q_code)["cutoff"] >= target_cutoff:
+    below = bench(gm_code - 1, q_code)["cutoff"] if gm_code > CODE_LOW else float("nan")
+    if below >= target_cutoff:
         raise TrimError(f"gm code {gm_code - 1} already reaches the cutoff at q code {q_code}")
     if final["cutoff"] < target_cutoff:
         raise TrimError(f"cutoff {final['cutoff']:.6g} Hz at gm {gm_code}, q {q_code} is below target")
@@ -147,5 +148,6 @@ def trim(measure, target_cutoff, fp, gm_start=16, q_start=16, rounds=ROUNDS, cm_
     LOG.info("trim done: gm %d q %d after %d calls", gm_code, q_code, len(bench.cache))
     return {"gm_code": gm_code, "q_code": q_code, "cutoff": final["cutoff"],
             "q_figure": final["q_figure"], "cm1": final["cm1"], "vddq": final["vddq"],
+            "gm_step": final["cutoff"] / below - 1,
             "measurement": final["measurement"], "calls": len(bench.cache),
             "rounds": round_number}

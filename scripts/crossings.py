@@ -86,9 +86,13 @@ def where(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
+# benches that are plain decks, run here with a corner header in place of signoff's
+DECKS = ("regloop", "railpeak", "qslope")
+
+
 def command(name, corner, range_5m):
-    if name == "qslope":
-        return ["ngspice", "-b", "qslope.sp"]
+    if name in DECKS:
+        return ["ngspice", "-b", f"{name}.sp"]
     line = [sys.executable, f"benches/{name}.py", "--corner", corner]
     if name == "response":
         line += ["--range-5m", str(range_5m)]
@@ -97,8 +101,9 @@ def command(name, corner, range_5m):
 
 def shown(name, corner, range_5m):
     """Command as a reader would type it from the repository."""
-    if name == "qslope":
-        line = f"python3 scripts/crossings.py --bench qslope --crossing {corner}"
+    if name in DECKS:
+        line = f"python3 scripts/crossings.py --bench {name} --crossing {corner}"
+        line += "" if VIEW == "schematic" else f" --view {VIEW}"
         return line if tree == ROOT else f"{line} --tree {where(tree)}"
     words = command(name, corner, range_5m)
     line = f"PALM_SECTION1={VIEW} python3 " + " ".join(words[1:])
@@ -117,23 +122,26 @@ def fingerprint():
     return digest.hexdigest()[:12]
 
 
-def qslope_deck(corner):
-    """Plain qslope deck: the corner's header and section 1's cells, then the deck's body."""
-    place = folder("qslope", corner, 0)
+def plain_deck(name, corner):
+    """A deck bench as a plain run: the corner's header and the cells that signoff would
+    supply, then the deck with $ROOT set to the tree."""
+    place = folder(name, corner, 0)
     place.mkdir(parents=True, exist_ok=True)
-    header = bench.corner_header(corner)
     cells = [tree / "build" / "cells" / f"{cell}.spice"
-             for cell in ("section1", "current_mirror", "transconductor")]
-    cells.append(tree / "spice" / "capacitors.spice")
+             for cell in ("transconductor", "current_mirror", "inverter_stage")]
+    cells += [tree / "spice" / f"{cell}.spice" for cell in ("regulator", "capacitors")]
+    cells.append(tree / bench.SECTION1_VIEWS[VIEW].relative_to(ROOT))
     missing = [str(path) for path in cells if not path.is_file()]
     if missing:
         raise spice.SimulationError("cells not built: " + ", ".join(missing))
 
-    # the deck's own include lines are dropped, because its body is all that is shared
-    source = (tree / "benches" / "qslope.sp").read_text().splitlines()
-    body = [line for line in source[1:] if not line.lower().startswith(".include")]
-    deck = [source[0], *header, *(f".include {path}" for path in cells), *body, ""]
-    (place / "qslope.sp").write_text("\n".join(deck))
+    # a cell that the deck includes itself is left to the deck
+    source = (tree / "benches" / f"{name}.sp").read_text().replace("$ROOT", str(tree)).splitlines()
+    included = {line.split()[1] for line in source if line.lower().startswith(".include")}
+    cells = [path for path in cells if str(path) not in included]
+    deck = [source[0], *bench.corner_header(corner), *(f".include {path}" for path in cells),
+            *source[1:], ""]
+    (place / f"{name}.sp").write_text("\n".join(deck))
     spice.spiceinit(place)
     return place
 
@@ -143,7 +151,7 @@ def failures(text):
 
 
 def values(text):
-    """Every printed figure, with repeats kept in order (regloop prints one set per code)."""
+    """Every printed figure, with repeats kept in order."""
     found = {}
     for line in text.splitlines():
         match = spice.VALUE.match(line)
@@ -222,8 +230,8 @@ def run_case(case, table):
     start = time.monotonic()
     try:
         cwd = tree
-        if name == "qslope":
-            cwd = qslope_deck(corner)
+        if name in DECKS:
+            cwd = plain_deck(name, corner)
             environment["SPICE_USERINIT_DIR"] = str(cwd)
         result = subprocess.run(command(name, corner, range_5m), cwd=cwd, env=environment,
                                 capture_output=True, text=True)
@@ -245,7 +253,7 @@ def judged(record, code, out, err, seconds, table):
     name, corner, range_5m = record["bench"], record["crossing"], record["range_5m"]
     found = values(out)
     message = ""
-    bad = failures(out + "\n" + err) if name == "qslope" else []
+    bad = failures(out + "\n" + err) if name in DECKS else []
     if code != 0:
         # the last line of a traceback or of a SystemExit holds the reason
         tail = [line.strip() for line in err.splitlines() if line.strip()]

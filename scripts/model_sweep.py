@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from palm import bench, measure, model, spice  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold")
 CODES = range(32)
 CHECKED_CODES = (0, 16, 31)
 TEMPERATURES = (-20, 0, 27, 50, 85)

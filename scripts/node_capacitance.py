@@ -39,7 +39,7 @@ def probe_netlist(view, folder):
 
 def deck(s, view, node, folder):
     held = "n2" if node == "n1" else "n1"
-    rail, quad = bench.rail_voltage(GM_CODE), bench.rail_voltage(Q_CODE)
+    rail, quad = bench.rail_voltage(GM_CODE), bench.rail_voltage(Q_CODE, "q")
     return "\n".join([
         f"* section 1 {node} differential capacitance, {view}",
         f".include {s.header}",

@@ -42,11 +42,11 @@ SOLVER = "Using SPARSE 1.3 as Direct Linear Solver"
 
 
 def expected_rppd():
-    """rppd instances in palm_core: two string DACs and two regulators."""
+    """rppd instances in palm_core: the gm and q strings and two regulators."""
     count = 0
-    for block in ("string_dac", "regulator"):
+    for block, copies in (("string_dac_gm", 1), ("string_dac_q", 1), ("regulator", 2)):
         text = (ROOT / "spice" / f"{block}.spice").read_text()
-        count += 2 * len(re.findall(r"^x\S+(?:\s+\S+){3}\s+rppd\b", text, flags=re.M))
+        count += copies * len(re.findall(r"^x\S+(?:\s+\S+){3}\s+rppd\b", text, flags=re.M))
     return count
 
 

@@ -56,12 +56,12 @@ xcap2n n2n vss section1_node2_main
 * switch width 8 um per pF keeps the bank's series RC equal on every node
 xbank1p n1p bank1p section1_node1_bank
 xbank1n n1n bank1n section1_node1_bank
-xswitch1p bank1p bank_en vss vss sg13_lv_nmos w=89.5u l=0.13u ng=9
-xswitch1n bank1n bank_en vss vss sg13_lv_nmos w=89.5u l=0.13u ng=9
+xswitch1p bank1p bank_en vss vss sg13_lv_nmos w=83.6u l=0.13u ng=9
+xswitch1n bank1n bank_en vss vss sg13_lv_nmos w=83.6u l=0.13u ng=9
 xbank2p n2p bank2p section1_node2_bank
 xbank2n n2n bank2n section1_node2_bank
-xswitch2p bank2p bank_en vss vss sg13_lv_nmos w=27.6u l=0.13u ng=3
-xswitch2n bank2n bank_en vss vss sg13_lv_nmos w=27.6u l=0.13u ng=3
+xswitch2p bank2p bank_en vss vss sg13_lv_nmos w=19.2u l=0.13u ng=2
+xswitch2n bank2n bank_en vss vss sg13_lv_nmos w=19.2u l=0.13u ng=2
 
 * integrator reset: small gates, 10 pF discharges in tens of ns
 xreset1n n1p int_rst n1n vss sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -1,7 +1,8 @@
 * regulator loop gain, broken at the sense input with a large inductor and driven through a large capacitor
 .include /tmp/palm_dev/header_tt.spice
 .temp 27
-.include ../../spice/string_dac.spice
+.include ../../spice/string_dac_gm.spice
+.include ../../spice/rails.spice
 .include ../../spice/regulator.spice
 
 .param vddh_value = 3.3
@@ -27,7 +28,7 @@ vc2 code2 0 {bit2*vddd_value}
 vc3 code3 0 {bit3*vddd_value}
 vc4 code4 0 {bit4*vddd_value}
 
-xdac vref code0 code1 code2 code3 code4 en tap vddd 0 string_dac
+xdac vref code0 code1 code2 code3 code4 en tap vddd 0 string_dac_gm
 xreg vddh vddd 0 vref tap en rail sense regulator
 
 * loop break
@@ -41,7 +42,7 @@ xloadp out out rail rail sg13_lv_pmos w={load*2.4u} l=1u ng={load}
 xdecap rail 0 cap_cmim w={decap_side} l={decap_side}
 
 * the latch and the open inductor defeat gmin and source stepping without a start point
-.param rail_guess = '0.95+code*0.35/31'
+.param rail_guess = {gm_rail(code)}
 .nodeset v(xreg.hon)={vddh_value} v(xreg.hoff)=1.1 v(xreg.pb)={vddh_value-1.1} v(xreg.pg)={vddh_value-1.3}
 .nodeset v(rail)={rail_guess} v(sense)={rail_guess} v(tap)={rail_guess} v(xreg.sa)={rail_guess+0.9}
 .nodeset v(xreg.sb)={rail_guess+0.9} v(xreg.da)=0.8 v(xreg.n1)=0.9 v(xreg.ss)=2 v(xreg.mid)=2.2

@@ -1,7 +1,7 @@
 * regulator enable transient with the dac, vref steady at 1.30 V through 1 kohm
 .include /tmp/palm_dev/header_tt.spice
 .temp 27
-.include ../../spice/string_dac.spice
+.include ../../spice/string_dac_gm.spice
 .include ../../spice/regulator.spice
 
 .param vddh_value = 3.3
@@ -28,7 +28,7 @@ vc2 code2 0 {bit2*vddd_value}
 vc3 code3 0 {bit3*vddd_value}
 vc4 code4 0 {bit4*vddd_value}
 
-xdac vref code0 code1 code2 code3 code4 en tap vddd 0 string_dac
+xdac vref code0 code1 code2 code3 code4 en tap vddd 0 string_dac_gm
 xreg vddh vddd 0 vref tap en rail regulator
 
 * filter load, one finger per unit inverter, and its decap
@@ -78,7 +78,7 @@ define dgs(nd, ng, ns) worst(worst(vecmax(abs(nd - ng)), vecmax(abs(nd - ns))), 
 define bulk(nd, ng, ns, nb) worst(worst(vecmax(abs(nb - nd)), vecmax(abs(nb - ng))), vecmax(abs(nb - ns)))
 let stress_dgs_v = 0
 let stress_bulk_v = 0
-* begin stress list, scripts/dev_rails.py --stress-list rewrites it from spice/regulator.spice
+* begin stress list, studies/dev_rails.py --stress-list rewrites it from spice/regulator.spice
 let stress_dgs_v = worst(stress_dgs_v, dgs(v(xreg.xcore.enb), v(en), 0))
 let stress_bulk_v = worst(stress_bulk_v, bulk(v(xreg.xcore.enb), v(en), 0, 0))
 let stress_dgs_v = worst(stress_dgs_v, dgs(v(xreg.xcore.enb), v(en), v(vddd)))

@@ -1,7 +1,8 @@
-* string_dac development bench: static tap error over codes and settling after en rises
+* string_dac_gm development bench: static tap error over codes and settling after en rises
 .include /tmp/palm_dev/header_tt.spice
 .temp 27
-.include ../../spice/string_dac.spice
+.include ../../spice/string_dac_gm.spice
+.include ../../spice/rails.spice
 
 .param vddd_value = 1.2
 .param code = 0
@@ -21,7 +22,8 @@ vc2 code2 0 {bit2*vddd_value}
 vc3 code3 0 {bit3*vddd_value}
 vc4 code4 0 {bit4*vddd_value}
 
-xdac vref code0 code1 code2 code3 code4 en tap vddd 0 string_dac
+xdac vref code0 code1 code2 code3 code4 en tap vddd 0 string_dac_gm
+videal ideal 0 {gm_rail(code)}
 
 * regulator input gate, source and well near their operating level
 vinput_source input_source 0 2.1
@@ -39,7 +41,7 @@ while code_now < 32
   tran 2n 1.5u
   meas tran settled find v(tap) at=1.5u
   meas tran iref find i(vref_source) at=1.5u
-  let ideal = 0.95 + code_now*0.35/31
+  meas tran ideal find v(ideal) at=1.5u
   let error = settled - ideal
   let outside = abs(v(tap) - settled) gt 2m
   let settle_ns = vecmax(time*outside)*1e9 - 100

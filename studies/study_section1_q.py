@@ -84,7 +84,7 @@ def damping(job):
     deck = "\n".join(["* section 1 damping study", f".include {s.header}",
                       *cells(length, quad, skew, scale), *section(gq, gb, diodes, c1, c2),
                       f"vvdd vdd 0 {bench.rail_voltage(gm_code)}",
-                      f"vvddq vddq 0 {bench.rail_voltage(q_code)}",
+                      f"vvddq vddq 0 {bench.rail_voltage(q_code, 'q')}",
                       "iin inn inp dc 0 ac 1u",
                       "xsection inp inn outp outn vdd vddq 0 study_section1",
                       "xloadp outp outp outp vdd 0 study_mirror nin=24 n1=16 n2=7",
@@ -104,7 +104,7 @@ def conductance(job):
     gm_code = GM_CODES[corner]
     s = bench.setup(f"study_section1_q/conductance_l{length}/{q_code}", corner)
     rails = ["vvss vss 0 0", f"vvdd vdd 0 {bench.rail_voltage(gm_code)}",
-             f"vvddq vddq 0 {bench.rail_voltage(q_code)}"]
+             f"vvddq vddq 0 {bench.rail_voltage(q_code, 'q')}"]
     first = "\n".join(["* quad switching point", f".include {s.header}", *rails,
                        *inverter("q", "node", "node", "vddq", length, 1), ".control", "op",
                        "echo node_v = $&v(node)", ".endc", ".end", ""])

@@ -8,9 +8,9 @@ and 0.864 in the 5 MHz range (transistors, extracted section 1, runs/crossings/R
 
 | attempt | change | figure | run |
 |---|---|---|---|
-| 1 | every integrating array sized for 0.88 of the unit gm (palm/synthesis.py's g_u), section 1's layout offsets kept; trims on the model | x_ss_hot: 10 MHz range trimmed at 28 / 21 (cutoff 1.013, ripple 0.82 dB); 5 MHz range 0.991 at gm_code 31, inside the row but below the trim's target, so the trim stops. The corners then trim at 11 / 8 and 12 / 12 (tt), 17 / 11 and 19 / 16 (ss_cold, ripple 0.88 and 0.90 dB) and 7 / 10 and 6 / 11 (ff_hot). At ff, -20 C, 3.6 V with best-case passives the trim runs out at gm_code 0 in both ranges. | `python3 scripts/capacitor_scale_study.py --factors 0.88` (capacitor_scale_0.88.json) |
-| 2 | none: the present arrays at ff, -20 C, 3.6 V with best-case passives, the other end of the tuning window, trimmed on the model | 10 MHz range 1 / 1 (cutoff 1.006, ripple 0.67 dB), 5 MHz range 1 / 3 (1.022, 0.56 dB): met, one gm_code above the bottom | `python3 scripts/capacitor_scale_study.py --factors 1.0 --corners x_ff_cold` (capacitor_scale_1.00_ff_cold.json) |
-| 3 | every array sized for 0.91 of the unit gm, the factor that splits the shortfall between the two crossings; trims on the model | x_ss_hot: 10 MHz range trimmed at 30 / 24 (cutoff 1.007, ripple 0.79 dB); 5 MHz range 0.956 at gm_code 31. ff, -20 C: the trim stops at gm_code 0 in both ranges, with the cutoff at 0.970 and 0.992 there (q_code 16). Both crossings sit at the ends of the code range, inside the cutoff row's 6% but not at the trim's target | `python3 scripts/capacitor_scale_study.py --factors 0.91 --corners x_ss_hot x_ff_cold` (capacitor_scale_0.91.json) |
+| 1 | every integrating array sized for 0.88 of the unit gm (palm/synthesis.py's g_u), section 1's layout offsets kept; trims on the model | x_ss_hot: 10 MHz range trimmed at 28 / 21 (cutoff 1.013, ripple 0.82 dB); 5 MHz range 0.991 at gm_code 31, inside the row but below the trim's target, so the trim stops. The corners then trim at 11 / 8 and 12 / 12 (tt), 17 / 11 and 19 / 16 (ss_cold, ripple 0.88 and 0.90 dB) and 7 / 10 and 6 / 11 (ff_hot). At ff, -20 C, 3.6 V with best-case passives the trim runs out at gm_code 0 in both ranges. | `python3 studies/capacitor_scale_study.py --factors 0.88` (capacitor_scale_0.88.json) |
+| 2 | none: the present arrays at ff, -20 C, 3.6 V with best-case passives, the other end of the tuning window, trimmed on the model | 10 MHz range 1 / 1 (cutoff 1.006, ripple 0.67 dB), 5 MHz range 1 / 3 (1.022, 0.56 dB): met, one gm_code above the bottom | `python3 studies/capacitor_scale_study.py --factors 1.0 --corners x_ff_cold` (capacitor_scale_1.00_ff_cold.json) |
+| 3 | every array sized for 0.91 of the unit gm, the factor that splits the shortfall between the two crossings; trims on the model | x_ss_hot: 10 MHz range trimmed at 30 / 24 (cutoff 1.007, ripple 0.79 dB); 5 MHz range 0.956 at gm_code 31. ff, -20 C: the trim stops at gm_code 0 in both ranges, with the cutoff at 0.970 and 0.992 there (q_code 16). Both crossings sit at the ends of the code range, inside the cutoff row's 6% but not at the trim's target | `python3 studies/capacitor_scale_study.py --factors 0.91 --corners x_ss_hot x_ff_cold` (capacitor_scale_0.91.json) |
 
 The two runs bound the problem. At gm_code 31 the cutoff is 1.70 of its target at the fast
 cold crossing (attempt 1's 1.93 with the arrays at 0.88, since every node total scales with

@@ -22,8 +22,8 @@ with extracted section 1). It was not aimed at this margin and is not counted as
 
 | attempt | change | ripple dB, ss_cold 5 MHz | run |
 |---|---|---|---|
-| 2 | a trim that also tries gm_code one either side and q_code two either side of its pair, taking the least ripple with the cutoff within 2% | best pair 24 / 21, the trimmed one: 0.870 on the model, 0.877 on the transistors; 25 / 22 gives 0.875 and 0.873 on the model | `python3 scripts/trim_neighbours.py --corner ss_cold --range-5m 1` (trim_neighbours_ss_cold_r1.json) |
-| 3 | section 2 placed 1% lower (its F_CORRECTION times 0.99, arrays regenerated), trims on the model at the three corners | ss_cold 0.80 / 0.72 dB, tt 0.48 / 0.60 dB, ff_hot 0.90 / 0.98 dB (10 / 5 MHz) | `python3 scripts/capacitor_scale_study.py --factors 1.0 --placement 1.0 0.99 1.0 --corners tt ss_cold ff_hot` (placement_section2_0.99.json) |
+| 2 | a trim that also tries gm_code one either side and q_code two either side of its pair, taking the least ripple with the cutoff within 2% | best pair 24 / 21, the trimmed one: 0.870 on the model, 0.877 on the transistors; 25 / 22 gives 0.875 and 0.873 on the model | `python3 studies/trim_neighbours.py --corner ss_cold --range-5m 1` (trim_neighbours_ss_cold_r1.json) |
+| 3 | section 2 placed 1% lower (its F_CORRECTION times 0.99, arrays regenerated), trims on the model at the three corners | ss_cold 0.80 / 0.72 dB, tt 0.48 / 0.60 dB, ff_hot 0.90 / 0.98 dB (10 / 5 MHz) | `python3 studies/capacitor_scale_study.py --factors 1.0 --placement 1.0 0.99 1.0 --corners tt ss_cold ff_hot` (placement_section2_0.99.json) |
 
 Attempt 2 shows that the remaining ripple at ss_cold in the 5 MHz range is not a matter of
 code steps. Over the 15 pairs the model's ripple falls to 0.87 dB at best and no pair of either

@@ -35,7 +35,7 @@ gB with a damping unit on node 2, are the candidates for attempt 2.
 After attempt 1 the integrating capacitors were split into 50 fF unit arrays, a change not
 aimed at this row; the CI run after it gives Q 6.63 and 6.89, 0.48% per code at ff_hot.
 
-Study before attempt 2 (section 1 alone, scripts/study_section1_q.py, tables in
+Study before attempt 2 (section 1 alone, studies/study_section1_q.py, tables in
 runs/review/section1_q_study.md): one inverter's go/gm is 0.0235, 0.0193 and 0.0166 at
 ff_hot, tt and ss_cold at L 1u and 0.0173, 0.0151 and 0.0135 at L 2u. Each transconductor
 puts about three such conductances on a node, so the spread of the node loss over the corners

@@ -219,7 +219,7 @@ start converged. The wake-up start could therefore come second, after the whole 
 
 Both mends are now in the project: operating_point() in palm/bench.py tries the end of a 4 us
 wake-up transient (reg_en rising at 50 ns, integrators held, uic) as its second start, and
-benches/railpeak.py sets rshunt. The trim also takes, of the two q codes about its Q figure's
+benches/railpeak.sp sets rshunt. The trim also takes, of the two q codes about its Q figure's
 crossing, the one with less ripple. `python3 scripts/crossings.py --view extracted --record
 runs/crossings/extracted --bench response` ran response in both ranges at every crossing, and
 railpeak at x_ss_hot and wakeup and power at x_ss_bcs ran the same way, from the working tree

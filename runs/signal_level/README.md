@@ -15,34 +15,34 @@ voltage.
 
 Every measured figure comes from transistors with extracted section 1, in run
 build/runs/signal_level/tt_r0 (make signal-level). The run takes tt, the 10 MHz range and the CI
-run's trimmed codes (gm_code 17, q_code 14), and simulates one ac point at 1 MHz on a copy of
-palm_core with 0 V probes between the stages. The rails sat at vdd 1.1378 V and vddq 1.1040 V.
+run's trimmed codes (gm_code 14, q_code 14), and simulates one ac point at 1 MHz on a copy of
+palm_core with 0 V probes between the stages. The rails sat at vdd 1.0262 V and vddq 0.9666 V.
 
 The synthesis column takes the mapped biquads of palm/synthesis.py at 0.1 fp with ideal cells of
 74.6 uS (`G_NETLISTED`), and the device sizes for the mirror input, the load and the stage. The
 cells column replaces the ideal cells by single cells simulated in the same run on the same
 rails and at the filter's node voltages (`cell_model` in palm/signal_level.py). The unit gm came
-out at 77.2 uS (1.034 of `G_NETLISTED`), the transconductor's differential output conductance at
--8.1% of gm, a mirror unit's input at 99.6% and its output at 1.49% of gm, and the mirror ratio
-at 0.9841 of its unit count. The phase column carries the inversion of the mirrors and of the
+out at 62.3 uS (0.835 of `G_NETLISTED`), the transconductor's differential output conductance at
+-6.9% of gm, a mirror unit's input at 97.5% and its output at 1.47% of gm, and the mirror ratio
+at 0.9833 of its unit count. The phase column carries the inversion of the mirrors and of the
 stage.
 
 | Stage | Unit | Synthesis | Cells | Measured | Measured / synthesis | Measured / cells | Phase (deg) |
 |---|---|---|---|---|---|---|---|
-| input | A/A | 0.8565 | 0.8601 | 0.8603 | 1.0044 | 1.0002 | 0.3 |
-| section1 | A/A | 3.5532 | 3.6376 | 3.6390 | 1.0241 | 1.0004 | 176.6 |
-| section2 | A/A | 1.4169 | 1.5235 | 1.5269 | 1.0776 | 1.0022 | 175.6 |
-| section3 | A/A | 2.9336 | 3.9112 | 3.9317 | 1.3403 | 1.0052 | 161.0 |
-| load | kohm | 6.70 | 6.68 | 6.68 | 0.9969 | 1.0000 | -0.2 |
-| stage | V/V | 0.9996 | 1.0040 | 1.0040 | 1.0044 | 1.0000 | 178.2 |
-| total | kohm | 84.75 | 125.08 | 126.09 | 1.4877 | 1.0081 | -28.6 |
+| input | A/A | 0.8565 | 0.8293 | 0.8296 | 0.9686 | 1.0003 | 0.4 |
+| section1 | A/A | 3.5532 | 3.6122 | 3.6157 | 1.0176 | 1.0010 | 176.0 |
+| section2 | A/A | 1.4169 | 1.5016 | 1.5091 | 1.0650 | 1.0050 | 175.5 |
+| section3 | A/A | 2.9336 | 3.7280 | 3.7783 | 1.2879 | 1.0135 | 161.3 |
+| load | kohm | 6.70 | 8.44 | 8.44 | 1.2588 | 1.0000 | -0.3 |
+| stage | V/V | 0.9996 | 1.0293 | 1.0293 | 1.0297 | 1.0000 | 177.7 |
+| total | kohm | 84.75 | 145.63 | 148.53 | 1.7525 | 1.0199 | -29.3 |
 
 ## Full-scale input
 
 Full scale is 100 mV peak differential output (200 mV peak-to-peak). The measured stage product
-at 1 MHz puts it at 0.793 uA peak of Norton current, +0.0% from the 0.793 uA of
+at 1 MHz puts it at 0.673 uA peak of Norton current, -15.1% from the 0.793 uA of
 `FULL_SCALE_INPUT` in palm/bench.py, which takes its value from this record (it was 0.79 uA,
-fitted from a function run, before this record existed). The cells model gives 0.800 uA and the
+fitted from a function run, before this record existed). The cells model gives 0.687 uA and the
 ideal synthesis 1.180 uA.
 
 The ac point is small-signal, so the figure holds for a 1 MHz tone well below compression. The
@@ -50,17 +50,17 @@ HD3 bench scales its input to 100 mV itself and does not depend on it.
 
 ## Where the gain comes from
 
-The cells model follows the measurement within 0.8%, so three effects of the cells explain the
+The cells model follows the measurement within 2.0%, so three effects of the cells explain the
 difference from the synthesis. Each factor below is taken against the synthesis with the other
 two left out.
 
 | Section | Mirror ratio | Node losses | Output division | Cells, all three | Measured |
 |---|---|---|---|---|---|
-| section1 | 0.9841 | 1.0236 | 1.0162 | 1.0237 | 1.0241 |
-| section2 | 0.9841 | 1.0799 | 1.0118 | 1.0752 | 1.0776 |
-| section3 | 0.9841 | 1.1901 | 1.1384 | 1.3333 | 1.3403 |
+| section1 | 0.9833 | 1.0202 | 1.0134 | 1.0166 | 1.0176 |
+| section2 | 0.9833 | 1.0674 | 1.0097 | 1.0597 | 1.0650 |
+| section3 | 0.9833 | 1.1574 | 1.1167 | 1.2708 | 1.2879 |
 
-Every transconductor output has a negative differential conductance (-8.1% of gm at these
+Every transconductor output has a negative differential conductance (-6.9% of gm at these
 rails), because the cross pair is 14.25% wider than the diode pair, and the synthesis leaves it
 out. On node 2 of a section it is the only loss, so it lifts the node's low-frequency voltage
 and with it the c2 current, most where gQ is large beside gA (section 3). At a section's output
@@ -78,5 +78,5 @@ Norton source, which enters inp and leaves inn. Its 2.05 uA peak into the mirror
 directly with differential node voltages at full scale. doc/failures.rst ("Full-scale input was
 1.8 times too large") took the synthesis's current as a Norton value. By the figures there (90.7
 mV from 1.15 uA), its factor 1.8 was the factor 2 of the current definition with the cells of
-that time 9% below the synthesis. At these codes the circuit has 1.49 times the synthesis's
+that time 9% below the synthesis. At these codes the circuit has 1.75 times the synthesis's
 gain, and the factors above account for all of it.
