@@ -285,6 +285,24 @@ the quadrant sheets and its vias landed partly on the dummy ring's vss plate, an
 unmatched top-plate nets. The line offsets now follow the quadrant width, every quadrant is at
 least three units wide, and every bank reaches under its p line.
 
+Transients at ff_cold spent ten minutes on their operating point
+----------------------------------------------------------------
+
+The hd3 bench at ff_cold took over 24 minutes of CPU on its first 8 us transient. A 200 ns
+copy of the deck showed that the transient's own operating point failed Newton, gmin stepping
+and source stepping before a transient operating point converged, 9.7 minutes in all. Two
+causes added up. The transient decks lacked the 1 pS rshunt of the ac decks, which the 500-unit
+strings need even more than the old ones, and the start point was the trim's last operating
+point, which can belong to a neighbouring q_code (4 against 5 here). With rshunt the same copy
+took 68 s. The transient decks now carry the ac decks' options, and each transient bench runs
+one operating point at its trimmed codes before its transients.
+
+At ss_cold, ss_hot and ff_cold the operating point at a new code, started from the neighbouring
+code's point, took one to eight minutes and often failed, and the first one from the rail
+nodeset took 5.5 minutes to fail, where the end of a 4 us wake-up transient and an operating
+point from it take under a minute together. At slow or cold corners every operating point now
+starts from the wake-up transient.
+
 section 1's Q sweep ended below its peak at ff_cold
 ---------------------------------------------------
 

@@ -47,7 +47,7 @@ CORNERS = {
 # trimmed codes (gm, q) at each corner and range on the graded taps (runs/dac/README.md). a
 # trim that starts there needs three to six ac runs where one from code 16 needs up to sixteen;
 # other corners start at 16
-TRIM_START = {("tt", 0): (14, 14), ("tt", 1): (14, 14), ("ss_cold", 0): (18, 15),
+TRIM_START = {("tt", 0): (14, 14), ("tt", 1): (14, 14), ("ss_cold", 0): (19, 16),
               ("ss_cold", 1): (21, 19), ("ff_hot", 0): (10, 14), ("ff_hot", 1): (8, 11),
               ("ss_hot", 0): (26, 22), ("ss_hot", 1): (27, 26), ("ff_cold", 0): (3, 4),
               ("ff_cold", 1): (3, 4)}
@@ -341,7 +341,7 @@ def emit(**figures):
 
 
 def wakeup_start(s, gm_code, q_code, enable, name):
-    """Nodesets from the end of a wake-up transient, the last start when Newton fails.
+    """Nodesets from the end of a wake-up transient, a start that needs no guess of the latches.
 
     The transient starts from zero with uic, so no operating point is needed, and reg_en
     rises after 50 ns: every latch of the level shifters is then set by its own enable
@@ -371,10 +371,10 @@ def operating_point(s, gm_code, q_code, name=None, enable=1):
     """Rails, tap voltages, node common mode and reference current of the core."""
     name = name or f"op_g{gm_code}_q{q_code}"
     starts = start_points(s, gm_code, q_code)
-    # with slow transistors Newton from the rail nodeset alone wandered for minutes before it
-    # failed (doc/failures.rst), so there a bench's first point starts from the wake-up
-    first = not (s.folder / "operating_point.ns").is_file()
-    starts.insert(0 if first and s.process == "ss" else 1, None)
+    # with slow transistors, and cold, Newton from the rail nodeset or from a neighbouring
+    # code's point took one to eight minutes, often to fail (doc/failures.rst), while the end
+    # of a wake-up transient converges in under a minute, so there every point starts from it
+    starts.insert(0 if s.process == "ss" or s.temp < 0 else 1, None)
     for attempt, start in enumerate(starts):
         if start is None:
             try:
@@ -421,4 +421,8 @@ def bench_codes(name, range_5m, description):
     if arguments.codes:
         return s, arguments.codes[0], arguments.codes[1]
     result = trimmed(s)
+
+    # the trim's last ac run can be a neighbouring code, and a transient that starts from that
+    # point failed Newton at ff_cold and took minutes of stepping, so the start is made again
+    operating_point(s, result["gm_code"], result["q_code"], name="trimmed_op")
     return s, result["gm_code"], result["q_code"]

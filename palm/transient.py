@@ -57,7 +57,7 @@ def record(s, name, body, stop, step, start=0.0, probes=("v(outp)-v(outn)",), ti
     deck = "\n".join([
         f"* {name}",
         s.includes(),
-        ".option method=gear reltol=1e-4",
+        bench.AC_OPTIONS,
         body,
         ".control",
         f"tran {step:g} {stop:g} {start:g} {step:g}",

@@ -45,3 +45,22 @@ ss_cold; the ripple row's 1.0 dB is met at every corner. A mend would make secti
 section 1's over the corners, for example by its damping, which is a change to the section's
 mapping that has not been tried.
 
+
+## On the tuning window
+
+The graded taps, the arrays at 0.81 of the unit gm and the corners ss_hot and ff_cold changed
+every trimmed code, so the aim was taken up again. The 5 MHz range needed two to seven more q
+codes than the 10 MHz range at the same corner and lost Q at every corner.
+`python3 studies/bank_loss.py` (section 1 alone on its own rails, design view, five corners,
+runs/review/bank_loss.md) puts 89 to 94% of that Q loss on the integrators' excess phase,
+which halves with the frequency, and 6 to 11% on the bank switches' series resistance.
+
+| attempt | change | ripple dB, trimmed, and one q_code below / above | run |
+|---|---|---|---|
+| 4 | section 1's node 1 bank 8% larger in C1/C2 against node 2's (`BANK_Q_CORRECTION`), switches at 8 um per pF of the new banks, the mend that the bank-loss study decides | section 1 alone at q_code 12: the 5 MHz range's Q deficit falls from 3.1 to 4.0 codes to -0.8 to +1.1 codes over the five corners. On the whole filter the 10 MHz range then showed 1.08 dB at tt, 1.15 dB at ff_hot and 1.08 dB at ff_cold, above the ripple row, from the rescaled arrays (doc/failures.rst) | `python3 studies/bank_loss.py --cases a --mend 8 1.08`; plain runs of `python3 benches/response.py --corner C --range-5m R`, not kept |
+| 5 | sections 2 and 3 raised in Q by half of their deficit against section 1 in the trimmed filter (`Q_CORRECTION`), section 3 giving most of it back in the 5 MHz range | 10 / 5 MHz: tt 0.69 (0.78 / 1.41) and 0.59 (0.88 / 0.75); ss_cold 0.95 (1.15 / 1.16) and 0.93 (0.86 / 1.13); ff_hot 0.72 (0.79 / 1.40) and 0.57 (0.71 / 1.00); ss_hot 0.97 (0.89 / 1.08) and 0.84 (1.01 / 0.88); ff_cold 0.66 (0.83 / 0.93) and 0.59 (0.52 / 0.86). The trimmed ripple meets the row everywhere and the 0.8 dB aim at tt, ff_hot and ff_cold; one q_code either side reaches up to 1.41 dB | plain runs of `python3 benches/response.py --corner C --range-5m R` with extracted section 1 (`python3 scripts/section_poles.py --view extracted --range-5m R --output FILE` at tt for the deficit) |
+
+After attempt 5 the q codes of the two ranges at one corner are at most four apart. The
+remaining excess at the slow corners comes from the sections' places against each other, which
+the cap corner moves (MIM against device capacitance), and a finer q step would not remove it.
+The aim stays listed with these figures; the CI run's figures are in the README.

@@ -276,3 +276,26 @@ build/runs/crossings/<bench>_<crossing>_r<range>/, and its record into results.j
 figures.csv here. The command of every case is in results.json. A case that exits non-zero,
 prints no figure or misses one of its rows' figures is recorded as failed with its reason, and
 `--collect` judges the kept logs again without running anything.
+
+## Graded taps
+
+With the graded string DACs, the arrays sized for 0.81 of the unit gm and the 5 MHz banks'
+Q tilt (runs/dac/README.md), the response bench ran again at the four crossings in both
+ranges, as plain runs of `python3 benches/response.py --corner C --range-5m R` from the working
+tree with extracted section 1 (build/extracted/section1.spice), one run a process, eight at a
+time. The fifth crossing, x_ss_hot, is now the signoff corner ss_hot and runs in CI. Every
+trim lands at least eight codes inside both ends of gm_code and of q_code, and every row of
+the response bench is met. The crossing ss at -20 C with best-case passives lands on gm_code
+17, where the gm taps take one of the larger steps between the corners' bands, so its cutoff
+step is 8.7% and 8.0% (signoff/pending, gap_steps).
+
+| Crossing | Range | gm_code / q_code | Code room | Cutoff ratio | Ripple (dB) | Ripple one q_code below / above (dB) | Stopband (dB) | Cutoff step (%) |
+|---|---|---|---|---|---|---|---|---|
+| x_ss_cold_typ | 10 MHz | 18 / 16 | 13 | 1.030 | 0.73 | 1.13 / 0.90 | 62.0 | 3.21 |
+| x_ss_cold_typ | 5 MHz | 18 / 17 | 13 | 1.004 | 0.82 | 1.11 / 1.02 | 60.6 | 3.26 |
+| x_ff_hot_3v0 | 10 MHz | 10 / 14 | 10 | 1.022 | 0.72 | 0.79 / 1.40 | 61.0 | 3.14 |
+| x_ff_hot_3v0 | 5 MHz | 8 / 11 | 8 | 1.010 | 0.57 | 0.75 / 0.97 | 59.8 | 3.17 |
+| x_ss_bcs | 10 MHz | 17 / 17 | 14 | 1.036 | 0.66 | 0.76 / 1.54 | 60.7 | 8.75 |
+| x_ss_bcs | 5 MHz | 17 / 16 | 14 | 1.050 | 0.58 | 0.90 / 0.79 | 59.7 | 7.96 |
+| x_ff_wcs | 10 MHz | 12 / 14 | 12 | 1.009 | 0.63 | 0.83 / 1.03 | 61.6 | 3.89 |
+| x_ff_wcs | 5 MHz | 14 / 16 | 14 | 1.025 | 0.57 | 0.69 / 0.74 | 60.2 | 2.59 |

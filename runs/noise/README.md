@@ -15,8 +15,8 @@ transient. The input-referred figure is the integrated output over the transimpe
 
 | Range | Codes (gm/q) | Band | Output (uV rms) | Transimpedance at 1 MHz (kohm) | Input (nA rms) | Output at 1 MHz (nV/sqrt(Hz)) | Input at 1 MHz (pA/sqrt(Hz)) | Run |
 |---|---|---|---|---|---|---|---|---|
-| 10 MHz range | 17/14 | 10 kHz to 10 MHz | 1946.2 | 126.1 | 15.44 | 655.4 | 5.20 | build/runs/noise/tt_r0 |
-| 5 MHz range | 18/18 | 10 kHz to 5 MHz | 1439.0 | 131.9 | 10.91 | 689.5 | 5.23 | build/runs/noise/tt_r1 |
+| 10 MHz range | 14/14 | 10 kHz to 10 MHz | 2077.8 | 148.5 | 13.99 | 682.4 | 4.59 | build/runs/noise/tt_r0 |
+| 5 MHz range | 14/14 | 10 kHz to 5 MHz | 1426.0 | 151.4 | 9.42 | 688.1 | 4.54 | build/runs/noise/tt_r1 |
 
 The source resistors alone, a floating 40 kohm across the input, give a Norton noise current of
 0.64 pA/sqrt(Hz) at tt.
@@ -29,29 +29,29 @@ the code, enable and vref sources, which belong to the testbench.
 
 | Block | 10 MHz range (uV rms) | 5 MHz range (uV rms) | 10 MHz range share | 5 MHz range share |
 |---|---|---|---|---|
-| section 1 | 1340.6 | 940.1 | 47.4% | 42.7% |
-| section 2 | 1096.3 | 846.3 | 31.7% | 34.6% |
-| section 3 | 845.5 | 660.0 | 18.9% | 21.0% |
-| source resistors | 261.5 | 177.9 | 1.8% | 1.5% |
-| output stage | 53.2 | 41.6 | 0.1% | 0.1% |
-| load | 51.0 | 40.8 | 0.1% | 0.1% |
-| regulators and DACs | 1.2 | 0.3 | 0.0% | 0.0% |
+| section 1 | 1419.7 | 922.8 | 46.7% | 41.9% |
+| section 2 | 1175.9 | 837.4 | 32.0% | 34.5% |
+| section 3 | 902.7 | 659.7 | 18.9% | 21.4% |
+| source resistors | 313.0 | 204.4 | 2.3% | 2.1% |
+| output stage | 57.0 | 44.4 | 0.1% | 0.1% |
+| load | 53.5 | 42.5 | 0.1% | 0.1% |
+| regulators and DACs | 1.9 | 0.5 | 0.0% | 0.0% |
 | bench pins (code, enable and vref resistors) | 0.1 | 0.0 | 0.0% | 0.0% |
 
 The largest single devices:
 
 | Range | Device | Block | uV rms | Share |
 |---|---|---|---|---|
-| 10 MHz range | xdut.xsection2.xmirror_p.xm1p.nsg13_lv_pmos | section 2 | 308.41 | 2.5% |
-| 10 MHz range | xdut.xsection2.xmirror_n.xm1p.nsg13_lv_pmos | section 2 | 308.41 | 2.5% |
-| 10 MHz range | xdut.xsection2.xmirror_p.xm0p.nsg13_lv_pmos | section 2 | 293.72 | 2.3% |
-| 10 MHz range | xdut.xsection2.xmirror_n.xm0p.nsg13_lv_pmos | section 2 | 293.70 | 2.3% |
-| 10 MHz range | xdut.xsection3.xmirror_p.xm1p.nsg13_lv_pmos | section 3 | 280.25 | 2.1% |
-| 5 MHz range | xdut.xsection2.xmirror_p.xm1p.nsg13_lv_pmos | section 2 | 226.61 | 2.5% |
-| 5 MHz range | xdut.xsection2.xmirror_n.xm1p.nsg13_lv_pmos | section 2 | 226.61 | 2.5% |
-| 5 MHz range | xdut.xsection2.xmirror_p.xm0p.nsg13_lv_pmos | section 2 | 218.20 | 2.3% |
-| 5 MHz range | xdut.xsection2.xmirror_n.xm0p.nsg13_lv_pmos | section 2 | 218.19 | 2.3% |
-| 5 MHz range | xdut.xsection3.xmirror_n.xm1p.nsg13_lv_pmos | section 3 | 208.62 | 2.1% |
+| 10 MHz range | xdut.xsection2.xmirror_p.xm1p.nsg13_lv_pmos | section 2 | 339.01 | 2.7% |
+| 10 MHz range | xdut.xsection2.xmirror_n.xm1p.nsg13_lv_pmos | section 2 | 339.00 | 2.7% |
+| 10 MHz range | xdut.xsection2.xmirror_p.xm0p.nsg13_lv_pmos | section 2 | 321.25 | 2.4% |
+| 10 MHz range | xdut.xsection2.xmirror_n.xm0p.nsg13_lv_pmos | section 2 | 321.22 | 2.4% |
+| 10 MHz range | xdut.xsection3.xmirror_p.xm1p.nsg13_lv_pmos | section 3 | 306.47 | 2.2% |
+| 5 MHz range | xdut.xsection2.xmirror_p.xm1p.nsg13_lv_pmos | section 2 | 236.17 | 2.7% |
+| 5 MHz range | xdut.xsection2.xmirror_n.xm1p.nsg13_lv_pmos | section 2 | 236.17 | 2.7% |
+| 5 MHz range | xdut.xsection2.xmirror_p.xm0p.nsg13_lv_pmos | section 2 | 226.40 | 2.5% |
+| 5 MHz range | xdut.xsection2.xmirror_n.xm0p.nsg13_lv_pmos | section 2 | 226.39 | 2.5% |
+| 5 MHz range | xdut.xsection3.xmirror_n.xm1p.nsg13_lv_pmos | section 3 | 219.05 | 2.4% |
 
 By kind of generator, the channel thermal noise of the inverters dominates. Flicker noise raises
 the density below about 1 MHz (doc/noise_tt.png), and the PSP model's induced gate noise takes a
@@ -60,10 +60,10 @@ induced gate noise is not represented.
 
 | Generator | 10 MHz range share | 5 MHz range share |
 |---|---|---|
-| MOS channel thermal | 67.63% | 57.79% |
-| MOS flicker | 15.61% | 27.99% |
-| MOS induced gate | 14.94% | 12.67% |
-| resistor thermal | 1.81% | 1.53% |
+| MOS channel thermal | 69.53% | 61.71% |
+| MOS induced gate | 16.51% | 14.72% |
+| MOS flicker | 11.68% | 21.50% |
+| resistor thermal | 2.27% | 2.05% |
 | MOS junction, gate leakage and terminal resistance | 0.01% | 0.01% |
 | rppd thermal | 0.00% | 0.00% |
 | rppd flicker | 0.00% | 0.00% |
@@ -73,7 +73,7 @@ induced gate noise is not represented.
 
 The run stops on any device total or noise generator that is not finite or is negative, on an
 rppd or MOS device without noise, on an rppd count in the noise output that differs from
-palm_core's (238 instances), on a sum of device totals that misses onoise_total by more than
+palm_core's (1008 instances), on a sum of device totals that misses onoise_total by more than
 0.1%, on a trapezoid integral of the density that misses it by more than 3%, and on a log that
 does not show the sparse solver (KLU breaks .noise). Devices of the extracted dummies, whose
 terminals all sit on vss or vddq, are counted apart and must stay below 1e-9 of the output. The
@@ -81,15 +81,15 @@ rppd and MOS devices contributed as follows.
 
 | Range | Kind | Devices | Dummies | Together (uV rms) | Smallest (V rms) | Largest (uV rms) |
 |---|---|---|---|---|---|---|
-| 10 MHz range | rppd | 238 | 0 | 0.537 | 2.16e-09 | 0.242 |
-| 10 MHz range | mos | 930 | 20 | 1928.595 | 1.13e-15 | 308.410 |
-| 5 MHz range | rppd | 238 | 0 | 0.160 | 2.72e-10 | 0.082 |
-| 5 MHz range | mos | 930 | 20 | 1427.946 | 4.39e-17 | 226.611 |
+| 10 MHz range | rppd | 1008 | 0 | 0.898 | 5.05e-09 | 0.362 |
+| 10 MHz range | mos | 928 | 20 | 2054.106 | 2.10e-15 | 339.007 |
+| 5 MHz range | rppd | 1008 | 0 | 0.255 | 8.21e-10 | 0.103 |
+| 5 MHz range | mos | 928 | 20 | 1411.310 | 8.23e-17 | 236.167 |
 
 The rppd contributions to the differential output are small, because the DACs and regulators
 reach it only through the common mode of the rails. A single string unit (w 0.5u, l 16u) was
 therefore run alone first: its density of 11.705 nV/sqrt(Hz) is 1.0000 of 4kTR for its 8.27
 kohm, so the kit's r3_cmc model makes thermal noise in .noise.
 
-The two ranges took 50 s together on one core (make noise), which also writes doc/noise_tt.png,
+The two ranges took 117 s together on one core (make noise), which also writes doc/noise_tt.png,
 the output density of both ranges from 10 kHz to 5 fp.

@@ -40,7 +40,7 @@ stage.
 ## Full-scale input
 
 Full scale is 100 mV peak differential output (200 mV peak-to-peak). The measured stage product
-at 1 MHz puts it at 0.673 uA peak of Norton current, -15.1% from the 0.793 uA of
+at 1 MHz puts it at 0.673 uA peak of Norton current, +0.0% from the 0.673 uA of
 `FULL_SCALE_INPUT` in palm/bench.py, which takes its value from this record (it was 0.79 uA,
 fitted from a function run, before this record existed). The cells model gives 0.687 uA and the
 ideal synthesis 1.180 uA.
