@@ -52,11 +52,12 @@ def main():
 
     # a filter that never woke would meet the power limit, so its rails are checked first
     active = (time >= ACTIVE[0]) & (time <= ACTIVE[1])
-    for name, rail, code in (("vdd", rail_vdd, gm_code), ("vddq", rail_vddq, q_code)):
+    for name, rail, code, table in (("vdd", rail_vdd, gm_code, "gm"), ("vddq", rail_vddq, q_code, "q")):
         level = float(np.mean(rail[active]))
-        if abs(level - bench.rail_voltage(code)) > 0.02:
+        target = bench.rail_voltage(code, table)
+        if abs(level - target) > 0.02:
             raise SystemExit(f"{name} at {level:.4f} V in the active window, not near "
-                             f"{bench.rail_voltage(code):.4f} V for code {code}")
+                             f"{target:.4f} V for code {code}")
 
     bench.emit(power_mw=1e3 * average(power, ACTIVE), pd_current_ua=1e6 * average(current, IDLE),
                vddh_ma=1e3 * average(vddh, ACTIVE), vddd_ua=1e6 * average(vddd, ACTIVE),

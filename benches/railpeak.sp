@@ -1,5 +1,7 @@
 * railpeak: both rails of palm_core from enable at gm and q code 29, the highest usable code
 .include $ROOT/spice/rails.spice
+.include $ROOT/spice/string_dac_gm.spice
+.include $ROOT/spice/string_dac_q.spice
 .include $ROOT/spice/capacitors.spice
 .include $ROOT/spice/section2.spice
 .include $ROOT/spice/section3.spice

@@ -1,5 +1,7 @@
 * regloop: both rail regulators with the filter as load, loops broken at the sense inputs, codes 0, 16 and 31
 .include $ROOT/spice/rails.spice
+.include $ROOT/spice/string_dac_gm.spice
+.include $ROOT/spice/string_dac_q.spice
 .include $ROOT/spice/capacitors.spice
 .include $ROOT/spice/section2.spice
 .include $ROOT/spice/section3.spice

@@ -312,3 +312,30 @@ covered by its logic bench and calibration rows when it is.
        point starts from the end of a wake-up transient, where Newton from the rail nodeset
        had wandered for minutes before it failed.
      - .ci/run prints each bench's time and the whole run's (README).
+
+Dynamic range
+-------------
+
+No row holds the dynamic range. After the arrays were scaled for the tuning window the
+integrated output noise of the 10 MHz range is 2.08 mV rms at tt, up from 1.95 mV, and the
+dynamic range is 30.6 dB at full scale (200 mV peak-to-peak) and 41.1 dB where HD3 reaches
+-35 dBc (335 mV peak), against 31.2 and 42.3 dB before (``make dynamic-range``, transistors
+with extracted section 1, runs/dynamic_range/README.md and runs/noise/README.md).
+
+The node scaling sets this figure. Every integrating node was scaled to its largest swing over
+the passband and the stopband (R1), so each node's capacitance, and with it its kT/C noise, is
+fixed by the section's gm and f0, while its signal is fixed by the scaling. Section 1, the
+high-Q section, has the smallest swings at its nodes (3 to 16 mV peak at 0.5 and 0.9 fp, against
+58 to 63 mV on section 3's node 2, runs/review/r1_node_swing.md, unscaled arrays), yet its noise
+passes the gain of the two later sections, and it gives 47% of the output noise power (42% in
+the 5 MHz range). Section 2 gives 32% and section 3 19%.
+
+A 6 dB rise needs the noise power quartered at the same full scale. Scaling every section to
+four times its unit count at the same gm over C (four times the capacitance, the
+transconductance and the current) does that, but multiplies the sections' supply current by
+four, far above the 12 mW row. Within the power row, the swing of section 1's nodes can be
+raised by moving gain from sections 2 and 3 into section 1's output transconductors, which
+lowers section 1's share in proportion to the square of the gain moved: removing three
+quarters of section 1's noise power lowers the total by 1.9 dB, and doing the same for
+section 2 as well by 3.9 dB, still short of 6 dB and limited by the linearity of those nodes
+at full scale. No change of the circuit is made here.

@@ -158,24 +158,31 @@ rail span and cells.
 
 ![section 1](doc/section1_layout.png)
 
-Section 1 is drawn by layout/section1.py (`make layout`) and takes 375.3 um by 303.6 um
-(0.114 mm²). The transconductors, mirrors and damping inverters sit in two rows of unit
+Section 1 is drawn by layout/section1.py (`make layout`) and takes 347.3 um by 282.5 um
+(0.098 mm²) with the arrays scaled for the tuning window. The transconductors, mirrors and damping inverters sit in two rows of unit
 inverter columns at the bottom, the vdd row above the vddq row, with each transconductor
 group split into halves mirrored about the centre and section 1's single gQ unit on the
 centre line. Node 1's arrays are on the left and node 2's on the right: each main array has
 its p and n units in quadrants about a common centre inside a ring of dummy units, and each
 bank is a block of its own below it, on one continuous bottom plate between the p and n
-switches. Every net has its own Metal3 track per row and Metal4 risers.
+switches. The two TopMetal2 lines that join a main array's quadrants sit at offsets taken
+from the quadrant's width, and every quadrant is at least three units wide, so that arrays of
+any size down to node 2's 11 units a side are joined. Every net has its own Metal3 track per
+row and Metal4 risers.
 
 In the CI run of commit 4cdbc2c, signoff/section1.toml passes DRC, LVS (1200 devices and 10
 ports), extraction (2072 fF of wiring) and the q_slope row at every corner (extracted), and
 both of its planted faults are caught. layout/rulecheck.py measures two of the kit's rules
 again on the GDS in `make test`: in the same run, LU.b (worst distance from N+ to a substrate
 tie 11.2 um, limit 20 um) and the wide-metal spacing of Metal1 to Metal5 and TopMetal2, with
-no violation. The arrays carry
-fewer units than the schematic design (`SECTION1_LAYOUT_UNITS` in palm/synthesis.py) so
-that each node's differential capacitance, measured by ac on the extracted section, returns
-to the design's (runs/review/section1_extraction.md).
+no violation. The drawn arrays differ from the schematic design by a few units
+(`SECTION1_LAYOUT_UNITS` in palm/synthesis.py: node 1 main -2 and bank -4, node 2 main -5 and
+bank +1) so that C1 C2, from each node's differential capacitance measured by ac on the
+extracted section, returns to the design's: -0.036% in the 10 MHz range and +0.100% in the
+5 MHz range at tt (`python3 scripts/node_capacitance.py --corners tt ss_cold ff_hot ss_hot
+ff_cold`, runs/review/r12_node_capacitance.json). At the other corners the MIM units follow
+the cap corner and the wiring does not, so the residual is -1.16% and -0.38% at ss_cold,
+-1.14% and -0.35% at ss_hot, +1.12% and +0.65% at ff_hot and +1.05% and +0.60% at ff_cold.
 
 ## Use
 

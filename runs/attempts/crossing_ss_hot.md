@@ -23,3 +23,16 @@ the last code of the range. The mend is a wider rail span with a lower bottom
 the fast cold end. That changes the string DACs, the regulators' range and the plan's rail
 table, an architecture change that needs its own review, and it has not been tried. The ff,
 -20 C crossing is not part of runs/crossings/ and has no transistor run yet.
+
+## The wider span
+
+The plan's section "Tuning window" took up the mend, and ss, 85 C, 3.0 V with worst-case
+passives became the signoff corner ss_hot, with ff, -20 C, 3.6 V with best-case passives as
+ff_cold.
+
+| attempt | change | figure | run |
+|---|---|---|---|
+| 4 | graded gm and q string DACs from 0.853 and 0.822 V to 1.30 and 1.222 V (runs/dac/README.md), every array sized for 0.81 of the unit gm, section 1 redrawn and resized on its extraction | ss_hot trims on gm_code 26 and 27 in the 10 and 5 MHz ranges, with the cutoff at 1.029 and 1.008 of target and five and four codes of room; ff_cold on gm_code 3 in both ranges, three codes of room. Met | response bench at every corner, CI run in the README; plain runs of `python3 benches/response.py --corner C --range-5m R` gave the same codes |
+
+The crossing is met and left signoff/pending. Before the arrays were scaled to 0.81 a first
+try at 0.78 of the unit gm put ff_cold's 5 MHz trim on gm_code 1, which set the scale.

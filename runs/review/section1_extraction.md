@@ -14,77 +14,70 @@ coupling counts twice, as the filter's signal sees it. The design column is the 
 design (build/cells/section1_design.spice) measured the same way, and the extracted column is
 build/extracted/section1.spice from `make build/extracted/section1.spice`.
 
-The arrays are sized for WINDOW_SCALE = 0.78 of the unit gm (palm/synthesis.py). The
-schematic design then has 125 and 175 units a side on node 1 (main, bank) and 14 and 54 on
-node 2. The layout offsets carried over from the unscaled arrays (main -11, bank -2 on node 1,
-main -4 on node 2) left both nodes low at tt:
-
-| range | node | design fF | extracted fF | change |
-|---|---|---|---|---|
-| 10 MHz | n1 | 8673.7 | 8551.7 | -1.406% |
-| 10 MHz | n2 | 2653.0 | 2603.2 | -1.875% |
-| 5 MHz | n1 | 17369.0 | 17193.7 | -1.009% |
-| 5 MHz | n2 | 5332.0 | 5291.4 | -0.762% |
-
-C1 C2 was 3.26% low in the 10 MHz range and 1.76% low in the 5 MHz range. The smaller arrays
-carry less wiring than the offsets took out.
+The arrays were first sized for WINDOW_SCALE = 0.78 of the unit gm and resized on a grid of
+drawn and extracted points at that scale. The window's trims then moved the scale to 0.81 and
+the 5 MHz banks took a Q tilt (``BANK_Q_CORRECTION``, runs/review/bank_loss.md), and the
+resize was made again the same way. The schematic design at 0.81 has 132 and 209 units a side
+on node 1 (main, bank) and 16 and 48 on node 2.
 
 ### Resize
 
 Each point below was drawn, extracted and measured at tt, because a changed count can change
-an array's shape and with it the drawn wiring. The linear step that the script proposes from
-the first extraction (mains -15 and -1) added 169 fF to node 2 where its three units
-were expected to add 150 fF, because the quadrants grew by a row.
-A node 2 unit is 1.9% of node 2 and a node 1 unit 0.58% of node 1, so in the 10 MHz range only
-one point near the design holds C1 C2 within 0.1%: node 2 stays one unit low and node 1 takes
-up the step, at the cost of C1/C2.
+an array's shape and with it the drawn wiring: from the first point, the script's proposal of
+node 2 main +1 added 1.03% to C1 C2 where a unit is 1.9% of node 2 and the wiring it brought
+did the rest. A node 1 unit is 0.55% of node 1 in the 10 MHz range and 0.25% in the 5 MHz
+range, so only a few points fall within 0.1%. Each point ran
+`python3 scripts/gen_capacitors.py`, `make cells build/extracted/section1.spice` and
+`python3 scripts/node_capacitance.py --corners tt` with the offsets in palm/synthesis.py.
 
-| main n1, n2 (banks -2, 0) | C1 C2, 10 MHz | C1/C2, 10 MHz |
+| main n1, n2 (banks -5, +1) | C1 C2, 10 MHz | C1 C2, 5 MHz |
 |---|---|---|
-| -11, -4 | -3.255% | +0.48% |
-| -15, -1 | +0.148% | -8.25% |
-| -12, -2 | -0.215% | -3.69% |
-| -9, -3 | -0.329% | -0.24% |
-| -8, -3 | +0.231% | +0.32% |
-| -5, -4 | +0.044% | +3.90% |
-| -2, -5 | -0.203% | +7.62% |
+| -5, -4 | -0.178% | -0.134% |
+| -8, -3 | +0.855% | +0.498% |
+| -9, -4 | -2.300% | -1.137% |
+| -7, -4 | -1.239% | -0.636% |
+| -6, -4 | -0.709% | -0.385% |
+| -4, -4 | +0.353% | +0.117% |
+| -11, -3 | -0.779% | -0.266% |
+| -10, -3 | -0.234% | -0.011% |
+| -13, -3 | -1.867% | -0.774% |
+| -15, -3 | -2.956% | -1.283% |
+| -12, -2 | +0.424% | +0.412% |
+| -13, -2 | -0.130% | +0.155% |
+| -14, -2 | -0.685% | -0.102% |
+| 0, -5 | +1.006% | +0.348% |
+| -1, -5 | +0.485% | +0.100% |
+| -2, -5 | -0.036% | -0.149% |
 
-| bank n1, n2 (mains -5, -4) | C1 C2, 5 MHz | C1/C2, 5 MHz |
-|---|---|---|
-| -2, 0 | -0.097% | +1.44% |
-| -3, 0 | -0.374% | +1.16% |
-| -4, +1 | +0.260% | -0.04% |
-| -5, +1 | -0.020% | -0.32% |
-| -6, +1 | -0.469% | -0.74% |
+| bank n1, n2 (mains -2, -5) | C1 C2, 5 MHz |
+|---|---|
+| -5, +1 | -0.149% |
+| -4, +1 | +0.100% |
+| -5, +2 | +1.104% |
+| -6, +2 | +0.852% |
 
-The chosen offsets are main -5 and bank -5 on node 1, main -4 and bank +1 on node 2
-(``SECTION1_LAYOUT_UNITS``), which draw 120, 170, 10 and 55 units a side. The 10 MHz point
-raises section 1's C1/C2 by 3.9%, about 2% of Q, which q_code takes up together with the other
-sections. The -8, -3 point keeps C1/C2 within 0.4% but leaves C1 C2 0.23% high.
+The chosen offsets are main -2 and bank -4 on node 1, main -5 and bank +1 on node 2
+(``SECTION1_LAYOUT_UNITS``), which draw 130, 205, 11 and 49 units a side. With node 2 one unit
+lower and node 1 three higher than at the first point, C1/C2 of section 1 rises by about 3.5%,
+about 1.7% of its Q, which q_code takes up with the other sections.
 
 ### After the resize
 
 `python3 scripts/node_capacitance.py --corners tt ss_cold ff_hot ss_hot ff_cold --output
 runs/review/r12_node_capacitance.json`:
 
-| corner | range | n1 change | n2 change | C1 C2 residual |
-|---|---|---|---|---|
-| tt | 10 MHz | +1.955% | -1.875% | +0.044% |
-| tt | 5 MHz | -0.170% | +0.150% | -0.020% |
-| ss_cold | 10 MHz | +1.638% | -2.546% | -0.949% |
-| ss_cold | 5 MHz | -0.396% | -0.076% | -0.472% |
-| ff_hot | 10 MHz | +2.325% | -1.218% | +1.079% |
-| ff_hot | 5 MHz | +0.098% | +0.405% | +0.503% |
-| ss_hot | 10 MHz | +1.663% | -2.522% | -0.901% |
-| ss_hot | 5 MHz | -0.386% | -0.055% | -0.441% |
-| ff_cold | 10 MHz | +2.272% | -1.261% | +0.982% |
-| ff_cold | 5 MHz | +0.080% | +0.367% | +0.448% |
+| corner | 10 MHz C1 C2 residual | 5 MHz C1 C2 residual | unit capacitor (fF) |
+|---|---|---|---|
+| tt | -0.036% | +0.100% | 49.99 |
+| ss_cold | -1.162% | -0.377% | 54.89 |
+| ff_hot | +1.118% | +0.648% | 45.09 |
+| ss_hot | -1.135% | -0.354% | 54.91 |
+| ff_cold | +1.049% | +0.601% | 45.08 |
 
-The resize holds at tt only. The MIM units follow the cap corner (54.89 fF at ss_cold and
-ss_hot, 45.09 fF at ff_hot and ff_cold) while the extracted wiring does not, so the units
-taken out for the wiring weigh about 10% more or less there. The residual moves section 1's f0
-by about +0.47% at the slow corners and -0.5% at the fast ones in the 10 MHz range, and by
-half that in the 5 MHz range.
+The resize holds at tt only. The MIM units follow the cap corner while the extracted wiring
+does not, so the units taken out for the wiring weigh about 10% more or less there. The
+residual moves section 1's f0 by about +0.57% at the slow corners and -0.55% at the fast ones
+in the 10 MHz range, and by about half that in the 5 MHz range.
 
 ### Layout checks
 
