@@ -43,11 +43,14 @@ First review
    * - R3
      - medium
      - A span from 0.80 V left the low codes near threshold, with steps of 5 to 18% of gm.
-     - Span 0.95 to 1.30 V in 31 steps of 11.3 mV.
-     - ``python3 studies/review_r3.py`` (unit gm against Vdd, three corners): one code moves gm by 1.67 to 3.42% at tt, 2.19 to 5.36% at ss_cold and 1.29 to 2.33% at
-       ff_hot, with the cells at L 2u (runs/review/r3_unit_gm.md). In the 10 MHz range the
-       trim lands on gm_code 17 at tt, 22 at ss_cold and 13 at ff_hot (response bench, CI
-       run of commit 25166d9).
+     - First a span of 0.95 to 1.30 V in 31 steps of 11.3 mV. The tuning window (R18) then
+       took graded taps from 0.853 V, fine at the bottom where gm rises steeply with vdd.
+     - ``python3 studies/review_r3.py`` on the first span (unit gm against Vdd, three
+       corners): 1.67 to 3.42% per code at tt, 2.19 to 5.36% at ss_cold and 1.29 to 2.33% at
+       ff_hot (runs/review/r3_unit_gm.md). On the graded taps ``python3
+       scripts/gen_string_dac.py --steps`` prints the unit gm step at every code and corner
+       (runs/dac/README.md), and the response bench prints the cutoff step at each trimmed
+       code: 3.0 to 3.7% at the five corners in both ranges (CI run of commit 568ebe0).
    * - R4
      - medium
      - With q_code far below gm_code the quad's common-mode conductance falls under that of
@@ -58,7 +61,11 @@ First review
      - ``python3 studies/review_rails.py r4`` (q_code 0 to 31 at gm_code 16, tt):
        section 1 common mode less Vddq/2 runs from +41.6 mV at q_code 0 to -25.0 mV at
        q_code 31, inside the window at every code, with no latch (runs/review/r4_q_sweep.md);
-       tests/test_trim.py rejects a code outside the window.
+       tests/test_trim.py rejects a code outside the window. On the graded taps
+       ``python3 studies/window_common_mode.py`` (operating points at ss_cold and ff_cold, at
+       the trimmed codes of that time, 18/15 and 3/4, and at gm_code 2 and 29 with q_code 8
+       codes either side) keeps section 1's common mode within -38.6 to +48.7 mV of
+       Vddq/2 (runs/review/r4_window.md).
    * - R5
      - high
      - A Q trim bisecting on ripple walks to an end of the span.
@@ -75,7 +82,9 @@ First review
      - regloop at codes 0, 16 and 31, every corner, in CI: worst phase margin 91.7 degrees on vdd and 93.5 degrees on vddq (ss_cold),
        crossovers 1.4 to 4.0 MHz, vddh current 0.93 to 6.25 mA from code 0 to 31 (regloop, all
        corners, CI run of commit 25166d9; the currents are read at the loop's operating
-       point, and the power bench's transient gives 3.20 mA at tt, gm_code 17). A step of gm_code from 0 to 1 at ss_cold moves vdd by 11.27 mV with no overshoot (``python3 studies/review_r6_step.py``, runs/review/r6_code_step.md).
+       point, and the power bench's transient gives 3.20 mA at tt, gm_code 17). A step of gm_code from 0 to 1 at ss_cold moves vdd by 11.27 mV with no overshoot (``python3 studies/review_r6_step.py``, runs/review/r6_code_step.md). On the graded taps, with code 0 at 0.853 V and the decks of benches/regloop.sp, which break
+       each loop with a 0 V source carrying only the ac drive while the other rail stays
+       regulated: @REGLOOP@
    * - R7
      - medium
      - Pass device, OTA second stage and level shifter saw 3.6 V at vddh = 3.6 V.
@@ -98,7 +107,10 @@ First review
        en, enb or vddd, so their gate-source voltage stays at vddd or below. The junction
        case is closed against the 12 V junction rating, and rows ``hv_gate``,
        ``hv_drain_source`` and ``hv_junction`` hold the wakeup bench's figures to the three
-       ratings at every corner.
+       ratings at every corner. With the lower rails of the tuning window the largest gate
+       voltage rose to 3.25 V at tt and ff_cold, 0.05 V under the rating, the drain-source
+       voltage to 3.29 V and the drain-to-bulk voltage stays 3.60 V (CI run of commit
+       568ebe0, five corners).
    * - R8
      - medium
      - Codes registered one flop per bit could read as a mixture, and ready came at
@@ -190,10 +202,13 @@ Review of the layout and model plan
      - Each bank is a block of its own below its main array, its bottom plates on one
        continuous Metal5 plate between the p and n switches, with no vss plate or other node
        within 1 um. Mains are sized in the 10 MHz range and banks in the 5 MHz range.
-     - ``python3 scripts/node_capacitance.py --corners tt ss_cold ff_hot`` with bank_en low
-       and high: after the resize C1 C2 is within -0.098% and -0.054% of the design at tt,
-       -0.98% and -0.53% at ss_cold and +0.88% and +0.50% at ff_hot, where the MIM units move
-       with the cap corner and the wiring does not. ``scripts/section_poles.py`` in both
+     - ``python3 scripts/node_capacitance.py --corners tt ss_cold ff_hot ss_hot ff_cold`` with
+       bank_en low and high, on the arrays scaled for the tuning window: after the resize C1 C2
+       is within -0.036% and +0.100% of the design at tt, -1.16% and -0.38% at ss_cold,
+       -1.14% and -0.35% at ss_hot, +1.12% and +0.65% at ff_hot and +1.05% and +0.60% at
+       ff_cold, where the MIM units move with the cap corner and the wiring does not
+       (runs/review/section1_extraction.md). Before the window, at tt: -0.098% and
+       -0.054%. ``scripts/section_poles.py`` in both
        ranges at tt: extraction moves section 1's pole by +0.061% and +0.036% against
        sections 2 and 3 (runs/review/section1_extraction.md).
    * - R12
@@ -205,9 +220,10 @@ Review of the layout and model plan
        letting Q move, which q_code takes up.
      - ``python3 scripts/node_capacitance.py`` prints design against extracted capacitance per
        node and range and the residual of C1 C2. The drawn section has 80 fF between n1p and
-       n1n and 49 fF between n2p and n2n. Mains -11 and -4 units, banks -2 and 0 units
-       (``SECTION1_LAYOUT_UNITS`` in palm/synthesis.py) leave C1/C2 0.64% and 0.72% below
-       the design, a Q change of about 0.3%.
+       n1n and 49 fF between n2p and n2n (before the window). On the scaled arrays mains -2
+       and -5 units, banks -4 and +1 units (``SECTION1_LAYOUT_UNITS`` in palm/synthesis.py)
+       hold C1 C2 and leave C1/C2 about 3.5% above the design, a Q change of about 1.7%
+       that q_code takes up, because one unit of node 2 is 1.9% of that node.
    * - R13
      - high
      - A model gm taken from a block biased at Vdd/2 or Vddq/2 puts the model's cutoff 2 to

@@ -303,6 +303,15 @@ nodeset took 5.5 minutes to fail, where the end of a 4 us wake-up transient and 
 point from it take under a minute together. At slow or cold corners every operating point now
 starts from the wake-up transient.
 
+The first CI run on five corners left four rows without a figure
+------------------------------------------------------------------
+
+In the CI run of commit 568ebe0 the regloop and railpeak decks were refused with "string_dac_gm
+has no schematic": signoff asks every cell that a deck lists for a schematic, and the generated
+strings have a netlist only. Both decks now include the strings' netlists themselves and no
+longer list them. The power bench stopped on its own guard, which compared vddq with the gm
+table (0.9666 V against 1.0296 V at code 14); it now compares each rail with its own table.
+
 section 1's Q sweep ended below its peak at ff_cold
 ---------------------------------------------------
 

@@ -25,101 +25,98 @@ from power-down and holds the tuning codes.
 ## Results
 
 Every transistor figure below comes with section 1 extracted from its drawn layout
-(capacitance only) and the rest of the filter as schematic. They come from the project's
-benches in the CI run of commit 4cdbc2c (`.ci/run` on a fresh clone with an empty HOME,
-1517 s on 8 cores): `signoff run signoff/palm.toml` and `signoff run signoff/section1.toml`
-both end SIGNOFF PASS, with every row below met and both configurations' planted faults
-caught. The CI run of commit 40b62f7, before the stress figures were printed apart, gave the
-same figures in 1409 s. Each trimmed bench runs its own trim at its corner and range. doc/datasheet.rst
-gives the same figures as a reference manual, with the model, noise and area.
+(capacitance only) and the rest of the filter as schematic, at the five corners of the
+specification's ranges: the three of the locked limits and the two that bound the tuning
+window, ss_hot (ss, 85 C, 3.0 V, worst-case passives) and ff_cold (ff, -20 C, 3.6 V,
+best-case passives). The figures come from the project's benches in the CI run of commit
+568ebe0 (`.ci/run` on a fresh clone with an empty HOME, 8 cores), except the regloop,
+railpeak and power rows, which that run could not simulate (doc/failures.rst) and which come
+from the CI run of commit 8eceba8. Each trimmed bench runs its own trim at its corner and range.
+doc/datasheet.rst gives the same figures as a reference manual, with the model, noise and area.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| function, 1 MHz over 15 MHz | at least 40 dB | 61.2 | 62.2 | 60.4 | function |
-| function_5m, 1 MHz over 7.5 MHz | at least 40 dB | 65.5 | 65.3 | 64.8 | function_5m |
-| function_5m_edge, 5 MHz against 1 MHz | -1.0 to 1.0 dB | -0.29 | -0.38 | -0.05 | function_5m |
-| cutoff over synthesised, 10 / 5 MHz | 0.94 to 1.06 | 1.015 / 1.018 | 1.008 / 1.009 | 1.018 / 1.017 | response |
-| cutoff before trim, 10 / 5 MHz | printed | 0.980 / 0.976 | 0.828 / 0.808 | 1.057 / 1.076 | response |
-| ripple, 10 / 5 MHz | at most 1.0 dB | 0.54 / 0.62 | 0.80 / 0.88 | 0.67 / 0.61 | response |
-| ripple one q_code below / above, 10 MHz | printed | 0.71 / 0.91 | 1.15 / 0.84 | 0.80 / 0.88 | response |
-| ripple one q_code below / above, 5 MHz | printed | 0.75 / 0.69 | 1.09 / 1.03 | 0.62 / 0.95 | response |
-| stopband 1.5 to 10 fp, 10 / 5 MHz | at least 40 dB | 60.8 / 60.2 | 61.3 / 60.6 | 60.2 / 59.6 | response |
-| stopband, 10 mismatch samples each range, 10 / 5 MHz | at least 40 dB (stretch 55) | 60.5 to 61.3 / 59.9 to 60.8, all 20 trimmed | | | response |
-| HD3, 1 MHz at 200 mV pp | at most -35 dBc | -72.5 | -70.4 | -55.6 | hd3 |
-| wake-up | at most 2.0 us | 1.57 | 1.44 | 1.57 | wakeup |
-| rails within 16 mV | at most 1.0 us | 0.59 | 0.78 | 0.46 | wakeup |
-| phase margin, vdd / vddq, worst of codes 0, 16, 31 | at least 50 deg | 94.0 / 95.6 | 91.7 / 93.5 | 93.8 / 95.2 | regloop |
-| power, 10 MHz range | at most 12 mW at tt | 10.56 | | 15.01 (not a row) | power |
-| current with enable low (stretch) | at most 2 uA at ff_hot | 0.15 | | 0.34 | power |
-| sg13_hv gate voltage, largest (review R7) | at most 3.3 V (kit) | 2.83 | 2.89 | 3.11 | wakeup (row), power |
-| sg13_hv drain-source voltage, largest | breakdown at least 5.3 V (kit) | 2.87 | 2.89 | 3.15 | wakeup (row), power |
-| sg13_hv voltage between any two terminals, largest (drain to bulk) | junction breakdown at least 12 V (kit) | 3.30 | 3.00 | 3.60 | wakeup (row), power |
-| rail peak at code 29 | at most 1.30 V | 1.2734 | 1.2736 | 1.2736 | railpeak |
-| model against transistors, cutoff, 10 / 5 MHz | at most 3% | 0.07 / 0.03 | 0.06 / 0.02 | 0.07 / 0.02 | model |
-| logic bench mismatches / checked cycles | 0 / at least 1000 | 0 / 7099 | | | logic |
-| unknown outputs after reset (Icarus) | 0 | 0 | | | logic |
-| route violations, worst setup / hold slack (slow and fast, 5% derate) | 0, at least 0 ns | 0, 23.012 / 0.098 ns | | | flow |
-| section 1 Q rise per q_code (section 1 alone, extracted) | at least 0.5% | 11.2 | 48.9 | 4.73 | qslope, signoff/section1.toml |
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|---|---|
+| function, 1 MHz over 15 MHz | at least 40 dB | 61.4 | 62.6 | 60.5 | 61.9 | 61.3 | function |
+| function_5m, 1 MHz over 7.5 MHz | at least 40 dB | 65.8 | 65.8 | 64.6 | 65.6 | 63.7 | function_5m |
+| function_5m_edge, 5 MHz against 1 MHz | -1.0 to 1.0 dB | -0.34 | 0.04 | -0.25 | -0.42 | 0.05 | function_5m |
+| trimmed codes gm / q, 10 MHz | printed | 14 / 14 | 19 / 16 | 10 / 14 | 26 / 22 | 3 / 4 | response |
+| trimmed codes gm / q, 5 MHz | printed | 14 / 14 | 21 / 19 | 8 / 11 | 27 / 26 | 3 / 4 | response |
+| code room, 10 / 5 MHz | at least 2 | 14 / 14 | 12 / 10 | 10 / 8 | 5 / 4 | 3 / 3 | response |
+| cutoff step at the trimmed code, 10 / 5 MHz (%) | printed, taps graded for 4 | 3.6 / 3.3 | 3.1 / 3.0 | 3.1 / 3.2 | 3.5 / 3.4 | 3.7 / 3.7 | response |
+| cutoff over synthesised, 10 / 5 MHz | 0.94 to 1.06 | 1.027 / 1.015 | 1.020 / 1.022 | 1.022 / 1.011 | 1.029 / 1.008 | 1.007 / 1.033 | response |
+| cutoff before trim (codes 16/16), 10 / 5 MHz | printed | 1.080 / 1.073 | 0.881 / 0.844 | 1.186 / 1.231 | 0.765 / 0.730 | 1.473 / 1.571 | response |
+| ripple, 10 / 5 MHz | at most 1.0 dB | 0.69 / 0.59 | 0.95 / 0.93 | 0.72 / 0.57 | 0.97 / 0.84 | 0.66 / 0.59 | response |
+| ripple one q_code below / above, 10 MHz | printed | 0.78 / 1.41 | 1.15 / 1.16 | 0.79 / 1.40 | 0.89 / 1.08 | 0.83 / 0.92 | response |
+| ripple one q_code below / above, 5 MHz | printed | 0.88 / 0.75 | 0.86 / 1.13 | 0.71 / 1.00 | 1.00 / 0.88 | 0.51 / 0.86 | response |
+| stopband 1.5 to 10 fp, 10 / 5 MHz | at least 40 dB | 61.7 / 60.3 | 62.4 / 60.8 | 61.0 / 59.8 | 62.3 / 60.7 | 61.5 / 60.0 | response |
+| HD3, 1 MHz at 200 mV pp | at most -35 dBc | -69.4 | -77.3 | -55.1 | -72.5 | -62.1 | hd3 |
+| wake-up | at most 2.0 us | 1.48 | 1.35 | 1.56 | 1.34 | 1.69 | wakeup |
+| rails within 16 mV | at most 1.0 us | 0.54 | 0.72 | 0.42 | 0.78 | 0.37 | wakeup |
+| phase margin, vdd / vddq, worst of codes 0, 16, 31 | at least 50 deg |  /  |  /  |  /  |  /  |  /  | regloop |
+| power, 10 MHz range | at most 12 mW at tt |  |  |  |  |  | power |
+| current with enable low (stretch) | at most 2 uA at ff_hot |  |  |  |  |  | power |
+| sg13_hv gate voltage, largest | at most 3.3 V (kit) | 3.25 | 3.00 | 3.11 | 2.82 | 3.25 | wakeup |
+| sg13_hv drain-source voltage, largest | at least 5.3 V breakdown (kit) | 3.28 | 3.04 | 3.15 | 2.85 | 3.29 | wakeup |
+| sg13_hv voltage between any two terminals, largest | at least 12 V junction breakdown (kit) | 3.30 | 3.04 | 3.60 | 3.00 | 3.60 | wakeup |
+| rail peak at code 29 | at most 1.30 V |  |  |  |  |  | railpeak |
+| rail settled error at code 29 | at most 0.02 V |  |  |  |  |  | railpeak |
+| model against transistors, cutoff, 10 / 5 MHz (%) | at most 3 | 0.08 / 0.03 | 0.08 / 0.03 | 0.11 / 0.03 | 0.08 / 0.03 | 0.08 / 0.04 | model |
 
 The model row compares the Verilog-A model with the transistors at the corner's trimmed
-codes, both with extracted section 1; the logic and flow rows run once. Trimmed codes
-(gm_code / q_code): 17 / 14 at tt, 22 / 15 at ss_cold and 14 / 17 at ff_hot in the 10 MHz
-range; 18 / 18, 24 / 21 and 13 / 19 in the 5 MHz range. Each nominal trim took 3 ac runs and
-the mismatch samples' trims 3 to 10. Under mismatch at tt the trimmed ripple runs from 0.51 to
-0.81 dB and the cutoff from 1.000 to 1.020 of its synthesised value over the 20 samples of both
-ranges. The trimmed response at tt, with extracted section 1, is in doc/response_tt.png
-(`make main`).
+codes, both with extracted section 1; the logic and flow rows run once. Every nominal trim took
+3 ac runs and the mismatch samples' trims 3 to 10. Under mismatch at tt the 20 samples of both
+ranges trim with 12 or more codes of room, a stopband of 60.0 to 62.4 dB and a cutoff from
+1.001 to 1.032 of its synthesised value; their trimmed ripple runs from 0.58 to 1.07 dB (the
+ripple row judges the nominal runs). The cutoff step at the trimmed code stays within 3.0 to
+3.7% at every corner, against the 4% that the taps are graded for (runs/dac/README.md). The
+trimmed response at tt, with extracted section 1, is in doc/response_tt.png (`make main`).
 
-The planted faults, each caught in the same run:
+The planted faults, each caught in CI:
 
 | Fault | Configuration | Caught by |
 |---|---|---|
-| tests/faults/section1_unit_dropped.patch: one gA unit of section 1 deleted from its netlist, the layout not drawn again | signoff/palm.toml | model row: the model, built from the schematic, is 5.2 to 6.6% off the extracted transistors at the three corners |
-| tests/faults/logic_ready_5m.patch: ready at cycle 56 in both ranges | signoff/palm.toml | logic_bench row: 1364 mismatches |
+| tests/faults/section1_unit_dropped.patch: one gA unit of section 1 deleted from its netlist, the layout not drawn again | signoff/palm.toml | model row: the model, built from the schematic, is off the extracted transistors at every corner |
+| tests/faults/logic_ready_5m.patch: ready at cycle 56 in both ranges | signoff/palm.toml | logic_bench row |
 | tests/faults/section1_mirrored_drains.patch: drains of the units right of the centre line swapped in the layout | signoff/section1.toml | LVS |
-| tests/faults/transconductor_quad_swapped.patch: diode pair and cross pair widths exchanged, schematic and layout alike | signoff/section1.toml | q_slope row: -1.15 to -1.89% per code at the three corners |
+| tests/faults/transconductor_quad_swapped.patch: diode pair and cross pair widths exchanged, schematic and layout alike | signoff/section1.toml | q_slope row |
 
-CI's time by configuration and bench, from the same run (wall time of each run folder, summed
-over corners and samples; the benches of a configuration run side by side):
+CI's time by bench in the run of commit 568ebe0 (wall time of each run folder, summed over
+corners and samples, eight runs at a time):
 
 | Bench | Runs | Sum (s) | Longest (s) |
 |---|---|---|---|
-| response | 26 | 4497 | 319 |
-| function_5m | 3 | 907 | 400 |
-| wakeup | 3 | 878 | 377 |
-| function | 3 | 802 | 347 |
-| hd3 | 3 | 759 | 385 |
-| power | 2 | 480 | 245 |
-| regloop | 3 | 312 | 128 |
-| model | 6 | 291 | 79 |
-| railpeak | 3 | 110 | 40 |
-| flow | 1 | 61 | 61 |
+| response | 30 | 13649 | 838 |
+| function_5m | 5 | 2455 | 550 |
+| function | 5 | 2206 | 478 |
+| wakeup | 5 | 2152 | 470 |
+| hd3 | 5 | 2022 | 450 |
+| model | 10 | 1150 | 145 |
+| power | 2 | 748 | 419 |
+| flow | 1 | 56 | 56 |
 | logic | 1 | 3 | 3 |
-| qslope (signoff/section1.toml) | 3 | 12 | 4 |
 
-signoff/palm.toml took 1474 s, its faults check 75 s of it, and signoff/section1.toml 20 s;
-the build and unit tests took the rest of the 1517 s. The kit's ratings in the table are those
-of its process specification (IHP, "SG13G2 Process Specification", Rev. 1.2, sections 2.4 and
-2.5), read from the kit's copy by a short script that decodes its text; the gate rating holds
-for nmos of L 0.6 um and longer, and the regulators' 13 nmos of L 0.5 um take their gates
-from the vddd domain.
+signoff/palm.toml's benches took 3276 s of wall time, against 1474 s for the whole
+configuration with three corners (commit 4cdbc2c). The 30-minute aim is missed: beyond the two
+corners, the 500-unit strings of the graded DACs more than double each run of the filter
+(runs/attempts/ci_time.md, signoff/pending). The kit's ratings in the table are those of its
+process specification (IHP, "SG13G2 Process Specification", Rev. 1.2, sections 2.4 and 2.5);
+the gate rating holds for nmos of L 0.6 um and longer, and the regulators' 13 nmos of L 0.5 um
+take their gates from the vddd domain. With the lower rails of the window the largest sg13_hv
+gate voltage rose to 3.25 V at tt and ff_cold, 0.05 V under the rating.
 
 At the crossings of the specification's ranges (runs/crossings/README.md, outside CI) every
-block meets its rows except at ss, 85 C, 3.0 V with worst-case passives, where the gm rail
-reaches 1.30 V with the cutoff 7.1% short in the 10 MHz range and 13.6% short in the 5 MHz
-range. That crossing is beyond the three that the specification names, and it is listed in
-signoff/pending with the model studies of runs/attempts/crossing_ss_hot.md, which find the
-fast cold crossing already trimming at gm_code 1.
+trim lands eight or more codes inside both ends and every row of the response bench holds.
+The crossing ss, -20 C, 3.0 V with best-case passives lands on one of the larger steps between
+the corners' bands, with a cutoff step of 8.7% and a cutoff of 1.036 and 1.050 of its target.
 
 ## Open items
 
-At ss, 85 C and 3.0 V with worst-case passives the gm rail runs out
-before the cutoff is reached. The trimmed ripple at ss_cold, 0.80 dB in the 10 MHz range and
-0.88 dB in the 5 MHz range, is at or above the 0.8 dB margin aimed at, because section 2's
-place against section 1 moves between the corners. signoff/pending lists each of these, and
-doc/failures.rst and runs/attempts/ hold what has been tried: three attempts each for the
-crossing and the ripple margin, on the model, which show both out of reach with the present
-rail span and cells.
+The margin aims of the tuning window are not all met: the trimmed ripple is 0.95 and 0.97 dB
+at ss_cold and ss_hot in the 10 MHz range, above the 0.8 dB aim, and one q_code either side of
+the trimmed code reaches up to 1.41 dB, above the 1.0 dB aim (runs/attempts/q_resolution.md,
+five attempts). CI takes about an hour against its 30-minute aim
+(runs/attempts/ci_time.md, three attempts). Between the corners' bands the gm taps take steps
+of up to 8.7% in cutoff at slow-corner crossings. signoff/pending lists each of these.
 
 ## Pins
 
@@ -212,12 +209,12 @@ Records too long for CI are make targets. Each writes its results, failures too,
 
 | Target | What it records | View | Record |
 |---|---|---|---|
-| model-codes | cutoff over every gm_code at the five corners, both ranges, with the transistors' ac at codes 0, 16 and 31 | model, extracted section 1 | runs/model/ |
+| model-codes | cutoff over every gm_code at the five corners, both ranges, with the transistors' ac at codes 0, 16 and 31; the record in runs/model/ was made on the rail span before the tuning window and has not been made again | model, extracted section 1 | runs/model/ |
 | model-temperature | cutoff from -20 to 85 C at tt's trimmed codes, with the transistors' ac at both ends | model, extracted section 1 | runs/model/ |
 | signal-level | passband gain stage by stage and the full-scale input | transistors, extracted section 1 | runs/signal_level/ |
 | noise | integrated output noise from .noise, both ranges, by block | transistors, extracted section 1 | runs/noise/, doc/noise_tt.png |
 | dynamic-range | HD3 against output level and the dynamic range at the HD3 limit | transistors, extracted section 1 | runs/dynamic_range/ |
-| datasheet-plots | the wake-up transient and the controller's timing diagram | transistors with the RTL; RTL alone | doc/wakeup_tt.png, doc/wakeup_sequence.png |
+| datasheet-plots | the wake-up transient and the controller's timing diagram (the transient plot predates the tuning window) | transistors with the RTL; RTL alone | doc/wakeup_tt.png, doc/wakeup_sequence.png |
 | flow | palm_control through the stock OpenROAD flow, the bench flow alone | layout of the logic | build/flow/, runs/flow/README.md |
 
 ## Sign-off
