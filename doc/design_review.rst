@@ -84,7 +84,11 @@ First review
        corners, CI run of commit 25166d9; the currents are read at the loop's operating
        point, and the power bench's transient gives 3.20 mA at tt, gm_code 17). A step of gm_code from 0 to 1 at ss_cold moves vdd by 11.27 mV with no overshoot (``python3 studies/review_r6_step.py``, runs/review/r6_code_step.md). On the graded taps, with code 0 at 0.853 V and the decks of benches/regloop.sp, which break
        each loop with a 0 V source carrying only the ac drive while the other rail stays
-       regulated: @REGLOOP@
+       regulated, ``signoff sim signoff/palm.toml regloop --corner tt`` gives
+       94.7 degrees on vdd and 94.5 degrees on vddq; a helper's runs of the first graded taps gave
+       89.5 to 97.7 and 91.4 to 99.4 degrees at tt, ss_cold, ss_hot and ff_cold, with the
+       lowest rail pole 9.2 MHz at ss_cold, code 0, against a 2.6 MHz crossover. CI judges
+       every corner.
    * - R7
      - medium
      - Pass device, OTA second stage and level shifter saw 3.6 V at vddh = 3.6 V.

@@ -30,8 +30,10 @@ specification's ranges: the three of the locked limits and the two that bound th
 window, ss_hot (ss, 85 C, 3.0 V, worst-case passives) and ff_cold (ff, -20 C, 3.6 V,
 best-case passives). The figures come from the project's benches in the CI run of commit
 568ebe0 (`.ci/run` on a fresh clone with an empty HOME, 8 cores), except the regloop,
-railpeak and power rows, which that run could not simulate (doc/failures.rst) and which come
-from the CI run of commit 8eceba8. Each trimmed bench runs its own trim at its corner and range.
+railpeak and power rows, which that run could not simulate (doc/failures.rst). For those the
+table gives `signoff sim signoff/palm.toml BENCH --corner tt` after the mend; the CI run of
+commit 8eceba8, which judges them at every corner, had not finished when this was written.
+Each trimmed bench runs its own trim at its corner and range.
 doc/datasheet.rst gives the same figures as a reference manual, with the model, noise and area.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | Bench |
@@ -52,14 +54,14 @@ doc/datasheet.rst gives the same figures as a reference manual, with the model, 
 | HD3, 1 MHz at 200 mV pp | at most -35 dBc | -69.4 | -77.3 | -55.1 | -72.5 | -62.1 | hd3 |
 | wake-up | at most 2.0 us | 1.48 | 1.35 | 1.56 | 1.34 | 1.69 | wakeup |
 | rails within 16 mV | at most 1.0 us | 0.54 | 0.72 | 0.42 | 0.78 | 0.37 | wakeup |
-| phase margin, vdd / vddq, worst of codes 0, 16, 31 | at least 50 deg |  /  |  /  |  /  |  /  |  /  | regloop |
-| power, 10 MHz range | at most 12 mW at tt |  |  |  |  |  | power |
-| current with enable low (stretch) | at most 2 uA at ff_hot |  |  |  |  |  | power |
+| phase margin, vdd / vddq, worst of codes 0, 16, 31 | at least 50 deg | 94.7 / 94.5 |  |  |  |  | regloop |
+| power, 10 MHz range | at most 12 mW at tt | 7.05 |  |  |  |  | power |
+| current with enable low (stretch) | at most 2 uA at ff_hot | 0.15 |  |  |  |  | power |
 | sg13_hv gate voltage, largest | at most 3.3 V (kit) | 3.25 | 3.00 | 3.11 | 2.82 | 3.25 | wakeup |
 | sg13_hv drain-source voltage, largest | at least 5.3 V breakdown (kit) | 3.28 | 3.04 | 3.15 | 2.85 | 3.29 | wakeup |
 | sg13_hv voltage between any two terminals, largest | at least 12 V junction breakdown (kit) | 3.30 | 3.04 | 3.60 | 3.00 | 3.60 | wakeup |
-| rail peak at code 29 | at most 1.30 V |  |  |  |  |  | railpeak |
-| rail settled error at code 29 | at most 0.02 V |  |  |  |  |  | railpeak |
+| rail peak at code 29 | at most 1.30 V | 1.2544 |  |  |  |  | railpeak |
+| rail settled error at code 29 | at most 0.02 V | 0.0041 |  |  |  |  | railpeak |
 | model against transistors, cutoff, 10 / 5 MHz (%) | at most 3 | 0.08 / 0.03 | 0.08 / 0.03 | 0.11 / 0.03 | 0.08 / 0.03 | 0.08 / 0.04 | model |
 
 The model row compares the Verilog-A model with the transistors at the corner's trimmed
@@ -69,7 +71,8 @@ ranges trim with 12 or more codes of room, a stopband of 60.0 to 62.4 dB and a c
 1.001 to 1.032 of its synthesised value; their trimmed ripple runs from 0.58 to 1.07 dB (the
 ripple row judges the nominal runs). The cutoff step at the trimmed code stays within 3.0 to
 3.7% at every corner, against the 4% that the taps are graded for (runs/dac/README.md). The
-trimmed response at tt, with extracted section 1, is in doc/response_tt.png (`make main`).
+trimmed response at tt, with extracted section 1, is in doc/response_tt.png (`make main`), a
+plot made before the tuning window and not made again.
 
 The planted faults, each caught in CI:
 
