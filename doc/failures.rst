@@ -307,9 +307,12 @@ The first CI run on five corners left four rows without a figure
 ------------------------------------------------------------------
 
 In the CI run of commit 568ebe0 the regloop and railpeak decks were refused with "string_dac_gm
-has no schematic": signoff asks every cell that a deck lists for a schematic, and the generated
-strings have a netlist only. Both decks now include the strings' netlists themselves and no
-longer list them. The power bench stopped on its own guard, which compared vddq with the gm
+has no schematic". Taking the strings off the decks' cell lists, with each deck including
+them itself, passed `signoff sim` but not the next CI run (commit 8eceba8): `signoff run` asks a
+deck bench for a schematic of its cells, and the generated strings and the regulator have a
+netlist only. The two decks stay plain decks with their title lines and run through
+benches/deck.py, a command that adds the corner's header and cells and prints the deck's
+figures. The power bench stopped on its own guard, which compared vddq with the gm
 table (0.9666 V against 1.0296 V at code 14); it now compares each rail with its own table.
 
 section 1's Q sweep ended below its peak at ff_cold
