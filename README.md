@@ -31,8 +31,10 @@ window, ss_hot (ss, 85 C, 3.0 V, worst-case passives) and ff_cold (ff, -20 C, 3.
 best-case passives). The figures come from the project's benches in the CI run of commit
 568ebe0 (`.ci/run` on a fresh clone with an empty HOME, 8 cores), except the regloop,
 railpeak and power rows, which that run could not simulate (doc/failures.rst). For those the
-table gives `signoff sim signoff/palm.toml BENCH --corner tt` after the mend; the CI run of
-commit 8eceba8, which judges them at every corner, had not finished when this was written.
+table gives `signoff sim signoff/palm.toml BENCH --corner tt` after the mend. The CI run of
+commit 8eceba8 gave the same figures for every other bench and simulated power, but refused
+the two decks again, which now run through benches/deck.py; no full CI run of that form was
+made here.
 Each trimmed bench runs its own trim at its corner and range.
 doc/datasheet.rst gives the same figures as a reference manual, with the model, noise and area.
 
@@ -55,8 +57,8 @@ doc/datasheet.rst gives the same figures as a reference manual, with the model, 
 | wake-up | at most 2.0 us | 1.48 | 1.35 | 1.56 | 1.34 | 1.69 | wakeup |
 | rails within 16 mV | at most 1.0 us | 0.54 | 0.72 | 0.42 | 0.78 | 0.37 | wakeup |
 | phase margin, vdd / vddq, worst of codes 0, 16, 31 | at least 50 deg | 94.7 / 94.5 |  |  |  |  | regloop |
-| power, 10 MHz range | at most 12 mW at tt | 7.05 |  |  |  |  | power |
-| current with enable low (stretch) | at most 2 uA at ff_hot | 0.15 |  |  |  |  | power |
+| power, 10 MHz range (CI run of 8eceba8) | at most 12 mW at tt | 7.05 |  | 10.05 (not a row) |  |  | power |
+| current with enable low (stretch, CI run of 8eceba8) | at most 2 uA at ff_hot | 0.15 |  | 0.34 |  |  | power |
 | sg13_hv gate voltage, largest | at most 3.3 V (kit) | 3.25 | 3.00 | 3.11 | 2.82 | 3.25 | wakeup |
 | sg13_hv drain-source voltage, largest | at least 5.3 V breakdown (kit) | 3.28 | 3.04 | 3.15 | 2.85 | 3.29 | wakeup |
 | sg13_hv voltage between any two terminals, largest | at least 12 V junction breakdown (kit) | 3.30 | 3.04 | 3.60 | 3.00 | 3.60 | wakeup |
