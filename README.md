@@ -172,9 +172,11 @@ from the quadrant's width, and every quadrant is at least three units wide, so t
 any size down to node 2's 11 units a side are joined. Every net has its own Metal3 track per
 row and Metal4 risers.
 
-In the CI run of commit 4cdbc2c, signoff/section1.toml passes DRC, LVS (1200 devices and 10
-ports), extraction (2072 fF of wiring) and the q_slope row at every corner (extracted), and
-both of its planted faults are caught. layout/rulecheck.py measures two of the kit's rules
+In the CI run of commit 8eceba8, signoff/section1.toml ends SIGNOFF PASS at five corners: DRC,
+LVS (1034 devices and 10 ports), extraction (1835 fF of wiring), the q_slope row (15.0, 47.0,
+6.6, 21.1 and 10.1% per code at tt, ss_cold, ff_hot, ss_hot and ff_cold, extracted), and both
+of its planted faults caught. In the same run signoff/palm.toml caught both of its planted
+faults, and the whole run took 3828 s. layout/rulecheck.py measures two of the kit's rules
 again on the GDS in `make test`: in the same run, LU.b (worst distance from N+ to a substrate
 tie 11.2 um, limit 20 um) and the wide-metal spacing of Metal1 to Metal5 and TopMetal2, with
 no violation. The drawn arrays differ from the schematic design by a few units

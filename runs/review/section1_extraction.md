@@ -81,28 +81,25 @@ in the 10 MHz range, and by about half that in the 5 MHz range.
 
 ### Layout checks
 
-On the resized layout (347.3 um by 275.6 um, 95717 um²), `signoff run signoff/section1.toml`
-passes DRC, LVS (954 devices and 10 ports) and extraction (1773 fF of wiring), and `make test`
-passes the rule check (LU.b worst distance 11.2 um, no wide-metal violation). Each quadrant of
-a main array is at least three units wide, so that both of its TopMetal2 lines land on it,
-and each bank reaches out under its p line. Node 2 main arrays of 4 to 30 units, with node 1
-arrays from 60 to 180 units and banks from 3 to 260, were drawn in a copy of the tree and pass
-DRC and LVS, with no Metal5 of another net within 1 um of a bank plate.
+In the CI run of commit 8eceba8 the resized layout (347.3 um by 282.5 um, 98124 um²) passes
+DRC, LVS (1034 devices and 10 ports) and extraction (1835 fF of wiring) in
+signoff/section1.toml, which ends SIGNOFF PASS at five corners with both planted faults caught,
+and `make test` passes the rule check (LU.b worst distance 10.9 um, no wide-metal violation).
+Each quadrant of a main array is at least three units wide, so that both of its TopMetal2 lines
+land on it, and each bank reaches out under its p line. Node 2 main arrays of 4 to 30 units,
+with node 1 arrays from 60 to 180 units and banks from 3 to 260, were drawn in a copy of the
+tree and pass DRC and LVS, with no Metal5 of another net within 1 um of a bank plate.
 
-The same run fails its q_slope row, and so cannot judge the transconductor_quad_swapped
-fault, while section1_mirrored_drains is caught by LVS. With the smaller arrays section 1's
-peak at ff_cold lies at 16.6 MHz (code 12), above the end of benches/qslope.sp's 4 to 16 MHz
-sweep, so its f2 measure finds nothing. The ff_cold deck that signoff wrote, swept to 24 MHz
-and run alone with ngspice, gives 11.19% per code. Figures of the run, extracted section 1,
-benches/qslope.sp on the rails of spice/rails.spice:
+The q_slope row (benches/qslope.sp, swept to 28 MHz, rails from spice/rails.spice), same run,
+extracted section 1:
 
-| corner | Q at code 12 | Q at code 20 | Q rise per code |
-|---|---|---|---|
-| tt | 9.93 | 26.85 | 21.28% |
-| ss_cold | 11.87 | 112.6 | 106.1% |
-| ff_hot | 7.67 | 11.77 | 6.67% |
-| ss_hot | 11.02 | 50.31 | 44.59% |
-| ff_cold | no value | no value | no value (11.19% swept to 24 MHz) |
+| corner | Q rise per code |
+|---|---|
+| tt | 15.0% |
+| ss_cold | 47.0% |
+| ff_hot | 6.6% |
+| ss_hot | 21.1% |
+| ff_cold | 10.1% |
 
 ## Section poles inside the filter (pending key section_matching, review R10 and R11)
 
