@@ -44,11 +44,11 @@ xc2c n2p n2n outp outn vdd vddq vss transconductor
 xc2d n2p n2n outp outn vdd vddq vss transconductor
 xc2e n2p n2n outp outn vdd vddq vss transconductor
 
-* node 1: 11.188 pF per side in all, 175 unit capacitors on 2.50 pF of device and wire load (the wiring comes from extraction)
+* node 1: 9.062 pF per side in all, 132 unit capacitors on 2.49 pF of device and wire load (the wiring comes from extraction)
 xcap1p n1p vss section1_node1_main
 xcap1n n1n vss section1_node1_main
 
-* node 2: 3.463 pF per side in all, 29 unit capacitors on 2.00 pF of device and wire load
+* node 2: 2.805 pF per side in all, 16 unit capacitors on 2.00 pF of device and wire load
 xcap2p n2p vss section1_node2_main
 xcap2n n2n vss section1_node2_main
 

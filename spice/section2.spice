@@ -36,13 +36,13 @@ xc2c n2p n2n outp outn vdd vddq vss transconductor
 xc2d n2p n2n outp outn vdd vddq vss transconductor
 xc2e n2p n2n outp outn vdd vddq vss transconductor
 
-* node 1: 6.561 pF per side in all, 94 unit capacitors on 1.81 pF of device and wire load
+* node 1: 5.527 pF per side in all, 74 unit capacitors on 1.80 pF of device and wire load
 xcap1p n1p vss section2_node1_main
 xcap1n n1n vss section2_node1_main
 cwire1p n1p vss 20f
 cwire1n n1n vss 20f
 
-* node 2: 2.643 pF per side in all, 25 unit capacitors on 1.41 pF of device and wire load
+* node 2: 2.059 pF per side in all, 13 unit capacitors on 1.41 pF of device and wire load
 xcap2p n2p vss section2_node2_main
 xcap2n n2n vss section2_node2_main
 cwire2p n2p vss 20f
