@@ -53,8 +53,10 @@ xdecap_q vddq 0 cap_cmim w=106u l=106u
 * each loop is broken by a series source in its sense line, which carries the ac drive and no
 * dc. the operating point is then the closed loop's, and the other rail stays regulated while
 * one loop is measured
-vbreak_gm sense_gm vdd dc 0 ac 1
-vbreak_q sense_q vddq dc 0 ac 0
+.param ac_gm = 0
+.param ac_q = 0
+vbreak_gm sense_gm vdd dc 0 ac {ac_gm}
+vbreak_q sense_q vddq dc 0 ac {ac_q}
 
 * filter load, as in palm_core, with the Norton source and 2 pF loads
 rsource_p inp source_mid 20k
@@ -83,10 +85,16 @@ cloadn outn 0 2p
 * can be singular at the slow corners
 .option method=gear reltol=1e-4 rshunt=1e12
 
+* each analysis starts from a freshly loaded circuit. at ss_cold and code 0 Newton, gmin
+* stepping and source stepping all fail, and ngspice's transient operating point converges
+* from a fresh load but not when the ac follows a transient in the same load
+* (doc/failures.rst)
 .control
 set first = 1
 foreach code 0 16 31
   alterparam code = $code
+  alterparam ac_gm = 0
+  alterparam ac_q = 0
   reset
 
   * currents from a short transient off the operating point
@@ -102,8 +110,8 @@ foreach code 0 16 31
   echo vddh_load_ma_code$code = $&vddh_load
 
   * gm loop
-  alter vbreak_gm acmag = 1
-  alter vbreak_q acmag = 0
+  alterparam ac_gm = 1
+  reset
   ac dec 40 10k 1g
   let loop = -v(vdd)/v(sense_gm)
   let loop_db = db(loop)
@@ -132,8 +140,9 @@ foreach code 0 16 31
   echo pole_vdd_mhz_code$code = $&pole
 
   * q loop
-  alter vbreak_gm acmag = 0
-  alter vbreak_q acmag = 1
+  alterparam ac_gm = 0
+  alterparam ac_q = 1
+  reset
   ac dec 40 10k 1g
   let loop = -v(vddq)/v(sense_q)
   let loop_db = db(loop)

@@ -278,8 +278,9 @@ def start_point(s, gm_code, q_code):
 CODE_NODES = re.compile(r"^\.ic v\((?:g|gs|q|qs)[0-4]\)|\.xdac_")
 
 
-def keep_start_point(s):
-    """Keep the last operating point twice: whole, and without the code pins and DACs."""
+def keep_start_point(s, gm_code, q_code, enable=1):
+    """Keep the last operating point twice, whole and without the code pins and DACs, with
+    the codes it was taken at."""
     raw = s.folder / "operating_point.raw"
     if not raw.is_file():
         raise spice.SimulationError(f"{raw}: the operating point was not written")
@@ -288,15 +289,66 @@ def keep_start_point(s):
     fresh = [".nodeset " + line[4:] for line in lines if not CODE_NODES.search(line)]
     (s.folder / "operating_point.ns").write_text("\n".join(whole) + "\n")
     (s.folder / "operating_point_fresh.ns").write_text("\n".join(fresh) + "\n")
+    (s.folder / "operating_point.codes").write_text(f"{gm_code} {q_code} {enable}\n")
     raw.unlink()
 
 
-def start_points(s, gm_code, q_code):
-    """Starts to try in turn: the last operating point whole, then without the code pins
-    and DACs, then the rails alone. Each falls back inside ngspice to gmin stepping, source
-    stepping and a transient operating point before it counts as failed. operating_point
-    puts the end of a wake-up transient second."""
-    starts = [s.folder / "operating_point.ns", s.folder / "operating_point_fresh.ns"]
+NODESET = re.compile(r"^\.nodeset v\(([^)]+)\) = (\S+)$")
+
+
+def moved_start(lines, gm_code, q_code, vddd):
+    """A kept operating point moved to other codes: the code pins take the new codes' levels,
+    and each DAC's gate drive, selection tree and tap take the values that the kept string
+    voltages give at the new code. The string carries the same current at every code, and
+    no current flows through the tree into the tap, so these are the new point's values;
+    only the regulators and the filter are left to Newton."""
+    values = {}
+    for line in lines:
+        match = NODESET.match(line)
+        if match:
+            values[match.group(1)] = match.group(2)
+    moved = {}
+    vref = float(values["vref"])
+    for name, pin, code in (("gm", "g", gm_code), ("q", "q", q_code)):
+        bits = [(code >> bit) & 1 for bit in range(5)]
+        dac = f"xdut.xdac_{name}."
+        for bit, level in enumerate(bits):
+            moved[f"{pin}{bit}"] = moved[f"{pin}s{bit}"] = level * vddd
+            moved[dac + f"gn{bit}"] = 0.0 if level else vref
+            moved[dac + f"gp{bit}"] = vref if level else 0.0
+        # the top tap of a string that ends at vref is vref itself (gen_string_dac.py)
+        nodes = [float(values[dac + f"t{tap}"]) for tap in range(31)]
+        nodes.append(float(values.get(dac + "t31", vref)))
+        for bit, level in enumerate(bits):
+            nodes = [nodes[2 * pair + level] for pair in range(len(nodes) // 2)]
+            for pair, level_v in enumerate(nodes):
+                moved[f"xdut.tap_{name}" if bit == 4 else dac + f"n{bit + 1}_{pair}"] = level_v
+    out = []
+    for line in lines:
+        match = NODESET.match(line)
+        if match and match.group(1) in moved:
+            line = f".nodeset v({match.group(1)}) = {moved[match.group(1)]:.6g}"
+        out.append(line)
+    return out
+
+
+def start_points(s, gm_code, q_code, enable=1):
+    """Starts to try in turn: the last operating point, moved to the new codes where they
+    differ at the same enable (moved_start), then whole, then without the code pins and DACs, then the rails
+    alone. Each falls back inside ngspice to gmin stepping, source stepping and a
+    transient operating point before it counts as failed. operating_point puts the end of
+    a wake-up transient second."""
+    whole, fresh = s.folder / "operating_point.ns", s.folder / "operating_point_fresh.ns"
+    codes = s.folder / "operating_point.codes"
+    starts = []
+    if whole.is_file() and codes.is_file():
+        kept_gm, kept_q, kept_enable = (int(code) for code in codes.read_text().split())
+        if kept_enable == enable and (kept_gm, kept_q) != (gm_code, q_code):
+            moved = s.folder / "operating_point_moved.ns"
+            moved.write_text("\n".join(moved_start(whole.read_text().splitlines(), gm_code,
+                                                    q_code, s.vddd)) + "\n")
+            starts.append(moved)
+    starts += [whole, fresh]
     return [f".include {path}" for path in starts if path.is_file()] + [
         rail_nodeset(gm_code, q_code, s.vddh)]
 
@@ -370,11 +422,13 @@ def wakeup_start(s, gm_code, q_code, enable, name):
 def operating_point(s, gm_code, q_code, name=None, enable=1):
     """Rails, tap voltages, node common mode and reference current of the core."""
     name = name or f"op_g{gm_code}_q{q_code}"
-    starts = start_points(s, gm_code, q_code)
+    starts = start_points(s, gm_code, q_code, enable)
     # with slow transistors, and cold, Newton from the rail nodeset or from a neighbouring
     # code's point took one to eight minutes, often to fail (doc/failures.rst), while the end
-    # of a wake-up transient converges in under a minute, so there every point starts from it
-    starts.insert(0 if s.process == "ss" or s.temp < 0 else 1, None)
+    # of a wake-up transient converges in under a minute, so there it comes straight after
+    # the kept point moved to the new codes
+    moved = int(any("operating_point_moved.ns" in start for start in starts))
+    starts.insert(moved if s.process == "ss" or s.temp < 0 else moved + 1, None)
     for attempt, start in enumerate(starts):
         if start is None:
             try:
@@ -403,7 +457,7 @@ def operating_point(s, gm_code, q_code, name=None, enable=1):
             # no ngspice message is repeated here: signoff voids a run that shows one
             print(f"{name}: no operating point from start {attempt} (its log is kept), "
                   "trying the next start", file=sys.stderr)
-    keep_start_point(s)
+    keep_start_point(s, gm_code, q_code, enable)
     for key in ("cm1", "vq", "vd", "vref_pin", "vref_ua", "vddh_ma"):
         if key not in values:
             raise spice.SimulationError(f"{name}: no {key} printed")

@@ -24,6 +24,20 @@ UNIT = "w=0.5u l=4u"
 UNITS = 500
 UNIT_OHM = 2.17e3
 
+# the legs below tap 0 and above tap 31 carry no tap, so they are drawn as longer rppd
+# devices of at most LEG_UNITS units each, each as long as its whole number of units at the
+# typical corner: an rppd of w=0.5u is 140.3 ohm of ends and 507.81 ohm per um of body
+# (ngspice op at l=4u, 80u and 160u, res_typ, 27 C). a unit is 2171.4 ohm. the ends do not
+# follow the res corner, so at wcs or bcs and 85 or -20 C a leg moves against the units by
+# up to 1%, which moves the taps by at most 3 mV, upwards at ss_hot and downwards at
+# ff_cold, towards the middle of the code range. mismatch scales with area, so a long
+# device draws about the spread of its units in series. 1000 unit devices more than
+# doubled every run of the filter (runs/attempts/ci_time.md)
+LEG_UNITS = 20
+END_OHM = 140.3
+BODY_OHM_PER_UM = 507.81
+GRID_UM = 0.005
+
 # largest cutoff step per code where a corner's trim can land, less a margin for rounding
 STEP_LIMIT = 0.039
 
@@ -112,11 +126,37 @@ def graded_taps(sweep, scale, units=UNITS, extra=0):
     return counts[::-1][:TAPS]
 
 
+def leg_lengths(count):
+    """Lengths in um of the devices of a leg of count units, LEG_UNITS or fewer each."""
+    devices = -(-count // LEG_UNITS)
+    sizes = [count // devices + (index < count % devices) for index in range(devices)]
+    unit_ohm = END_OHM + 4.0 * BODY_OHM_PER_UM
+    return [(size, round((size * unit_ohm - END_OHM) / BODY_OHM_PER_UM / GRID_UM) * GRID_UM)
+            for size in sizes]
+
+
+def leg(prefix, bottom, top, count):
+    """A leg of count units from bottom to top as longer devices."""
+    lines = []
+    below = bottom
+    lengths = leg_lengths(count)
+    for index, (size, length) in enumerate(lengths):
+        above = top if index == len(lengths) - 1 else f"{prefix}{index + 1}"
+        reason = f" $ {size} units in one device, no tap between" if index == 0 else f" $ {size} units"
+        lines.append(f"x{prefix}{index + 1} {below} {above} vss rppd w=0.5u l={length:.3f}u{reason}")
+        below = above
+    return lines
+
+
 def netlist(name, counts, units=UNITS):
     rails = [VREF * count / units for count in counts]
     lines = [HEADER.rstrip("\n"), "*",
              f"* {units} units of about {UNIT_OHM / 1e3:.2f} kohm, {units * UNIT_OHM / 1e6:.2f} Mohm "
-             f"from vref, {VREF / (units * UNIT_OHM) * 1e6:.2f} uA",
+             f"from vref, {VREF / (units * UNIT_OHM) * 1e6:.2f} uA; the {counts[-1] - counts[0]} "
+             f"units between the taps are unit devices,",
+             f"* the {units - counts[-1] + counts[0]} of the legs "
+             f"{len(leg_lengths(counts[0])) + (len(leg_lengths(units - counts[-1])) if counts[-1] < units else 0)}"
+             f" longer devices",
              "* code: units below the tap, tap voltage at vref = 1.30 V"]
     for start in range(0, TAPS, 4):
         lines.append("* " + "  ".join(f"{code:2d}: {counts[code]:3d} {rails[code]:.4f}"
@@ -126,25 +166,23 @@ def netlist(name, counts, units=UNITS):
 
     lines += ["", "* bottom leg and disconnect"]
     lines.append("xsw bottom en vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ a few hundred ohm, under 0.2 mV at tap 0")
-    below = "bottom"
-    for unit in range(counts[0]):
-        above = "t0" if unit == counts[0] - 1 else f"b{unit + 1}"
-        reason = " $ short unit, fine grading in whole units" if unit == 0 else ""
-        lines.append(f"xrb{unit + 1} {below} {above} vss rppd {UNIT}{reason}")
-        below = above
+    lines += leg("rb", "bottom", "t0", counts[0])
 
     # the top tap is vref itself unless the table stops below it
     taps = [f"t{code}" for code in range(TAPS - 1)]
     taps.append("vref" if counts[-1] == units else f"t{TAPS - 1}")
-    lines += ["", "* segments, whole units each"]
-    for segment in range(TAPS - 1 + (counts[-1] < units)):
-        top = taps[segment + 1] if segment < TAPS - 1 else "vref"
-        size = (counts[segment + 1] if segment < TAPS - 1 else units) - counts[segment]
+    lines += ["", "* segments between taps, whole units each, so that the steps keep their ratios"]
+    for segment in range(TAPS - 1):
+        size = counts[segment + 1] - counts[segment]
         below = taps[segment]
         for unit in range(size):
-            above = top if unit == size - 1 else f"s{segment + 1}_{unit + 1}"
-            lines.append(f"xrs{segment + 1}_{unit + 1} {below} {above} vss rppd {UNIT}")
+            above = taps[segment + 1] if unit == size - 1 else f"s{segment + 1}_{unit + 1}"
+            reason = " $ short unit, fine grading in whole units" if segment == 0 and unit == 0 else ""
+            lines.append(f"xrs{segment + 1}_{unit + 1} {below} {above} vss rppd {UNIT}{reason}")
             below = above
+    if counts[-1] < units:
+        lines += ["", "* top leg"]
+        lines += leg("rt", taps[-1], "vref", units - counts[-1])
 
     lines += ["", "* gate drive on vref"]
     for bit in range(BITS):
