@@ -2,18 +2,19 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CELLS := transconductor current_mirror inverter_stage
+SECTIONS := section1 section2 section3
 
 .PHONY: all cells test clean main
 all: cells build/palm_control.vvp layout model
 
-cells: $(CELLS:%=build/cells/%.spice) build/cells/section1.spice build/cells/section1_design.spice
+cells: $(CELLS:%=build/cells/%.spice) $(SECTIONS:%=build/cells/%.spice) build/cells/section1_design.spice
 
-build/cells/section1.spice: spice/section1.spice spice/capacitors.spice scripts/section1_netlist.py
-	$(PYTHON) scripts/section1_netlist.py spice/section1.spice spice/capacitors.spice $@
+$(SECTIONS:%=build/cells/%.spice): build/cells/%.spice: spice/%.spice spice/capacitors.spice scripts/section_netlist.py
+	$(PYTHON) scripts/section_netlist.py $< spice/capacitors.spice $@
 
 # the section as designed, before layout, for comparison runs
-build/cells/section1_design.spice: spice/section1.spice palm/synthesis.py scripts/section1_netlist.py
-	$(PYTHON) scripts/section1_netlist.py --design spice/section1.spice spice/capacitors.spice $@
+build/cells/section1_design.spice: spice/section1.spice palm/synthesis.py scripts/section_netlist.py
+	$(PYTHON) scripts/section_netlist.py --design spice/section1.spice spice/capacitors.spice $@
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
 build/cells/%.spice: cells/%.sch scripts/subckt_defaults.py
@@ -24,6 +25,7 @@ build/cells/%.spice: cells/%.sch scripts/subckt_defaults.py
 
 -include mk/logic.mk
 -include mk/layout.mk
+-include mk/output_stage.mk
 -include mk/rulecheck.mk
 -include mk/model.mk
 -include mk/flow.mk

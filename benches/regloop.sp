@@ -5,6 +5,7 @@
 .include $ROOT/spice/capacitors.spice
 .include $ROOT/spice/section2.spice
 .include $ROOT/spice/section3.spice
+.include $ROOT/spice/output_stage.spice
 
 * code pins from the code, the rail guess from the generated table
 .param code = 16
@@ -64,12 +65,7 @@ rsource_n inn source_mid 20k
 xsection1 inp inn a1p a1n vdd vddq 0 int_rst int_rst_n bank_en section1
 xsection2 a1p a1n a2p a2n vdd vddq 0 int_rst int_rst_n bank_en section2
 xsection3 a2p a2n a3p a3n vdd vddq 0 int_rst int_rst_n bank_en section3
-xload_pn a3p a3p 0 0 sg13_lv_nmos w=1.2u l=1u ng=4
-xload_pp a3p a3p vdd vdd sg13_lv_pmos w=9.6u l=1u ng=4
-xload_nn a3n a3n 0 0 sg13_lv_nmos w=1.2u l=1u ng=4
-xload_np a3n a3n vdd vdd sg13_lv_pmos w=9.6u l=1u ng=4
-xstage_p a3p outp vdd 0 inverter_stage n=6
-xstage_n a3n outn vdd 0 inverter_stage n=6
+xoutput a3p a3n outp outn vdd 0 output_stage
 cloadp outp 0 2p
 cloadn outn 0 2p
 

@@ -201,16 +201,11 @@ def run_checks(regions, dbu):
     return lines, total
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Check LU.b and wide-metal spacing of IHP SG13G2.")
-    parser.add_argument("gds")
-    parser.add_argument("--top", help="top cell, if the file has several")
-    arguments = parser.parse_args()
-
+def check_file(path, top):
     start = time.monotonic()
     try:
-        dbu, top_name, regions = load(arguments.gds, arguments.top)
-        print(f"{arguments.gds}: top cell {top_name}")
+        dbu, top_name, regions = load(path, top)
+        print(f"{path}: top cell {top_name}")
         lines, total = run_checks(regions, dbu)
     except CannotCheck as error:
         print(f"rulecheck: ERROR, cannot check: {error}")
@@ -224,6 +219,22 @@ def main():
         return 1
     print(f"rulecheck: PASS ({elapsed:.1f} s)")
     return 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Check LU.b and wide-metal spacing of IHP SG13G2.")
+    parser.add_argument("gds", nargs="+")
+    parser.add_argument("--top", help="top cell, if a file has several")
+    arguments = parser.parse_args()
+
+    # a file that cannot be checked outranks one that fails
+    statuses = [check_file(path, arguments.top) for path in arguments.gds]
+    worst = max(statuses)
+    if len(statuses) > 1:
+        verdict = {0: "PASS", 1: "FAIL", 2: "ERROR"}[worst]
+        passed = statuses.count(0)
+        print(f"rulecheck: {verdict}, {passed} of {len(statuses)} layouts pass")
+    return worst
 
 
 if __name__ == "__main__":

@@ -1,13 +1,16 @@
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: layout
-layout: build/layout/section1.gds
+# every drawn layout, for the rule checks; a block drawn elsewhere adds its own
+DRAWN := $(SECTIONS:%=build/layout/%.gds)
 
-build/layout/section1.gds: layout/section1.py spice/section1.spice spice/capacitors.spice
+.PHONY: layout
+layout: $(DRAWN)
+
+$(SECTIONS:%=build/layout/%.gds): build/layout/%.gds: layout/section.py spice/%.spice spice/capacitors.spice
 	mkdir -p $(@D)
-	PDK_ROOT=$(PDK_ROOT) KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/section1.py \
-		-rd section=spice/section1.spice -rd capacitors=spice/capacitors.spice -rd output=$@
+	PDK_ROOT=$(PDK_ROOT) KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/section.py \
+		-rd section=spice/$*.spice -rd capacitors=spice/capacitors.spice -rd output=$@
 
 # the committed picture of the layout
 .PHONY: layout-plot

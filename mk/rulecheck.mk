@@ -4,5 +4,5 @@
 # the report is written first and shown after, so the recipe keeps the exit status
 rulecheck: layout
 	mkdir -p build/layout
-	$(PYTHON) layout/rulecheck.py build/layout/section1.gds > build/layout/rulecheck.txt 2>&1; \
+	$(PYTHON) layout/rulecheck.py $(DRAWN) > build/layout/rulecheck.txt 2>&1; \
 	status=$$?; cat build/layout/rulecheck.txt; exit $$status

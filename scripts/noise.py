@@ -33,7 +33,7 @@ BOLTZMANN = 1.380649e-23
 GROUPS = (("section 1", "xdut.xsection1."), ("section 2", "xdut.xsection2."),
           ("section 3", "xdut.xsection3."),
           ("regulators and DACs", ("xdut.xdac_", "xdut.xregulator_", "xdut.xdecap_")),
-          ("load", "xdut.xload_"), ("output stage", "xdut.xstage_"),
+          ("load", "xdut.xoutput.xload_"), ("output stage", "xdut.xoutput.xstage_"),
           ("source resistors", "rsource_"))
 OTHER = "bench pins (code, enable and vref resistors)"
 

@@ -24,6 +24,7 @@ PROBES = ("input", "section1", "section2", "section3")
 SPLICES = {
     ".subckt palm_core ": ".subckt palm_core_probed ",
     ".ends palm_core": ".ends palm_core_probed",
+    ".include output_stage.spice": f".include {ROOT / 'spice' / 'output_stage.spice'}",
     "xsection1 inp inn a1p a1n": "vprobe_input_p inp s1p 0\nvprobe_input_n inn s1n 0\n"
                                  "xsection1 s1p s1n a1p a1n",
     "xsection2 a1p a1n a2p a2n": "vprobe_section1_p a1p s2p 0\nvprobe_section1_n a1n s2n 0\n"

@@ -1,5 +1,8 @@
 * palm_core: filter, rails and output stage, driven by the control outputs
 
+* the output stage, found beside this file; an extracted copy defined earlier in a deck wins
+.include output_stage.spice
+
 .subckt palm_core inp inn outp outn vddh vddd vss vref reg_en int_rst int_rst_n bank_en
 + g0 g1 g2 g3 g4 q0 q1 q2 q3 q4
 
@@ -20,14 +23,7 @@ xsection1 inp inn a1p a1n vdd vddq vss int_rst int_rst_n bank_en section1
 xsection2 a1p a1n a2p a2n vdd vddq vss int_rst int_rst_n bank_en section2
 xsection3 a2p a2n a3p a3n vdd vddq vss int_rst int_rst_n bank_en section3
 
-* current to voltage: 4 diode-connected units per side, 100 mV peak at 28 uA
-xload_pn a3p a3p vss vss sg13_lv_nmos w=1.2u l=1u ng=4
-xload_pp a3p a3p vdd vdd sg13_lv_pmos w=9.6u l=1u ng=4
-xload_nn a3n a3n vss vss sg13_lv_nmos w=1.2u l=1u ng=4
-xload_np a3n a3n vdd vdd sg13_lv_pmos w=9.6u l=1u ng=4
-
-* output stage into 2 pF per side
-xstage_p a3p outp vdd vss inverter_stage n=6
-xstage_n a3n outn vdd vss inverter_stage n=6
+* diode loads and output stage, into 2 pF per side
+xoutput a3p a3n outp outn vdd vss output_stage
 
 .ends palm_core

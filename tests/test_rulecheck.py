@@ -13,9 +13,9 @@ RULE_LINE = re.compile(r"^(lu_b|wide_metal \S+) (\S+): .*\b(\d+) violations?$")
 KIT_RULES = {"LU.b", "TM2.bR"} | {f"M{number}.{letter}" for number in range(1, 6) for letter in "ef"}
 
 
-def run(path):
+def run(*paths):
     result = subprocess.run(
-        [sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True, timeout=120
+        [sys.executable, str(SCRIPT), *map(str, paths)], capture_output=True, text=True, timeout=120
     )
     return result.returncode, result.stdout + result.stderr
 
@@ -81,3 +81,23 @@ def test_uncheckable(tmp_path, name):
     assert code not in (0, 1), output
     assert "cannot check" in output
     assert "PASS" not in output
+
+
+def test_several_files(tmp_path):
+    clean, broken, missing = tmp_path / "clean.gds", tmp_path / "broken.gds", tmp_path / "missing.gds"
+    rulecheck_cases.lu_b_pass(clean)
+    rulecheck_cases.wide_e_break(broken, "Metal2")
+
+    code, output = run(clean, clean)
+    assert code == 0, output
+    assert output.count("rulecheck: PASS (") == 2, output
+    assert output.rstrip().endswith("rulecheck: PASS, 2 of 2 layouts pass"), output
+
+    code, output = run(clean, broken)
+    assert code == 1, output
+    assert output.rstrip().endswith("rulecheck: FAIL, 1 of 2 layouts pass"), output
+
+    # a layout that cannot be checked is never outweighed by ones that pass
+    code, output = run(broken, missing, clean)
+    assert code not in (0, 1), output
+    assert output.rstrip().endswith("rulecheck: ERROR, 1 of 3 layouts pass"), output

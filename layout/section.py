@@ -8,7 +8,6 @@ import pya
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 section_path = globals().get("section", os.path.join(root, "spice/section1.spice"))
 capacitors_path = globals().get("capacitors", os.path.join(root, "spice/capacitors.spice"))
-output_path = globals().get("output", os.path.join(root, "build/layout/section1.gds"))
 
 # netlists
 def instances(text):
@@ -26,10 +25,14 @@ def instances(text):
 def microns(value):
     return float(value.rstrip("u"))
 
-section = instances(open(section_path).read())
+section_text = open(section_path).read()
+cell_name = re.search(r"^\.subckt (\S+)", section_text, re.M).group(1)
+output_path = globals().get("output", os.path.join(root, f"build/layout/{cell_name}.gds"))
+section = instances(section_text)
 capacitors = open(capacitors_path).read()
-unit_count = {name: len(re.findall(r"^xunit", body, re.M)) for name, body in
-              re.findall(r"^\.subckt (\S+).*?\n(.*?)^\.ends", capacitors, re.M | re.S)}
+arrays = re.findall(r"^\.subckt (\S+).*?\n(.*?)^\.ends", capacitors, re.M | re.S)
+unit_count = {array: len(re.findall(r"^xunit", body, re.M)) for array, body in arrays}
+trim_side = {array: microns(instances(body)["xtrim"][2]["w"]) for array, body in arrays if "xtrim" in body}
 
 # layers, from the kit's layer table
 table = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
@@ -41,7 +44,7 @@ for entry in ElementTree.parse(table).getroot().iter("properties"):
 
 layout = pya.Layout()
 layout.dbu = 0.001
-top = layout.create_cell("section1")
+top = layout.create_cell(cell_name)
 
 def layer(name):
     return layout.layer(*sources[name])
@@ -161,9 +164,10 @@ for name, (nets, model, _) in section.items():
     if name.startswith("xreset"):
         resets.setdefault(name[6:-1], {})["p" if "pmos" in model else "n"] = nets
 
-# common centroid: gQ (the first one-unit group) sits on the centre line and every other group
-# is split into halves at mirrored places. The unit left over by an odd group goes to an outer
-# end, left and right in turn, and a dummy unit evens out the shorter side.
+# common centroid: the first one-unit group (gQ in section 1, c1 in 2, gA in 3) sits on the
+# centre line and every other group is split into halves at mirrored places. The unit left over
+# by an odd group goes to an outer end, left and right in turn, and a dummy unit evens out the
+# shorter side.
 centre = [name for group in groups.values() if len(group) == 1 for name in group][:1]
 left, right, odd = [], [], []
 for members in groups.values():
@@ -326,7 +330,7 @@ def main_array(x0, y0, count, p_net, n_net, columns):
     return (x0 - 3.0, y0 - 3.0, x2 + 3.0, y2 + 3.0), sheets
 
 # switches: ng fingers, sources down to a ptap row, drains joined on Metal2, gates on a poly bar
-def switch(x0, y0, width, fingers, outward):
+def switch(x0, y0, width, fingers, stack_x):
     device = place("nmos", x0, y0, w=f"{width}u", l="0.13u", ng=fingers)
     finger = device.dbbox_per_layer(ACTIV).height()
     span = 0.07 + 0.51 * fingers + 0.23
@@ -338,7 +342,6 @@ def switch(x0, y0, width, fingers, outward):
             box(METAL["Metal1"], x - 0.025, y0 + finger - 1.2, x + 0.185, y0 + finger - 0.8)
             cuts("Via1", 0.19, 0.22, x - 0.015, y0 + finger - 1.1, x + 0.175, y0 + finger - 0.9)
     drain_y = y0 + finger - 1.0
-    stack_x = x0 - 1.0 if outward < 0 else x0 + span + 1.0
     box(METAL["Metal2"], min(stack_x, x0), drain_y - 0.25, max(stack_x, x0 + span), drain_y + 0.25)
     stack(stack_x, drain_y, "Metal2", "Metal5", 0.8, 0.8)
     box(POLY, x0 + 0.2, y0 + finger + 0.1, x0 + 0.51 * (fingers - 1) + 0.61, y0 + finger + 0.86)
@@ -362,19 +365,20 @@ def line_offsets(columns):
     # the p line must still land inside the quadrant, which ends 0.64 um short of half
     outer = min(outer, math.floor(half - 0.64 - LANDING))
     if outer - inner < LINE + 2.0 + 1.0:
-        raise SystemExit(f"section1: quadrant of {columns} columns too narrow for its two lines")
+        raise SystemExit(f"{cell_name}: quadrant of {columns} columns too narrow for its two lines")
     return inner, outer
 
 # node groups: main array on top, the two banks below it with their switches between them
 def node_group(k, x_centre, y_base):
     p_net, n_net = section[f"xcap{k}p"][0][0], section[f"xcap{k}n"][0][0]
     width, fingers = microns(section[f"xswitch{k}p"][2]["w"]), int(section[f"xswitch{k}p"][2]["ng"])
-    count = unit_count[f"section1_node{k}_main"]
+    main_name, bank_name = section[f"xcap{k}p"][1], section[f"xbank{k}p"][1]
+    count = unit_count[main_name]
     # three columns at least, or a small array's quadrants are too narrow for both lines
     columns = block_shape((count + 1) // 2, least=3)[0]
     inner, outer = line_offsets(columns)
     # the bank must reach out under the p line; the left one is drawn 0.6 um nearer the centre
-    bank_count = unit_count[f"section1_node{k}_bank"]
+    bank_count = unit_count[bank_name]
     reach_columns = math.ceil((outer + LANDING + 0.6 - BANK_GAP - CAP) / CAP_PITCH) + 1
     bank_columns = block_shape(bank_count, least=reach_columns)[0]
     bank_rows = math.ceil(bank_count / bank_columns)
@@ -383,11 +387,14 @@ def node_group(k, x_centre, y_base):
     place("ptap1", x_centre + 8.0, y_base + 0.3, rotation=90, w="1u", l="16u")
     box(METAL["Metal1"], x_centre - 8.0, y_base + 0.3, x_centre + 8.0, y_base + 1.3)
     span = 0.07 + 0.51 * fingers + 0.23
+    # the drain stacks keep clear of the vss and bank_en risers 2 um either side of the centre
+    clearance = max(1.8 + span, 3.12)
     ends = {}
     for side, x0 in ((-1, x_centre - 0.8 - span), (1, x_centre + 0.8)):
-        ends[side] = switch(x0, y_base + 2.5, width, fingers, side)
+        ends[side] = switch(x0, y_base + 2.5, width, fingers, x_centre + side * clearance)
     gate_y = ends[1][2]
-    box(METAL["Metal1"], x_centre - 0.8 - span + 0.2, gate_y - 0.15, x_centre + 0.8 + span - 0.2, gate_y + 0.15)
+    box(METAL["Metal1"], x_centre - 0.8 - span + 0.2, gate_y - 0.15, max(x_centre + 0.8 + span - 0.2, x_centre + 2.2),
+        gate_y + 0.15)
     bank_y = y_base + max(16.0, gate_y - y_base + 3.0)
     for side, net in ((-1, p_net), (1, n_net)):
         x0 = x_centre - BANK_GAP - bank_width if side < 0 else x_centre + BANK_GAP
@@ -412,6 +419,17 @@ def node_group(k, x_centre, y_base):
                 topvias(x, y1, y2)
         if (net == p_net) == (side < 0):
             topvias(x, *ends[side])
+    # trims above the ring, under the left p line and the right n line, on a tongue of the plate
+    if main_name in trim_side:
+        side_length = trim_side[main_name]
+        trim_y = plate[3] + 2.0
+        for net, offset in ((p_net, -outer), (n_net, inner)):
+            x = x_centre + offset
+            place("cmim", x - side_length / 2, trim_y, w=f"{side_length:.3f}u", l=f"{side_length:.3f}u")
+            box(METAL["Metal5"], x - side_length / 2 - 0.6, plate[3] - 1.0, x + side_length / 2 + 0.6,
+                trim_y + side_length + 0.6)
+            box(METAL["TopMetal2"], x - 1.5, top_y - 1.0, x + 1.5, trim_y + side_length)
+            topvias(x, trim_y + side_length / 2, trim_y + side_length / 2)
     box(METAL["TopMetal2"], x_centre - outer - 7.5, y_base + 1.0, x_centre + outer + 1.5, y_base + 4.0)
     box(METAL["TopMetal2"], x_centre - inner - 1.5, y_base + 6.0, x_centre + inner + 1.5, y_base + 9.0)
     stack(x_centre - outer - 6.0, y_base + 2.5, "Metal4", "TopMetal2", 2.0, 2.0)
@@ -489,7 +507,7 @@ for net, target in (("outp", -row_half + 6.0), ("outn", row_half - 6.0)):
 # a riser that lands on another would short two nets, so stop instead
 crowded = sorted(vertical)
 if any(b - a < 1.0 for a, b in zip(crowded, crowded[1:])):
-    raise SystemExit(f"section1: Metal4 risers closer than 1 um: {crowded}")
+    raise SystemExit(f"{cell_name}: Metal4 risers closer than 1 um: {crowded}")
 
 # each track runs from its first connection to its last
 for (row, net), xs in reach.items():
@@ -507,4 +525,4 @@ label("Metal3", "bank_en", min(x for x, _ in risers["bank_en"]), channel["bank_e
 os.makedirs(os.path.dirname(output_path), exist_ok=True)
 layout.write(output_path)
 bbox = top.dbbox()
-print(f"section1: {bbox.width():.1f} um x {bbox.height():.1f} um, {len(variants)} PCell variants, written to {output_path}")
+print(f"{cell_name}: {bbox.width():.1f} um x {bbox.height():.1f} um, {len(variants)} PCell variants, written to {output_path}")

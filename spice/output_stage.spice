@@ -1,0 +1,15 @@
+* output_stage: section 3's output current to the filter's output voltage
+
+.subckt output_stage inp inn outp outn vdd vss
+
+* current to voltage: 4 diode-connected units per side, about 4 kohm per side at tt
+xload_pn inp inp vss vss sg13_lv_nmos w=1.2u l=1u ng=4 $ four of the stage's 0.3u by 1u fingers, so the load sits at the stage's own trip point
+xload_pp inp inp vdd vdd sg13_lv_pmos w=9.6u l=1u ng=4 $ four of the stage's 2.4u fingers, Wp/Wn 8 as in the stage
+xload_nn inn inn vss vss sg13_lv_nmos w=1.2u l=1u ng=4 $ the p side's load, mirrored in the layout
+xload_np inn inn vdd vdd sg13_lv_pmos w=9.6u l=1u ng=4 $ the p side's load, mirrored in the layout
+
+* k_u = -1 stage into 2 pF per side
+xstage_p inp outp vdd vss inverter_stage n=6 $ six units put the pole with 2 pF at 28 MHz at tt on the code-16 rail, near three times the band edge
+xstage_n inn outn vdd vss inverter_stage n=6 $ the p side's stage
+
+.ends output_stage
