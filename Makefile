@@ -7,14 +7,14 @@ SECTIONS := section1 section2 section3
 .PHONY: all cells test clean main
 all: cells build/palm_control.vvp layout model
 
-cells: $(CELLS:%=build/cells/%.spice) $(SECTIONS:%=build/cells/%.spice) build/cells/section1_design.spice
+cells: $(CELLS:%=build/cells/%.spice) $(SECTIONS:%=build/cells/%.spice) $(SECTIONS:%=build/cells/%_design.spice)
 
 $(SECTIONS:%=build/cells/%.spice): build/cells/%.spice: spice/%.spice spice/capacitors.spice scripts/section_netlist.py
 	$(PYTHON) scripts/section_netlist.py $< spice/capacitors.spice $@
 
-# the section as designed, before layout, for comparison runs
-build/cells/section1_design.spice: spice/section1.spice palm/synthesis.py scripts/section_netlist.py
-	$(PYTHON) scripts/section_netlist.py --design spice/section1.spice spice/capacitors.spice $@
+# each section as designed, before layout, for comparison runs
+$(SECTIONS:%=build/cells/%_design.spice): build/cells/%_design.spice: spice/%.spice palm/synthesis.py scripts/section_netlist.py
+	$(PYTHON) scripts/section_netlist.py --design $< spice/capacitors.spice $@
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
 build/cells/%.spice: cells/%.sch scripts/subckt_defaults.py
@@ -37,9 +37,9 @@ test: all rulecheck
 clean:
 	rm -rf build
 
-# section 1 extracted as signoff extracts it, for plain runs
-build/extracted/section1.spice: build/layout/section1.gds build/cells/section1.spice
-	signoff extract signoff/section1.toml section1
+# the drawn sections extracted as signoff extracts them, for plain runs
+$(SECTIONS:%=build/extracted/%.spice): build/extracted/%.spice: build/layout/%.gds build/cells/%.spice
+	signoff extract signoff/$*.toml $*
 
 # the whole filter at tt in both ranges, trimmed, with extracted section 1, and its response plot
 main: all build/extracted/section1.spice

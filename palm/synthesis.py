@@ -56,11 +56,12 @@ MIM_PERIMETER_CAP = 0.04e-15
 
 
 def trim_side(fraction):
-    """Side in um of a square cap_cmim of fraction of a unit, on the 5 nm grid."""
+    """Side in um of a square cap_cmim of fraction of a unit, in 10 nm steps."""
     target = fraction * UNIT_CAP
     side = (-4 * MIM_PERIMETER_CAP + math.sqrt(16 * MIM_PERIMETER_CAP ** 2
                                                 + 4 * MIM_AREA_CAP * target)) / (2 * MIM_AREA_CAP)
-    return round(side / 0.005) * 0.005
+    # the layout centres the plate on a line, so half the side must stay on the 5 nm grid
+    return round(side / 0.01) * 0.01
 
 # C1 scaling of each section, C2 by its inverse, from runs of each section alone on ideal rails
 # at tt with section 1 near its Q (scripts/section_q.py): the cells' and mirrors' output loss
@@ -89,12 +90,17 @@ BANK_CORRECTION = (1.0, 0.9965, 0.976)
 # about 25% low in the 5 MHz range, worth three to four q codes (runs/review/bank_loss.md)
 BANK_Q_CORRECTION = (1.08, 1.0, 0.9417)
 
-# units that section 1's drawn arrays differ by from the schematic counts, so that each node's
+# units that the drawn sections' arrays differ by from the schematic counts, so that each node's
 # differential capacitance, measured by ac on the extracted section at tt, returns to the
 # schematic's with its wire estimate (scripts/node_capacitance.py). the mains are set in the
-# 10 MHz range and the banks in the 5 MHz range, holding C1 C2 within 0.1% in each
-SECTION1_LAYOUT_UNITS = {"section1_node1": {"main": -2, "bank": -4},
-                         "section1_node2": {"main": -5, "bank": 1}}
+# 10 MHz range and the banks in the 5 MHz range, holding C1 C2 within 0.1% in each. where a
+# node has a trim, its drawn fraction of a unit replaces the schematic's
+LAYOUT_UNITS = {"section1_node1": {"main": -2, "bank": -4},
+                "section1_node2": {"main": -5, "bank": 1},
+                "section2_node1": {"main": -6, "bank": -1},
+                "section2_node2": {"main": -3, "bank": 0},
+                "section3_node1": {"main": -5, "bank": -2, "trim": 0.9531},
+                "section3_node2": {"main": -2, "bank": 1}}
 
 # per side: wire estimate, reset gates, and bank switch junction per pF of bank
 NODE_EXTRA = 22e-15

@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
-"""Differential capacitance of section 1's integrating nodes, extracted against schematic.
+"""Differential capacitance of a drawn section's integrating nodes, extracted against schematic.
 
 Each node pair is driven by a differential ac current at fp while the other pair is held at
 ac ground by 1 F to vss, so C = Im(2 I / Vd) / w counts p-to-n coupling twice, as the filter's
-differential signal does. The schematic reference adds back the 20 fF per side of wire estimate
-that left the schematic when section 1 was drawn.
+differential signal does. The schematic reference is the section as designed
+(build/cells/sectionN_design.spice): the synthesis' unit counts and trim, with the 20 fF per
+side of wire estimate that left the schematic when the section was drawn.
 """
 import argparse
 import json
+import math
 import re
 import sys
 from pathlib import Path
@@ -17,46 +19,74 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from palm import bench, spice, synthesis  # noqa: E402
 
 VIEWS = ("schematic", "extracted")
-WIRE_ESTIMATE = 20e-15
 DRIVE = 1e-6
 NODES = ("n1", "n2")
 GM_CODE, Q_CODE = 16, 12
 PRODUCT_TOLERANCE = 0.001
+TRIM_LEAST = 0.1
+CELLS = bench.ROOT / "build" / "cells"
+
+# each section's load as it sits in palm_core: the next section's input mirrors, or the output
+# stage into 2 pF
+LOADS = {
+    1: ([],
+        ["xloadp outp outp outp vdd 0 current_mirror nin=24 n1=16 n2=7",
+         "xloadn outn outn outn vdd 0 current_mirror nin=24 n1=16 n2=7"]),
+    2: ([],
+        ["xloadp outp outp outp vdd 0 current_mirror nin=33 n1=16 n2=1",
+         "xloadn outn outn outn vdd 0 current_mirror nin=33 n1=16 n2=1"]),
+    3: ([CELLS / "inverter_stage.spice", bench.ROOT / "spice" / "output_stage.spice"],
+        ["xload outp outn stagep stagen vdd 0 output_stage",
+         "cstagep stagep 0 2p",
+         "cstagen stagen 0 2p"]),
+}
 
 
-def probe_netlist(view, folder):
+def view_path(section, view):
+    if view == "extracted":
+        return bench.ROOT / "build" / "extracted" / f"section{section}.spice"
+    return CELLS / f"section{section}_design.spice"
+
+
+def probe_netlist(section, view, folder):
     """The section with its node pairs brought out as ports, under a name of its own."""
-    text = bench.SECTION1_VIEWS[view].read_text()
-    pattern = re.compile(r"^\.subckt section1 (.*)$", re.M | re.I)
+    source = view_path(section, view)
+    if not source.is_file():
+        raise spice.SimulationError(f"{source} not built (make cells, or make "
+                                    f"{source.relative_to(bench.ROOT)})")
+    text = source.read_text()
+    pattern = re.compile(rf"^\.subckt section{section} (.*)$", re.M | re.I)
     if not pattern.search(text):
-        raise spice.SimulationError(f"{bench.SECTION1_VIEWS[view]}: no .subckt section1")
-    text = pattern.sub(lambda match: f".subckt section1_probe {match.group(1)} n1p n1n n2p n2n",
-                       text, count=1)
-    path = folder / f"section1_{view}_probe.spice"
+        raise spice.SimulationError(f"{source}: no .subckt section{section}")
+    text = pattern.sub(lambda match: f".subckt section{section}_probe {match.group(1)} "
+                       "n1p n1n n2p n2n", text, count=1)
+    path = folder / f"section{section}_{view}_probe.spice"
     path.write_text(text)
     return path
 
 
-def deck(s, view, node, folder):
+def deck(s, section, view, node, folder):
     held = "n2" if node == "n1" else "n1"
     rail, quad = bench.rail_voltage(GM_CODE), bench.rail_voltage(Q_CODE, "q")
+    includes, load = LOADS[section]
+    # the section's own arrays come with its netlist; spice/capacitors.spice would override the
+    # design view's, since ngspice keeps the first definition
     return "\n".join([
-        f"* section 1 {node} differential capacitance, {view}",
+        f"* section {section} {node} differential capacitance, {view}",
         f".include {s.header}",
-        f".include {bench.ROOT / 'build' / 'cells' / 'transconductor.spice'}",
-        f".include {bench.ROOT / 'build' / 'cells' / 'current_mirror.spice'}",
-        f".include {bench.ROOT / 'spice' / 'capacitors.spice'}",
-        f".include {probe_netlist(view, folder)}",
+        f".include {CELLS / 'transconductor.spice'}",
+        f".include {CELLS / 'current_mirror.spice'}",
+        *(f".include {path}" for path in includes),
+        f".include {probe_netlist(section, view, folder)}",
         f"vvdd vdd 0 {rail:.6f}",
         f"vvddq vddq 0 {quad:.6f}",
         "vrst int_rst 0 0",
         f"vrst_n int_rst_n 0 {s.vddd}",
         f"vbank bank_en 0 {s.vddd if s.range_5m else 0}",
         "iin inn inp dc 0",
-        "xsection1 inp inn a1p a1n vdd vddq 0 int_rst int_rst_n bank_en n1p n1n n2p n2n "
-        "section1_probe",
-        "xloadp a1p a1p a1p vdd 0 current_mirror nin=24 n1=16 n2=7",
-        "xloadn a1n a1n a1n vdd 0 current_mirror nin=24 n1=16 n2=7",
+        f"xsection inp inn outp outn vdd vddq 0 int_rst int_rst_n bank_en n1p n1n n2p n2n "
+        f"section{section}_probe",
+        *load,
         f"chold_p {held}p 0 1",
         f"chold_n {held}n 0 1",
         f"iinj {node}n {node}p dc 0 ac {DRIVE:g}",
@@ -73,101 +103,141 @@ def deck(s, view, node, folder):
         ".endc", ".end", ""])
 
 
-def layout_units(node, range_5m):
-    units = synthesis.SECTION1_LAYOUT_UNITS[f"section1_node{node[-1]}"]
-    return units["main"] + (units["bank"] if range_5m else 0)
+def setup(section, view, corner, range_5m):
+    """A plain run's corner, without the filter's cells that bench.setup gathers."""
+    values = bench.CORNERS[corner]
+    folder = (bench.ROOT / "build" / "runs" / "node_capacitance" / f"section{section}" / view
+              / f"{corner}_r{range_5m}")
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text("\n".join(bench.corner_header(corner)) + "\n")
+    return bench.Setup(corner, values["vddh"], values["vddd"], values["temp"], str(header), "",
+                       folder, "", range_5m, values["process"])
 
 
-def measure(corner, range_5m, view):
-    """Each node's capacitance; the schematic's as designed, before the layout's unit changes."""
-    import os
-    os.environ["PALM_SECTION1"] = view
-    s = bench.setup(f"node_capacitance/{view}", corner, range_5m=range_5m)
+def measure(section, corner, range_5m, view):
+    s = setup(section, view, corner, range_5m)
     figures = {}
     for node in NODES:
-        values = s.run(deck(s, view, node, s.folder), f"{node}")
+        values = s.run(deck(s, section, view, node, s.folder), node)
         if "cnode" not in values or "cunit" not in values:
             raise spice.SimulationError(f"{s.folder}/{node}.log: no capacitance printed")
         figures[node] = values["cnode"]
         figures["unit"] = values["cunit"]
-        if view == "schematic":
-            figures[node] += WIRE_ESTIMATE - layout_units(node, range_5m) * values["cunit"]
     return figures
 
 
-def resize(table, corner):
-    """Unit changes that bring C1 C2 back, mains from the 10 MHz range, banks from the 5 MHz."""
-    proposal = {}
-    for range_5m, part in ((0, "main"), (1, "bank")):
-        reference, extracted = table[(corner, range_5m, "schematic")], table[(corner, range_5m, "extracted")]
-        unit = extracted["unit"]
-        one, two = extracted["n1"], extracted["n2"]
-        if range_5m:
-            # the mains' change from the 10 MHz step moves the 5 MHz nodes as well
-            one += proposal["n1"]["main"] * unit
-            two += proposal["n2"]["main"] * unit
-        target = reference["n1"] * reference["n2"]
-        exact2 = (reference["n2"] - two) / unit
-        best = None
-        for step2 in range(round(exact2) - 3, round(exact2) + 4):
-            node2 = two + step2 * unit
-            step1 = round((target / node2 - one) / unit)
-            error = (one + step1 * unit) * node2 / target - 1
-            ratio = (one + step1 * unit) / node2 / (reference["n1"] / reference["n2"]) - 1
-            # C1 C2 within 0.1% first, then the smallest change of C1/C2, which q_code takes up
-            score = (max(abs(error) - PRODUCT_TOLERANCE, 0.0), abs(ratio))
-            if best is None or score < best[0]:
-                best = (score, step1, step2, error, ratio)
-        _, step1, step2, error, ratio = best
-        proposal.setdefault("n1", {})[part] = step1
-        proposal.setdefault("n2", {})[part] = step2
-        print(f"{corner} {5 if range_5m else 10} MHz: {part} n1 {step1:+d} n2 {step2:+d} units "
-              f"leave C1 C2 {100 * error:+.3f} % and C1/C2 {100 * ratio:+.3f} %")
+def drawn(section):
+    """Each node's present offsets from the schematic design, and its trim where it has one."""
+    design = synthesis.unit_capacitors()
+    offsets = {}
     for node in NODES:
-        current = synthesis.SECTION1_LAYOUT_UNITS[f"section1_node{node[-1]}"]
-        print(f"SECTION1_LAYOUT_UNITS section1_node{node[-1]}: main "
-              f"{current['main'] + proposal[node]['main']:+d}, bank "
-              f"{current['bank'] + proposal[node]['bank']:+d}")
+        name = f"section{section}_node{node[-1]}"
+        offsets[node] = {"main": 0, "bank": 0, **synthesis.LAYOUT_UNITS.get(name, {})}
+        if design[name]["trim"]:
+            offsets[node].setdefault("trim", design[name]["trim"])
+    return offsets
+
+
+def residuals(reference, one, two):
+    product = one * two / (reference["n1"] * reference["n2"]) - 1
+    ratio = one / two / (reference["n1"] / reference["n2"]) - 1
+    return product, ratio
+
+
+def resize(section, table, corner):
+    """Unit changes that bring C1 C2 back, mains from the 10 MHz range, banks from the 5 MHz.
+
+    Both ranges are searched together, since the mains move the 5 MHz nodes as well: C1 C2
+    within 0.1% in each range first, then the smallest change of C1/C2 over the two ranges (the
+    root of the sum of squares), which q_code has to take up.
+    """
+    present = drawn(section)
+    wide, narrow = table[(corner, 0, "schematic")], table[(corner, 1, "schematic")]
+    wide_drawn, narrow_drawn = table[(corner, 0, "extracted")], table[(corner, 1, "extracted")]
+    unit = wide_drawn["unit"]
+    # a trim on node 1's main array takes any fraction of a unit, so C1 C2 holds exactly there
+    trimmed = "trim" in present["n1"]
+
+    def steps(reference, one, two, whole):
+        """Node 1's step that holds C1 C2 for each of node 2's steps near its own value."""
+        exact2 = round((reference["n2"] - two) / unit)
+        for step2 in range(exact2 - 3, exact2 + 4):
+            step1 = (reference["n1"] * reference["n2"] / (two + step2 * unit) - one) / unit
+            yield (round(step1) if whole else step1), step2
+
+    best = None
+    for main1, main2 in steps(wide, wide_drawn["n1"], wide_drawn["n2"], not trimmed):
+        product, ratio = residuals(wide, wide_drawn["n1"] + main1 * unit, wide_drawn["n2"] + main2 * unit)
+        one, two = narrow_drawn["n1"] + main1 * unit, narrow_drawn["n2"] + main2 * unit
+        for bank1, bank2 in steps(narrow, one, two, True):
+            narrow_product, narrow_ratio = residuals(narrow, one + bank1 * unit, two + bank2 * unit)
+            excess = sum(max(abs(value) - PRODUCT_TOLERANCE, 0.0) for value in (product, narrow_product))
+            score = (excess, math.hypot(ratio, narrow_ratio))
+            if best is None or score < best[0]:
+                best = (score, main1, main2, bank1, bank2, product, ratio, narrow_product, narrow_ratio)
+    _, main1, main2, bank1, bank2, product, ratio, narrow_product, narrow_ratio = best
+    one_step = f"{main1:+.3f}" if trimmed else f"{main1:+d}"
+    print(f"section {section} {corner} 10 MHz: main n1 {one_step} n2 {main2:+d} units leave C1 C2 "
+          f"{100 * product:+.3f} % and C1/C2 {100 * ratio:+.3f} %")
+    print(f"section {section} {corner} 5 MHz: bank n1 {bank1:+d} n2 {bank2:+d} units leave C1 C2 "
+          f"{100 * narrow_product:+.3f} % and C1/C2 {100 * narrow_ratio:+.3f} %")
+
+    step = {"n1": {"main": main1, "bank": bank1}, "n2": {"main": main2, "bank": bank2}}
+    for node in NODES:
+        proposal = {part: present[node][part] + step[node][part] for part in ("main", "bank")}
+        if "trim" in present[node]:
+            # whole units and a trim of at least TRIM_LEAST, so that the trim stays a drawable plate
+            total = proposal["main"] + present[node]["trim"]
+            whole = math.floor(total - TRIM_LEAST)
+            proposal["main"], proposal["trim"] = whole, round(total - whole, 4)
+        print(f"LAYOUT_UNITS section{section}_node{node[-1]}: "
+              + ", ".join(f"trim {value:.4f}" if part == "trim" else f"{part} {value:+d}"
+                          for part, value in proposal.items()))
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--section", type=int, choices=(1, 2, 3), default=1)
     parser.add_argument("--corners", nargs="+", default=["tt"])
     parser.add_argument("--views", nargs="+", default=list(VIEWS), choices=VIEWS)
     parser.add_argument("--output", type=Path)
     arguments = parser.parse_args()
+    section = arguments.section
 
     cases = [(corner, range_5m, view) for corner in arguments.corners for range_5m in (0, 1)
              for view in arguments.views]
-    table = {case: measure(*case) for case in cases}
+    table = {case: measure(section, *case) for case in cases}
     if len(arguments.views) < 2:
         for case, result in table.items():
             print(case, {node: f"{value * 1e15:.1f} fF" for node, value in result.items()})
         return
 
     rows = []
+    print(f"section {section}")
     print(f"{'corner':9}{'range':>7}{'node':>6}{'schematic fF':>14}{'extracted fF':>14}{'delta %':>9}")
     for corner in arguments.corners:
         for range_5m in (0, 1):
+            schematic = table[(corner, range_5m, "schematic")]
+            extracted = table[(corner, range_5m, "extracted")]
             for node in NODES:
-                reference = table[(corner, range_5m, "schematic")][node]
-                extracted = table[(corner, range_5m, "extracted")][node]
-                delta = extracted / reference - 1
-                rows.append(dict(corner=corner, range_mhz=5 if range_5m else 10, node=node,
-                                 schematic_ff=reference * 1e15, extracted_ff=extracted * 1e15,
-                                 delta_pct=100 * delta))
-                print(f"{corner:9}{5 if range_5m else 10:>5}MHz{node:>6}{reference * 1e15:14.1f}"
-                      f"{extracted * 1e15:14.1f}{100 * delta:9.3f}")
-            product = (table[(corner, range_5m, "extracted")]["n1"]
-                       * table[(corner, range_5m, "extracted")]["n2"]) / (
-                table[(corner, range_5m, "schematic")]["n1"]
-                * table[(corner, range_5m, "schematic")]["n2"]) - 1
-            print(f"{corner:9}{5 if range_5m else 10:>5}MHz  C1 C2 residual {100 * product:.3f} %")
-            rows.append(dict(corner=corner, range_mhz=5 if range_5m else 10, node="c1c2",
-                             delta_pct=100 * product))
+                delta = extracted[node] / schematic[node] - 1
+                rows.append(dict(section=section, corner=corner, range_mhz=5 if range_5m else 10,
+                                 node=node, schematic_ff=schematic[node] * 1e15,
+                                 extracted_ff=extracted[node] * 1e15, delta_pct=100 * delta))
+                print(f"{corner:9}{5 if range_5m else 10:>5}MHz{node:>6}{schematic[node] * 1e15:14.1f}"
+                      f"{extracted[node] * 1e15:14.1f}{100 * delta:9.3f}")
+            product = extracted["n1"] * extracted["n2"] / (schematic["n1"] * schematic["n2"]) - 1
+            ratio = extracted["n1"] / extracted["n2"] / (schematic["n1"] / schematic["n2"]) - 1
+            print(f"{corner:9}{5 if range_5m else 10:>5}MHz  C1 C2 residual {100 * product:.3f} %, "
+                  f"C1/C2 {100 * ratio:+.3f} %")
+            rows.append(dict(section=section, corner=corner, range_mhz=5 if range_5m else 10,
+                             node="c1c2", delta_pct=100 * product))
+            rows.append(dict(section=section, corner=corner, range_mhz=5 if range_5m else 10,
+                             node="c1/c2", delta_pct=100 * ratio))
     for corner in arguments.corners:
         print(f"{corner}: unit capacitor {table[(corner, 0, 'extracted')]['unit'] * 1e15:.2f} fF")
-    resize(table, arguments.corners[0])
+    resize(section, table, arguments.corners[0])
     if arguments.output:
         arguments.output.write_text(json.dumps(rows, indent=1) + "\n")
 

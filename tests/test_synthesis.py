@@ -267,3 +267,13 @@ def test_trim_capacitor_side():
             synthesis.MIM_PERIMETER_CAP * 4 * side * 1e6
         assert abs(capacitance / (fraction * synthesis.UNIT_CAP) - 1) < 0.01
     assert abs(synthesis.trim_side(1.0) - 5.72) < 0.01
+
+
+def test_layout_units_leave_drawable_arrays():
+    nodes = synthesis.unit_capacitors()
+    for name, offsets in synthesis.LAYOUT_UNITS.items():
+        node = nodes[name]
+        assert node["main"] + offsets["main"] >= 1 and node["bank"] + offsets["bank"] >= 1
+        # a drawn trim replaces the schematic's, and none is added where the design has none
+        if "trim" in offsets:
+            assert node["trim"] and 0.1 <= offsets["trim"] < 1.1
