@@ -330,8 +330,11 @@ covered by its logic bench and calibration rows when it is.
      - Cuts inside the benches, never corners, rows or samples: each trim starts at its
        corner's codes (``TRIM_START``), and at the slow corners a bench's first operating
        point starts from the end of a wake-up transient, where Newton from the rail nodeset
-       had wandered for minutes before it failed.
-     - .ci/run prints each bench's time and the whole run's (README).
+       had wandered for minutes before it failed. The string DACs' legs are longer devices
+       rather than units, and an operating point at a new code starts from the last point
+       moved to the new codes (``moved_start``), which Newton solves at once.
+     - .ci/run prints each bench's time and the whole run's (README); the attempts are in
+       runs/attempts/ci_time.md.
 
 Dynamic range
 -------------

@@ -315,6 +315,36 @@ benches/deck.py, a command that adds the corner's header and cells and prints th
 figures. The power bench stopped on its own guard, which compared vddq with the gm
 table (0.9666 V against 1.0296 V at code 14); it now compares each rail with its own table.
 
+regloop had no figure at ss_cold in the CI run of 7f708e9
+----------------------------------------------------------
+
+In the CI run of commit 7f708e9 the regloop deck stopped at ss_cold with its measures failed,
+and the pm_vdd and pm_vddq rows had four figures of five. A `signoff sim` run of the deck at
+ss_cold showed the cause at code 0: Newton, gmin stepping and source stepping all failed,
+ngspice's transient operating point converged for the deck's first transient, and the ac
+that followed in the same load failed its operating point ("AC operating point failed"). The
+same ac alone, on a freshly loaded circuit, converged through the transient operating point.
+The deck now loads the circuit afresh (alterparam and reset) before each of its three
+analyses at each code; at ss_cold it ran in 6 minutes with phase margins of 88.3 and 83.8
+degrees, and at ff_cold in 3 minutes.
+
+Operating points at a new code fell back to a transient operating point
+-----------------------------------------------------------------------
+
+A `signoff sim` run of the response bench at tt with mismatch samples (22 runs) spent 4749 s
+of its 7675 s in 167 operating points, and 71 of them took 30 s or more: each started from the
+last code's point, whose code pins and DAC nodes held the old code, failed Newton, gmin
+stepping and source stepping, and converged only through ngspice's transient operating point
+(about 50 s), or failed after 293 and 340 s. A point reached that way is a transient's end, not
+a DC solution: the floating bottom plates of the open banks sat at 0.48 V and a level
+shifter's off node at 1.43 V, where Newton from the same codes gives 0 V and 0.015 V, and the
+rails differed by 70 to 80 uV. The first start at a new code is now the last point moved to
+the new codes (``moved_start`` in palm/bench.py): the code pins take the new levels, and each
+DAC's gate drive, selection tree and tap take the values that the kept string voltages give,
+which are exact because the strings carry the same current at every code. From it Newton
+converged in 7.5 s where the old start took 37 s, and at ss_cold every operating point of the
+nominal response runs converged in 6 to 8 s.
+
 section 1's Q sweep ended below its peak at ff_cold
 ---------------------------------------------------
 

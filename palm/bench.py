@@ -49,7 +49,7 @@ CORNERS = {
 # other corners start at 16
 TRIM_START = {("tt", 0): (14, 14), ("tt", 1): (14, 14), ("ss_cold", 0): (19, 16),
               ("ss_cold", 1): (21, 19), ("ff_hot", 0): (10, 14), ("ff_hot", 1): (8, 11),
-              ("ss_hot", 0): (26, 22), ("ss_hot", 1): (27, 26), ("ff_cold", 0): (3, 4),
+              ("ss_hot", 0): (26, 22), ("ss_hot", 1): (27, 26), ("ff_cold", 0): (4, 5),
               ("ff_cold", 1): (3, 4)}
 
 FP = {0: 10e6, 1: 5e6}

@@ -8,6 +8,20 @@ headers. Its inputs are the unit transconductor's gm against its rail at the fiv
 (unit_gm.json, from `python3 scripts/unit_gm_sweep.py`, schematic cell, inputs and outputs at
 half the rail, vddq on the same rail) and the gm that each corner needs for its cutoff.
 
+Between the taps every unit is its own device (w=0.5u l=4u), so that each step keeps its
+ratio. The legs without a tap, 328 units below the gm string's tap 0, and 316 below and 30
+above the q string's taps, are drawn as longer rppd devices of at most 20 units each (17, and
+16 plus 2 devices), each as long as its whole number of units at the typical corner: an rppd of
+w=0.5u is 140.3 ohm of ends and 507.81 ohm per um of body (ngspice op at l=4u, 80u and 160u,
+res_typ, 27 C). The ends do not follow the res corner, so the legs move against the units. An
+op of each string at codes 0, 4, 16 and 31 gave the header's taps within 0.1 mV at tt; at ss,
+85 C with worst-case passives the taps sat up to 2.7 mV higher (tap 0 of the gm string
+0.8556 V), and at ff, -20 C with best-case passives up to 3.0 mV lower (0.8499 V), in each case
+towards the middle of the code range from that corner's landing band. The rppd mismatch
+scales with area: 60 draws each of a unit and of a 20-unit device (res_typ_mismatch) gave 1.38%
+and 0.33%, against 0.31% for 20 units in series. The 1000 unit devices of the earlier strings
+more than doubled each run of the filter (runs/attempts/ci_time.md).
+
 ## Grading
 
 The top tap is vref (1.30 V, the rail-peak limit) and the string is graded downwards, one code
