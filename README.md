@@ -29,52 +29,47 @@ Every transistor figure below comes with section 1 extracted from its drawn layo
 specification's ranges: the three of the locked limits and the two that bound the tuning
 window, ss_hot (ss, 85 C, 3.0 V, worst-case passives) and ff_cold (ff, -20 C, 3.6 V,
 best-case passives). The figures come from the project's benches in the CI run of commit
-568ebe0 (`.ci/run` on a fresh clone with an empty HOME, 8 cores), except the regloop,
-railpeak and power rows, which that run could not simulate (doc/failures.rst). For those the
-table gives `signoff sim signoff/palm.toml BENCH --corner tt` after the mend. The CI run of
-commit 8eceba8 gave the same figures for every other bench and simulated power, but refused
-the two decks again, which now run through benches/deck.py; no full CI run of that form was
-made here.
-Each trimmed bench runs its own trim at its corner and range.
+f7e4a48 (`.ci/run` on a fresh clone with an empty HOME, 8 cores, exit 0, both configurations
+SIGNOFF PASS). Each trimmed bench runs its own trim at its corner and range.
 doc/datasheet.rst gives the same figures as a reference manual, with the model, noise and area.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|---|
-| function, 1 MHz over 15 MHz | at least 40 dB | 61.4 | 62.6 | 60.5 | 61.9 | 61.3 | function |
-| function_5m, 1 MHz over 7.5 MHz | at least 40 dB | 65.8 | 65.8 | 64.6 | 65.6 | 63.7 | function_5m |
-| function_5m_edge, 5 MHz against 1 MHz | -1.0 to 1.0 dB | -0.34 | 0.04 | -0.25 | -0.42 | 0.05 | function_5m |
-| trimmed codes gm / q, 10 MHz | printed | 14 / 14 | 19 / 16 | 10 / 14 | 26 / 22 | 3 / 4 | response |
+| function, 1 MHz over 15 MHz | at least 40 dB | 61.3 | 62.5 | 60.6 | 61.8 | 60.8 | function |
+| function_5m, 1 MHz over 7.5 MHz | at least 40 dB | 65.8 | 65.8 | 64.5 | 65.7 | 64.7 | function_5m |
+| function_5m_edge, 5 MHz against 1 MHz | -1.0 to 1.0 dB | -0.34 | 0.04 | -0.28 | -0.40 | 0.05 | function_5m |
+| trimmed codes gm / q, 10 MHz | printed | 14 / 14 | 19 / 16 | 10 / 14 | 26 / 22 | 4 / 5 | response |
 | trimmed codes gm / q, 5 MHz | printed | 14 / 14 | 21 / 19 | 8 / 11 | 27 / 26 | 3 / 4 | response |
-| code room, 10 / 5 MHz | at least 2 | 14 / 14 | 12 / 10 | 10 / 8 | 5 / 4 | 3 / 3 | response |
-| cutoff step at the trimmed code, 10 / 5 MHz (%) | printed, taps graded for 4 | 3.6 / 3.3 | 3.1 / 3.0 | 3.1 / 3.2 | 3.5 / 3.4 | 3.7 / 3.7 | response |
-| cutoff over synthesised, 10 / 5 MHz | 0.94 to 1.06 | 1.027 / 1.015 | 1.020 / 1.022 | 1.022 / 1.011 | 1.029 / 1.008 | 1.007 / 1.033 | response |
-| cutoff before trim (codes 16/16), 10 / 5 MHz | printed | 1.080 / 1.073 | 0.881 / 0.844 | 1.186 / 1.231 | 0.765 / 0.730 | 1.473 / 1.571 | response |
-| ripple, 10 / 5 MHz | at most 1.0 dB | 0.69 / 0.59 | 0.95 / 0.93 | 0.72 / 0.57 | 0.97 / 0.84 | 0.66 / 0.59 | response |
-| ripple one q_code below / above, 10 MHz | printed | 0.78 / 1.41 | 1.15 / 1.16 | 0.79 / 1.40 | 0.89 / 1.08 | 0.83 / 0.92 | response |
-| ripple one q_code below / above, 5 MHz | printed | 0.88 / 0.75 | 0.86 / 1.13 | 0.71 / 1.00 | 1.00 / 0.88 | 0.51 / 0.86 | response |
-| stopband 1.5 to 10 fp, 10 / 5 MHz | at least 40 dB | 61.7 / 60.3 | 62.4 / 60.8 | 61.0 / 59.8 | 62.3 / 60.7 | 61.5 / 60.0 | response |
-| HD3, 1 MHz at 200 mV pp | at most -35 dBc | -69.4 | -77.3 | -55.1 | -72.5 | -62.1 | hd3 |
-| wake-up | at most 2.0 us | 1.48 | 1.35 | 1.56 | 1.34 | 1.69 | wakeup |
+| code room, 10 / 5 MHz | at least 2 | 14 / 14 | 12 / 10 | 10 / 8 | 5 / 4 | 4 / 3 | response |
+| cutoff step at the trimmed code, 10 / 5 MHz (%) | printed, taps graded for 4 | 3.6 / 3.3 | 3.1 / 3.0 | 3.1 / 3.2 | 3.5 / 3.4 | 3.5 / 3.8 | response |
+| cutoff over synthesised, 10 / 5 MHz | 0.94 to 1.06 | 1.028 / 1.015 | 1.021 / 1.023 | 1.021 / 1.010 | 1.030 / 1.009 | 1.030 / 1.024 | response |
+| cutoff before trim (codes 16/16), 10 / 5 MHz | printed | 1.080 / 1.073 | 0.882 / 0.845 | 1.185 / 1.230 | 0.768 / 0.733 | 1.462 / 1.568 | response |
+| ripple, 10 / 5 MHz | at most 1.0 dB | 0.69 / 0.59 | 0.96 / 0.93 | 0.73 / 0.57 | 0.97 / 0.82 | 0.70 / 0.59 | response |
+| ripple one q_code below / above, 10 MHz | printed | 0.78 / 1.41 | 1.14 / 1.16 | 0.78 / 1.41 | 0.89 / 1.08 | 0.88 / 0.78 | response |
+| ripple one q_code below / above, 5 MHz | printed | 0.88 / 0.75 | 0.86 / 1.13 | 0.72 / 1.01 | 0.99 / 0.88 | 0.51 / 0.89 | response |
+| stopband 1.5 to 10 fp, 10 / 5 MHz | at least 40 dB | 61.7 / 60.3 | 62.5 / 60.8 | 61.0 / 59.8 | 62.3 / 60.7 | 60.8 / 60.0 | response |
+| HD3, 1 MHz at 200 mV pp | at most -35 dBc | -69.4 | -77.4 | -55.1 | -72.5 | -62.4 | hd3 |
+| wake-up | at most 2.0 us | 1.48 | 1.34 | 1.58 | 1.33 | 1.45 | wakeup |
 | rails within 16 mV | at most 1.0 us | 0.54 | 0.72 | 0.42 | 0.78 | 0.37 | wakeup |
-| phase margin, vdd / vddq, worst of codes 0, 16, 31 | at least 50 deg | 94.7 / 94.5 |  |  |  |  | regloop |
-| power, 10 MHz range (CI run of 8eceba8) | at most 12 mW at tt | 7.05 |  | 10.05 (not a row) |  |  | power |
-| current with enable low (stretch, CI run of 8eceba8) | at most 2 uA at ff_hot | 0.15 |  | 0.34 |  |  | power |
-| sg13_hv gate voltage, largest | at most 3.3 V (kit) | 3.25 | 3.00 | 3.11 | 2.82 | 3.25 | wakeup |
+| phase margin, vdd / vddq, worst of codes 0, 16, 31 | at least 50 deg | 94.7 / 94.4 | 88.3 / 83.8 | 96.0 / 96.4 | 91.0 / 90.4 | 97.4 / 97.5 | regloop |
+| power, 10 MHz range | at most 12 mW at tt | 7.05 |  | 10.04 (not a row) |  |  | power |
+| current with enable low (stretch) | at most 2 uA at ff_hot | 0.15 |  | 0.34 |  |  | power |
+| sg13_hv gate voltage, largest | at most 3.3 V (kit) | 3.25 | 3.00 | 3.12 | 2.82 | 3.25 | wakeup |
 | sg13_hv drain-source voltage, largest | at least 5.3 V breakdown (kit) | 3.28 | 3.04 | 3.15 | 2.85 | 3.29 | wakeup |
 | sg13_hv voltage between any two terminals, largest | at least 12 V junction breakdown (kit) | 3.30 | 3.04 | 3.60 | 3.00 | 3.60 | wakeup |
-| rail peak at code 29 | at most 1.30 V | 1.2544 |  |  |  |  | railpeak |
-| rail settled error at code 29 | at most 0.02 V | 0.0041 |  |  |  |  | railpeak |
+| rail peak at code 29 | at most 1.30 V | 1.2544 | 1.2546 | 1.2538 | 1.2546 | 1.2537 | railpeak |
+| rail settled error at code 29 | at most 0.02 V | 0.0040 | 0.0040 | 0.0046 | 0.0040 | 0.0047 | railpeak |
 | model against transistors, cutoff, 10 / 5 MHz (%) | at most 3 | 0.08 / 0.03 | 0.08 / 0.03 | 0.11 / 0.03 | 0.08 / 0.03 | 0.08 / 0.04 | model |
 
 The model row compares the Verilog-A model with the transistors at the corner's trimmed
 codes, both with extracted section 1; the logic and flow rows run once. Every nominal trim took
-3 ac runs and the mismatch samples' trims 3 to 10. Under mismatch at tt the 20 samples of both
-ranges trim with 12 or more codes of room, a stopband of 60.0 to 62.4 dB and a cutoff from
-1.001 to 1.032 of its synthesised value; their trimmed ripple runs from 0.58 to 1.07 dB (the
-ripple row judges the nominal runs). The cutoff step at the trimmed code stays within 3.0 to
-3.7% at every corner, against the 4% that the taps are graded for (runs/dac/README.md). The
-trimmed response at tt, with extracted section 1, is in doc/response_tt.png (`make main`), a
-plot made before the tuning window and not made again.
+3 ac runs and the mismatch samples' trims 3 to 14. Under mismatch at tt the 20 samples of both
+ranges trim with 11 or more codes of room, a stopband of 59.7 to 62.3 dB and a cutoff from
+1.004 to 1.033 of its synthesised value (1.039 to 1.137 before trim); their trimmed ripple runs
+from 0.48 to 0.91 dB (the ripple row judges the nominal runs). The cutoff step at the trimmed
+code stays within 3.0 to 3.8% at every corner, against the 4% that the taps are graded for
+(runs/dac/README.md); a mismatch sample that trims one code higher sees up to 5.1%. The
+trimmed response at tt, with extracted section 1, is in doc/response_tt.png (`make main`).
 
 The planted faults, each caught in CI:
 

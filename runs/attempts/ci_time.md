@@ -10,14 +10,21 @@ three of section 1's qslope.
 | 1 | each trim starts at its corner's trimmed codes (`TRIM_START` in palm/bench.py, all ten corner and range pairs) | nominal trims take 3 to 6 ac runs, mismatch samples 3 to 10 | response bench, CI run in the README |
 | 2 | at slow or cold corners every operating point starts from the end of a 4 us wake-up transient, where Newton from the rail nodeset or from a neighbouring code took one to eight minutes and often failed | at ss_cold an operating point takes under a minute, where the first from the rail nodeset took 5.5 minutes to fail and one from a neighbouring code up to 8.4 minutes | logs of plain runs of `python3 benches/response.py --corner ss_cold --range-5m 0`, not kept |
 | 3 | the transient decks carry the ac decks' rshunt and start from an operating point at the trimmed codes | a 200 ns copy of hd3's transient at ff_cold from 9.7 to 1.1 minutes; hd3 at ff_cold from over 25 minutes to 5 | `signoff sim signoff/palm.toml hd3 --corner ff_cold`, doc/failures.rst |
+| 4 | the string DACs' legs without a tap (328 units of the gm string, 316 and 30 of the q string) drawn as 17, 16 and 2 longer rppd devices of at most 20 units; the units between the taps stay | the nominal response run at tt in the 10 MHz range took 284 s, with every ac deck 16 s and its operating point 9 s | `signoff sim signoff/palm.toml response --corner tt`, 22 runs, beside one other ngspice run |
+| 5 | an operating point at a new code starts from the last point moved to the new codes (`moved_start` in palm/bench.py), where the old start failed Newton and fell back to gmin stepping, source stepping and a transient operating point | in the run of attempt 4, 71 of 167 operating points took 30 s or more (3978 s of the 7675 s); an op at tt from the moved start took 7.5 s against 37 s; at ss_cold every operating point of the nominal runs took 6 to 8 s, and each nominal response run 163 s | scratch copy of one run folder; `signoff sim signoff/palm.toml response --corner ss_cold --samples 0` |
 
-The CI run's time is in the README, above the 30 minutes. The run of one ac deck of the
+Before attempt 4, the run of one ac deck of the
 filter at tt (ac_g14_q14 of the response bench) took 117 s with the graded strings of 500
 rppd units each, and 53 s with each string's segments and bottom leg drawn as 32 single
 devices, run side by side while CI ran (scratch copies, not kept). The 1000 unit resistors of
 the two strings, each with its own internal nodes, more than double every run of the filter.
 The mend that follows is to keep whole unit devices only where a tap needs them and draw the
 bottom legs (328 and 320 of the 500 units) as fewer, longer devices of the same total
-resistance, which keeps the taps within about 0.1% when the kit's sheet and end resistance
-move together. It changes every rail by a fraction of a millivolt and needs the corners run
-again, and it has not been made.
+resistance. The kit's end resistance does not follow the res corner, so the taps move by up
+to 3 mV at the outer corners (runs/dac/README.md).
+
+With attempts 4 and 5 the CI run of commit e44ee67 (fresh clone, empty HOME) took 2676 s in
+all and signoff/palm.toml 2625 s, with the benches' run folders summing to 18523 s against
+26607 s in the run of 7f708e9; the response bench fell from 13908 s to 7883 s. That run
+shared the machine with a model sweep of three workers and two layout helpers, so eight
+cores ran about eleven jobs. The run on its own is in the README.
