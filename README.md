@@ -69,7 +69,8 @@ ranges trim with 11 or more codes of room, a stopband of 59.7 to 62.3 dB and a c
 from 0.48 to 0.91 dB (the ripple row judges the nominal runs). The cutoff step at the trimmed
 code stays within 3.0 to 3.8% at every corner, against the 4% that the taps are graded for
 (runs/dac/README.md); a mismatch sample that trims one code higher sees up to 5.1%. The
-trimmed response at tt, with extracted section 1, is in doc/response_tt.png (`make main`).
+trimmed response at tt, with extracted section 1, is in doc/response_tt.png (`make main` on
+commit f7e4a48).
 
 The planted faults, each caught in CI:
 
@@ -104,14 +105,15 @@ the gate rating holds for nmos of L 0.6 um and longer, and the regulators' 13 nm
 take their gates from the vddd domain. With the lower rails of the window the largest sg13_hv
 gate voltage rose to 3.25 V at tt and ff_cold, 0.05 V under the rating.
 
-At the crossings of the specification's ranges (runs/crossings/README.md, outside CI) every
+At the crossings of the specification's ranges (runs/crossings/README.md, outside CI, run
+before the strings' legs became longer devices, which moved the taps by at most 3 mV) every
 trim lands eight or more codes inside both ends and every row of the response bench holds.
 The crossing ss, -20 C, 3.0 V with best-case passives lands on one of the larger steps between
 the corners' bands, with a cutoff step of 8.7% and a cutoff of 1.036 and 1.050 of its target.
 
 ## Open items
 
-The margin aims of the tuning window are not all met: the trimmed ripple is 0.95 and 0.97 dB
+The margin aims of the tuning window are not all met: the trimmed ripple is 0.96 and 0.97 dB
 at ss_cold and ss_hot in the 10 MHz range, above the 0.8 dB aim, and one q_code either side of
 the trimmed code reaches up to 1.41 dB, above the 1.0 dB aim (runs/attempts/q_resolution.md,
 five attempts). CI takes about an hour against its 30-minute aim
@@ -167,13 +169,13 @@ from the quadrant's width, and every quadrant is at least three units wide, so t
 any size down to node 2's 11 units a side are joined. Every net has its own Metal3 track per
 row and Metal4 risers.
 
-In the CI run of commit 8eceba8, signoff/section1.toml ends SIGNOFF PASS at five corners: DRC,
+In the CI run of commit f7e4a48, signoff/section1.toml ends SIGNOFF PASS at five corners: DRC,
 LVS (1034 devices and 10 ports), extraction (1835 fF of wiring), the q_slope row (15.0, 47.0,
 6.6, 21.1 and 10.1% per code at tt, ss_cold, ff_hot, ss_hot and ff_cold, extracted), and both
 of its planted faults caught. In the same run signoff/palm.toml caught both of its planted
-faults, and the whole run took 3828 s. layout/rulecheck.py measures two of the kit's rules
+faults. layout/rulecheck.py measures two of the kit's rules
 again on the GDS in `make test`: in the same run, LU.b (worst distance from N+ to a substrate
-tie 11.2 um, limit 20 um) and the wide-metal spacing of Metal1 to Metal5 and TopMetal2, with
+tie 10.9 um, limit 20 um) and the wide-metal spacing of Metal1 to Metal5 and TopMetal2, with
 no violation. The drawn arrays differ from the schematic design by a few units
 (`SECTION1_LAYOUT_UNITS` in palm/synthesis.py: node 1 main -2 and bank -4, node 2 main -5 and
 bank +1) so that C1 C2, from each node's differential capacitance measured by ac on the
@@ -216,7 +218,7 @@ Records too long for CI are make targets. Each writes its results, failures too,
 | signal-level | passband gain stage by stage and the full-scale input | transistors, extracted section 1 | runs/signal_level/ |
 | noise | integrated output noise from .noise, both ranges, by block | transistors, extracted section 1 | runs/noise/, doc/noise_tt.png |
 | dynamic-range | HD3 against output level and the dynamic range at the HD3 limit | transistors, extracted section 1 | runs/dynamic_range/ |
-| datasheet-plots | the wake-up transient and the controller's timing diagram (the transient plot predates the tuning window) | transistors with the RTL; RTL alone | doc/wakeup_tt.png, doc/wakeup_sequence.png |
+| datasheet-plots | the wake-up transient and the controller's timing diagram | transistors with the RTL; RTL alone | doc/wakeup_tt.png, doc/wakeup_sequence.png |
 | flow | palm_control through the stock OpenROAD flow, the bench flow alone | layout of the logic | build/flow/, runs/flow/README.md |
 
 ## Sign-off
