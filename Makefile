@@ -3,6 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CELLS := transconductor current_mirror inverter_stage
 SECTIONS := section1 section2 section3
+EXTRACTED := $(SECTIONS:%=build/extracted/%.spice) build/extracted/output_stage.spice
 
 .PHONY: all cells test clean main
 all: cells build/palm_control.vvp layout model
@@ -37,10 +38,14 @@ test: all rulecheck
 clean:
 	rm -rf build
 
-# the drawn sections extracted as signoff extracts them, for plain runs
+# the drawn blocks extracted as signoff extracts them, for plain runs
 $(SECTIONS:%=build/extracted/%.spice): build/extracted/%.spice: build/layout/%.gds build/cells/%.spice
 	signoff extract signoff/$*.toml $*
 
-# the whole filter at tt in both ranges, trimmed, with extracted section 1, and its response plot
-main: all build/extracted/section1.spice
-	PALM_SECTION1=extracted $(PYTHON) scripts/main_job.py
+build/extracted/output_stage.spice: build/layout/output_stage.gds spice/output_stage.spice build/cells/inverter_stage.spice
+	signoff extract signoff/output_stage.toml output_stage
+
+# the whole filter at tt in both ranges, trimmed, with every drawn block extracted, and its
+# response plot
+main: all $(EXTRACTED)
+	PALM_VIEW=extracted $(PYTHON) scripts/main_job.py

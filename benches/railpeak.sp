@@ -2,9 +2,6 @@
 .include $ROOT/spice/rails.spice
 .include $ROOT/spice/string_dac_gm.spice
 .include $ROOT/spice/string_dac_q.spice
-.include $ROOT/spice/capacitors.spice
-.include $ROOT/spice/section2.spice
-.include $ROOT/spice/section3.spice
 .include $ROOT/spice/palm_core.spice
 
 .csparam gm_target = {gm_rail_29}

@@ -2,10 +2,6 @@
 .include $ROOT/spice/rails.spice
 .include $ROOT/spice/string_dac_gm.spice
 .include $ROOT/spice/string_dac_q.spice
-.include $ROOT/spice/capacitors.spice
-.include $ROOT/spice/section2.spice
-.include $ROOT/spice/section3.spice
-.include $ROOT/spice/output_stage.spice
 
 * code pins from the code, the rail guess from the generated table
 .param code = 16

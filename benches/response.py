@@ -16,12 +16,28 @@ def figures(s, response):
                 stopband_db=measure.stopband(freq, gain, s.fp))
 
 
+def drawn_views(s):
+    """Print whether ngspice takes each drawn block extracted, and stop where that is not the
+    run's view: signoff's is always extracted, a plain run's is PALM_VIEW."""
+    definitions = bench.drawn_definitions(s)
+    missing = [block for block in bench.DRAWN if block not in definitions]
+    if missing:
+        raise SystemExit(f"no definition of {', '.join(missing)} in the run's netlist")
+    bench.emit(**{f"extracted_{block}": int(definitions[block]["extracted"])
+                  for block in bench.DRAWN})
+    wrong = [f"{block} from {definitions[block]['file']}" for block in bench.DRAWN
+             if definitions[block]["extracted"] != (s.view == "extracted")]
+    if wrong:
+        raise SystemExit(f"not the {s.view} view: " + "; ".join(wrong))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None)
     parser.add_argument("--range-5m", type=int, default=None)
     arguments = parser.parse_args()
     s = bench.setup("response", arguments.corner, arguments.range_5m)
+    drawn_views(s)
 
     untrimmed = bench.ac_response(s, 16, 16, name="untrimmed")
     result = bench.trimmed(s)

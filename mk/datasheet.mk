@@ -1,27 +1,29 @@
 # Datasheet figures from plain runs at tt outside signoff, in build/runs/<target>. Each run
-# takes section 1 extracted (PALM_SECTION1=extracted) and the rest of the filter as schematic.
+# takes every drawn block extracted (PALM_VIEW=extracted): the three sections and the output
+# stage.
 .PHONY: signal-level noise dynamic-range datasheet-plots
 
-DATASHEET_INPUTS := all build/extracted/section1.spice
+DATASHEET_INPUTS := all $(EXTRACTED)
 
 # stage-by-stage passband gain and the full-scale input, 10 MHz range at codes 17/14, from
-# transistors with extracted section 1 (runs/signal_level)
+# transistors with the drawn blocks extracted (runs/signal_level)
 signal-level: $(DATASHEET_INPUTS)
-	PALM_SECTION1=extracted $(PYTHON) scripts/signal_level.py
+	PALM_VIEW=extracted $(PYTHON) scripts/signal_level.py
 
 # integrated output noise, its largest blocks and the input-referred figure, both ranges at the
-# trimmed codes, from .noise of transistors with extracted section 1 (runs/noise,
+# trimmed codes, from .noise of transistors with the drawn blocks extracted (runs/noise,
 # doc/noise_tt.png)
 noise: $(DATASHEET_INPUTS)
-	PALM_SECTION1=extracted $(PYTHON) scripts/noise.py
+	PALM_VIEW=extracted $(PYTHON) scripts/noise.py
 
 # output level at HD3 -35 dBc and the dynamic range at it and at full scale, 10 MHz range at
-# codes 17/14, from transient runs of transistors with extracted section 1 (runs/dynamic_range).
+# codes 17/14, from transient runs of transistors with the drawn blocks extracted
+# (runs/dynamic_range).
 # It reruns both records above, whose full-scale input and noise it takes
 dynamic-range: signal-level noise
-	PALM_SECTION1=extracted $(PYTHON) scripts/dynamic_range.py
+	PALM_VIEW=extracted $(PYTHON) scripts/dynamic_range.py
 
-# doc/wakeup_tt.png from a transient of transistors with extracted section 1 and the control rtl
-# under d_cosim, and doc/wakeup_sequence.png from rtl/palm_control.sv alone under Icarus
+# doc/wakeup_tt.png from a transient of transistors with the drawn blocks extracted and the
+# control rtl under d_cosim, and doc/wakeup_sequence.png from rtl/palm_control.sv alone under Icarus
 datasheet-plots: $(DATASHEET_INPUTS)
-	PALM_SECTION1=extracted $(PYTHON) scripts/datasheet_plots.py
+	PALM_VIEW=extracted $(PYTHON) scripts/datasheet_plots.py

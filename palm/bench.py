@@ -10,15 +10,23 @@ import numpy as np
 from palm import rails, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ("capacitors", "section2", "section3", "palm_core", "palm_logic", "palm_channel")
+BLOCKS = ("palm_core", "palm_logic", "palm_channel")
 CELLS = ("transconductor", "current_mirror", "inverter_stage", "string_dac_gm", "string_dac_q",
          "regulator")
 
-# section 1 is a drawn cell: signoff's netlist carries it, and a plain run takes the view that
-# PALM_SECTION1 names (design is the schematic before layout, with its wire estimates)
-SECTION1_VIEWS = {"extracted": ROOT / "build" / "extracted" / "section1.spice",
-                  "schematic": ROOT / "build" / "cells" / "section1.spice",
-                  "design": ROOT / "build" / "cells" / "section1_design.spice"}
+# drawn blocks: signoff's netlist carries them extracted, and a plain run takes the view that
+# PALM_VIEW names for all of them. design is each section as designed before layout, with its
+# wire estimates; the output stage has no such view and takes its schematic there
+DRAWN = ("section1", "section2", "section3", "output_stage")
+SCHEMATICS = {"section1": ROOT / "build" / "cells" / "section1.spice",
+              "section2": ROOT / "build" / "cells" / "section2.spice",
+              "section3": ROOT / "build" / "cells" / "section3.spice",
+              "output_stage": ROOT / "spice" / "output_stage.spice"}
+VIEWS = {"extracted": {block: ROOT / "build" / "extracted" / f"{block}.spice" for block in DRAWN},
+         "schematic": SCHEMATICS,
+         "design": {**SCHEMATICS, **{section: ROOT / "build" / "cells" / f"{section}_design.spice"
+                                     for section in DRAWN[:3]}}}
+EXTRACTED_MARK = re.compile(r"^\*\s*(\S+), extracted by Magic\s*$")
 
 # plain runs outside signoff use the same corners as the locked limits
 CORNERS = {
@@ -75,6 +83,7 @@ class Setup:
     range_5m: int = 0
     process: str = "tt"
     calls: list = field(default_factory=list)
+    view: str = "extracted"
 
     @property
     def fp(self):
@@ -130,17 +139,65 @@ def setup(bench, corner=None, range_5m=None):
     netlist = folder / "cells.spice"
     cells = [ROOT / "build" / "cells" / f"{cell}.spice" for cell in CELLS[:3]]
     cells += [ROOT / "spice" / f"{cell}.spice" for cell in CELLS[3:]]
-    view = os.environ.get("PALM_SECTION1", "extracted")
-    if view not in SECTION1_VIEWS:
-        raise spice.SimulationError(f"PALM_SECTION1={view}: not one of {', '.join(SECTION1_VIEWS)}")
-    cells.append(SECTION1_VIEWS[view])
+    view = plain_view()
+    cells += VIEWS[view].values()
     missing = [str(path) for path in cells if not path.is_file()]
     if missing:
-        raise spice.SimulationError("cells not built (run make, and signoff extract for the "
-                                    "extracted section 1): " + ", ".join(missing))
+        raise spice.SimulationError("cells not built (run make, and make build/extracted/BLOCK.spice "
+                                    "for an extracted block): " + ", ".join(missing))
     netlist.write_text("".join(f".include {path}\n" for path in cells))
     return Setup(corner, values["vddh"], values["vddd"], values["temp"], str(header), str(netlist),
-                 folder, "", range_5m, values["process"])
+                 folder, "", range_5m, values["process"], view=view)
+
+
+def plain_view():
+    """The drawn blocks' view of a plain run, extracted unless PALM_VIEW names another.
+
+    PALM_SECTION1 chose section 1 alone, with sections 2 and 3 always from their schematics; a
+    run that still sets it is refused, since it would now take the extracted blocks unasked.
+    """
+    if "PALM_SECTION1" in os.environ:
+        raise spice.SimulationError("PALM_SECTION1 is replaced by PALM_VIEW, which sets the view "
+                                    "of every drawn block")
+    view = os.environ.get("PALM_VIEW", "extracted")
+    if view not in VIEWS:
+        raise spice.SimulationError(f"PALM_VIEW={view}: not one of {', '.join(VIEWS)}")
+    return view
+
+
+def first_definitions(paths, names):
+    """The first definition of each named subckt along a chain of included files, as ngspice
+    keeps it: whether it carries signoff's extraction mark, and the file it sits in."""
+    found = {}
+
+    def read(path):
+        path = Path(path)
+        lines = path.read_text().splitlines()
+        for index, line in enumerate(lines):
+            words = line.split()
+            if not words:
+                continue
+            keyword = words[0].lower()
+            if keyword == ".include" and len(words) > 1:
+                included = Path(words[1].strip("\"'"))
+                read(included if included.is_absolute() else path.parent / included)
+            elif keyword == ".subckt" and len(words) > 1:
+                name = words[1].lower()
+                if name in names and name not in found:
+                    mark = EXTRACTED_MARK.match(lines[index - 1]) if index else None
+                    found[name] = dict(extracted=bool(mark and mark.group(1).lower() == name),
+                                       file=str(path))
+
+    for path in paths:
+        read(path)
+    return found
+
+
+def drawn_definitions(s):
+    """Which view of every drawn block a run's decks take, from the files that s.includes names."""
+    paths = [line.split(None, 1)[1] for line in s.includes().splitlines()
+             if line.lower().startswith(".include ")]
+    return first_definitions(paths, DRAWN)
 
 
 def vvp():

@@ -10,9 +10,7 @@ from palm import bench, spice
 ROOT = bench.ROOT
 OSDI = {"transconductor": ROOT / "build" / "model" / "transconductor.osdi",
         "current_mirror": ROOT / "build" / "model" / "current_mirror.osdi"}
-SECTIONS = {1: ROOT / "build" / "cells" / "section1.spice",
-            2: ROOT / "spice" / "section2.spice",
-            3: ROOT / "spice" / "section3.spice"}
+SECTIONS = {section: bench.SCHEMATICS[f"section{section}"] for section in (1, 2, 3)}
 
 # section-level nets of a differential pair
 PAIRS = {("inp", "inn"): "in", ("outp", "outn"): "out", ("n1p", "n1n"): "n1",
@@ -118,15 +116,15 @@ def cells_of(section, lines):
 
 
 def section_lines(section, view_lines=None):
-    """Section netlist as the transistors have it; section 1 from its schematic, with the
-    capacitors of the view in use (extraction's wiring, or the design's estimates)."""
+    """Section netlist as the transistors have it: its schematic, with the capacitors of the
+    view in use (extraction's wiring, or the design's estimates)."""
     path = SECTIONS[section]
     if not path.is_file():
         raise ModelError(f"{path} not built (run make)")
     lines = subckt(joined(path.read_text()), f"section{section}")
     if lines is None:
         raise ModelError(f"{path}: no subckt section{section}")
-    if section == 1 and view_lines:
+    if view_lines:
         nets = set()
         for line in lines[1:-1]:
             words = line.split()
@@ -137,53 +135,65 @@ def section_lines(section, view_lines=None):
         for line in wiring:
             missing = [net for net in line.split()[1:3] if net not in nets]
             if missing:
-                raise ModelError(f"section 1 wiring {line.split()[0]}: net {missing[0]} is not "
-                                 "in the schematic")
-        lines = lines[:-1] + ["* wiring of the section 1 view in use"] + wiring + lines[-1:]
+                raise ModelError(f"section {section} wiring {line.split()[0]}: net {missing[0]} "
+                                 "is not in the schematic")
+        lines = lines[:-1] + [f"* wiring of the section {section} view in use"] + wiring + lines[-1:]
     return lines
 
 
 def split_netlist(path):
-    """The cells of a bench's netlist apart from section 1, and section 1's lines."""
+    """The cells of a bench's netlist apart from the sections, and each section's lines as the
+    view in use has them: written into the netlist, as signoff writes extracted cells, or in a
+    file that it includes, as a plain run has them."""
     path = Path(path)
     lines = joined(path.read_text())
-    section1 = subckt(lines, "section1")
+    views, skip = {}, set()
+    for section in SECTIONS:
+        body = subckt(lines, f"section{section}")
+        if body is not None:
+            start = lines.index(body[0])
+            skip.update(range(start, start + len(body)))
+            views[section] = body
     kept = []
-    if section1 is not None:
-        skip = set(range(lines.index(section1[0]), lines.index(section1[0]) + len(section1)))
-        kept = [line for index, line in enumerate(lines) if index not in skip]
-    else:
-        for line in lines:
-            match = re.match(r'(?i)^\.include\s+"?([^"\s]+)"?', line)
-            if match and subckt(joined(Path(match.group(1)).read_text()), "section1"):
-                section1 = subckt(joined(Path(match.group(1)).read_text()), "section1")
+    for index, line in enumerate(lines):
+        if index in skip:
+            continue
+        match = re.match(r'(?i)^\.include\s+"?([^"\s]+)"?', line)
+        if match:
+            included = joined(Path(match.group(1)).read_text())
+            found = {section: subckt(included, f"section{section}") for section in SECTIONS}
+            found = {section: body for section, body in found.items() if body is not None}
+            if found:
+                for section, body in found.items():
+                    views.setdefault(section, body)
                 continue
-            kept.append(line)
-    if section1 is None:
-        raise ModelError(f"{path}: no section1")
-    return kept, section1
+        kept.append(line)
+    missing = [f"section{section}" for section in SECTIONS if section not in views]
+    if missing:
+        raise ModelError(f"{path}: no {', '.join(missing)}")
+    return kept, views
 
 
-def drawn_devices(section1):
+def drawn_devices(section):
     """True when the view's devices carry pre_layout=0, as extraction writes them.
 
     The kit takes 9 nm off the overlap length and 20 nm off the charge length of such a
-    device, because extraction brings that capacitance as wiring. The blocks of section 1
-    must then be simulated the same way, or their node loads count it twice.
+    device, because extraction brings that capacitance as wiring. The blocks of an extracted
+    section must then be simulated the same way, or their node loads count it twice.
     """
     flags = set()
-    for line in section1[1:-1]:
+    for line in section[1:-1]:
         words = line.split()
         if words and any(word.startswith("sg13_lv_") for word in words):
             flags.add(next((word.split("=", 1)[1] for word in words
                             if word.lower().startswith("pre_layout=")), "1"))
     if len(flags) > 1:
-        raise ModelError("section 1 mixes devices with and without pre_layout=0")
+        raise ModelError("a section mixes devices with and without pre_layout=0")
     return flags == {"0"}
 
 
 def drawn_cells(cells):
-    """The transconductor and mirror as section 1's extraction has them, pre_layout=0."""
+    """The transconductor and mirror as a section's extraction has them, pre_layout=0."""
     text = []
     for line in cells:
         match = re.match(r'(?i)^\.include\s+"?([^"\s]+)"?', line)
@@ -453,15 +463,16 @@ def build(s, gm_code, q_code, block_bias=None, capacitors=None):
         bias = dict(bias, cm={key: level for key in bias["cm"]})
     folder = s.folder if block_bias is None else s.folder / block_bias
     folder.mkdir(parents=True, exist_ok=True)
-    cells, view_section1 = split_netlist(s.netlist)
+    cells, views = split_netlist(s.netlist)
     sections, units, mirrors = {}, [], []
-    for section in (1, 2, 3):
-        netlist = section_lines(section, view_section1 if section == 1 else None)
+    for section in SECTIONS:
+        netlist = section_lines(section, views[section])
         section_units, section_mirrors = cells_of(section, netlist)
         sections[section] = (netlist, section_units, section_mirrors)
         units += section_units
         mirrors += section_mirrors
-    drawn = dict(cells=cells, sections=(1,) if drawn_devices(view_section1) else ())
+    drawn = dict(cells=cells, sections=tuple(section for section, lines in views.items()
+                                             if drawn_devices(lines)))
     blocks = dataclasses.replace(s, folder=folder, calls=s.calls)
     parameters = block_deck(blocks, bias, units, mirrors, s.fp,
                             f"blocks_g{gm_code}_q{q_code}", drawn)

@@ -106,7 +106,7 @@ def shown(name, corner, range_5m):
         line += "" if VIEW == "schematic" else f" --view {VIEW}"
         return line if tree == ROOT else f"{line} --tree {where(tree)}"
     words = command(name, corner, range_5m)
-    line = f"PALM_SECTION1={VIEW} python3 " + " ".join(words[1:])
+    line = f"PALM_VIEW={VIEW} python3 " + " ".join(words[1:])
     return line if tree == ROOT else f"cd {where(tree)} && {line}"
 
 
@@ -114,7 +114,7 @@ def fingerprint():
     """Short hash of every file a bench reads from the tree, to tell circuit states apart."""
     digest = hashlib.sha256()
     patterns = ("palm/*.py", "benches/*.py", "benches/*.sp", "spice/*.spice", "build/cells/*.spice",
-                "build/palm_control.vvp")
+                "build/extracted/*.spice", "build/palm_control.vvp")
     for pattern in patterns:
         for path in sorted(tree.glob(pattern)):
             digest.update(path.relative_to(tree).as_posix().encode())
@@ -129,8 +129,8 @@ def plain_deck(name, corner):
     place.mkdir(parents=True, exist_ok=True)
     cells = [tree / "build" / "cells" / f"{cell}.spice"
              for cell in ("transconductor", "current_mirror", "inverter_stage")]
-    cells += [tree / "spice" / f"{cell}.spice" for cell in ("regulator", "capacitors")]
-    cells.append(tree / bench.SECTION1_VIEWS[VIEW].relative_to(ROOT))
+    cells.append(tree / "spice" / "regulator.spice")
+    cells += [tree / path.relative_to(ROOT) for path in bench.VIEWS[VIEW].values()]
     missing = [str(path) for path in cells if not path.is_file()]
     if missing:
         raise spice.SimulationError("cells not built: " + ", ".join(missing))
@@ -221,7 +221,7 @@ def run_case(case, table):
         shutil.rmtree(place)
     logs = LOGS / f"{name}_{corner}_r{range_5m}"
     logs.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, PALM_SECTION1=VIEW, OMP_NUM_THREADS="1",
+    environment = dict(os.environ, PALM_VIEW=VIEW, OMP_NUM_THREADS="1",
                        OPENBLAS_NUM_THREADS="1", PYTHONUNBUFFERED="1")
     record = dict(bench=name, crossing=corner, range_5m=range_5m, section1=VIEW,
                   command=shown(name, corner, range_5m), folder=where(place), tree=where(tree),
@@ -356,8 +356,8 @@ def main():
     parser.add_argument("--jobs", type=int, default=JOBS, choices=range(1, JOBS + 1))
     parser.add_argument("--record", type=Path, default=None,
                         help="folder for the record and logs instead of runs/crossings/ (trial runs)")
-    parser.add_argument("--view", choices=sorted(bench.SECTION1_VIEWS), default="schematic",
-                        help="section 1's view (default: schematic)")
+    parser.add_argument("--view", choices=sorted(bench.VIEWS), default="schematic",
+                        help="the drawn blocks' view (default: schematic)")
     parser.add_argument("--tree", type=Path, default=ROOT,
                         help="repository copy to run the benches from (default: this one)")
     parser.add_argument("--list", action="store_true", help="print the plan and stop")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots: the wake-up transient at tt with extracted section 1, and palm_control's
+"""Datasheet plots: the wake-up transient at tt with the drawn blocks extracted, and palm_control's
 wake-up sequence from Icarus in both ranges."""
 import argparse
 import importlib.util
@@ -77,7 +77,7 @@ def wakeup_transient():
                                       t_enable=wakeup.ENABLE_AT)
     run = f"{s.folder.relative_to(ROOT)}/wakeup"
     plot_wakeup(time_axis, output, vdd, vddq, marks, wakeup.TONE, wakeup_time, run)
-    return {"run": run, "view": "transistors, extracted section 1",
+    return {"run": run, "view": "transistors, drawn blocks extracted",
             "marks_us": {key: value * 1e6 for key, value in marks.items()},
             "wakeup_us": wakeup_time * 1e6, "reference_mv": reference * 1e3,
             "seconds": round(seconds, 1)}
@@ -105,7 +105,7 @@ def plot_wakeup(time_axis, output, vdd, vddq, marks, tone, wakeup_time, run):
     for axis in (top, bottom):
         axis.grid(True, alpha=0.3)
     top.set_title(f"Wake-up at tt, 10 MHz range, codes {GM_CODE}/{Q_CODE}, "
-                  f"{tone / 1e6:g} MHz tone, transistors with extracted section 1\n"
+                  f"{tone / 1e6:g} MHz tone, transistors with the drawn blocks extracted\n"
                   f"run {run}, output within 6% {wakeup_time * 1e6:.2f} us after enable",
                   fontsize=8)
     figure.tight_layout()

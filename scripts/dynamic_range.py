@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Output level where HD3 of a 1 MHz tone reaches -35 dBc, and the dynamic range against the
-integrated output noise, at tt in the 10 MHz range with extracted section 1."""
+integrated output noise, at tt in the 10 MHz range with the drawn blocks extracted."""
 import importlib.util
 import json
 import math
@@ -148,8 +148,8 @@ This record is written by scripts/dynamic_range.py (make dynamic-range).
 The dynamic range of the filter is the rms output of a 1 MHz tone over the integrated output
 noise of the 10 MHz range (10 kHz to 10 MHz), taken at two levels: where HD3 reaches the
 specification's {LIMIT_DBC:g} dBc, and at full scale (100 mV peak differential, 200 mV
-peak-to-peak). Every figure comes from transistors with extracted section 1, at tt, 10 MHz range,
-gm_code {GM_CODE} and q_code {Q_CODE}.
+peak-to-peak). Every figure comes from transistors with the drawn blocks extracted, at tt,
+10 MHz range, gm_code {GM_CODE} and q_code {Q_CODE}.
 
 ## HD3 against level
 
@@ -190,7 +190,7 @@ def main():
 
     full_rms = signal_level.OUTPUT_PEAK / math.sqrt(2)
     record = {
-        "view": "transistors, extracted section 1", "corner": CORNER, "range_5m": RANGE_5M,
+        "view": "transistors, drawn blocks extracted", "corner": CORNER, "range_5m": RANGE_5M,
         "gm_code": GM_CODE, "q_code": Q_CODE, "tone": hd3.TONE, "limit_dbc": LIMIT_DBC,
         "run": str(s.folder.relative_to(ROOT)), "full_scale_input": full_scale,
         "noise_rms": noise_rms, "noise_run": noise["ranges"]["10 MHz range"]["run"],

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The whole filter at tt in both ranges, trimmed: figures and the response plot.
 
-Section 1 is the view that PALM_SECTION1 names; make main sets it to extracted.
+The drawn blocks take the view that PALM_VIEW names; make main sets it to extracted.
 """
 import sys
 from pathlib import Path
@@ -36,7 +36,7 @@ def main():
     axis.set_ylim(-90, 5)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend()
-    axis.set_title("palm-channel at tt, extracted section 1, trimmed")
+    axis.set_title("palm-channel at tt, drawn blocks extracted, trimmed")
     figure.tight_layout()
     out = Path("doc/response_tt.png")
     figure.savefig(out)

@@ -3,13 +3,12 @@
 
 Each point takes the transistors' operating point at its codes for the blocks' bias, then the
 model's ac. A few points per sweep also run the transistors' ac, so that the record carries the
-model's error where it was checked. Section 1 is the view that PALM_SECTION1 names (extracted
-unless set). The model is linear, so no distortion figure comes from here.
+model's error where it was checked. The drawn blocks take the view that PALM_VIEW names
+(extracted unless set). The model is linear, so no distortion figure comes from here.
 """
 import argparse
 import csv
 import json
-import os
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -79,7 +78,7 @@ def main():
     parser.add_argument("--output", type=Path, default=Path("runs/model"))
     parser.add_argument("-j", "--jobs", type=int, default=4)
     arguments = parser.parse_args()
-    view = os.environ.get("PALM_SECTION1", "extracted")
+    view = bench.plain_view()
 
     if arguments.sweep == "codes":
         jobs = [(corner, range_5m) for corner in CORNERS for range_5m in (0, 1)]
@@ -98,7 +97,7 @@ def main():
                 print(f"{job}: {error}", file=sys.stderr)
     if rows:
         write(rows, arguments.output / f"{arguments.sweep}.csv")
-    summary = dict(sweep=arguments.sweep, section1=view, points=len(rows), failures=failures)
+    summary = dict(sweep=arguments.sweep, view=view, points=len(rows), failures=failures)
     (arguments.output / f"{arguments.sweep}.json").write_text(json.dumps(summary, indent=1) + "\n")
     if failures or not rows:
         raise SystemExit(f"{len(failures)} of {len(jobs)} jobs failed; listed in "

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Output noise of the whole filter at tt in both ranges, trimmed codes, extracted section 1."""
+"""Output noise of the whole filter at tt in both ranges, trimmed codes, drawn blocks extracted."""
 import bisect
 import json
 import math
@@ -294,7 +294,7 @@ def plot(results):
     axis.set_ylabel("output noise (nV/sqrt(Hz), differential)")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8)
-    axis.set_title("palm-channel output noise at tt, transistors with extracted section 1\n"
+    axis.set_title("palm-channel output noise at tt, transistors with the drawn blocks extracted\n"
                    "run build/runs/noise (make noise), .noise estimate", fontsize=9)
     figure.tight_layout()
     figure.savefig(PLOT)
@@ -351,8 +351,8 @@ This record is written by scripts/noise.py (make noise).
 
 The output noise of the filter is estimated by small-signal .noise of palm_core at its
 operating point, with the Norton source (20 kohm per side) and 2 pF per output side as in the
-ac benches, the output taken as v(outp, outn). Every figure comes from transistors with
-extracted section 1, at tt and at the trimmed codes of the CI run, and is integrated from
+ac benches, the output taken as v(outp, outn). Every figure comes from transistors with the
+drawn blocks extracted, at tt and at the trimmed codes of the CI run, and is integrated from
 10 kHz to fp. It is an estimate: the filter is continuous-time and settles once after wake-up,
 but ngspice has no periodic noise analysis, and its transient is noiseless, so no run checks the
 figure against a transient. The input-referred figure is the integrated output over the
@@ -421,7 +421,7 @@ def main():
               f"input {1e9 * results[label]['input_rms']:.3f} nA rms")
     seconds = time.time() - started
     RECORD.mkdir(parents=True, exist_ok=True)
-    record = {"view": "transistors, extracted section 1", "corner": CORNER,
+    record = {"view": "transistors, drawn blocks extracted", "corner": CORNER,
               "estimate": "small-signal .noise at the operating point, no periodic noise",
               "rppd_calibration": calibration, "seconds": round(seconds, 1),
               "ranges": {label: {key: value for key, value in result.items() if key != "spectrum"}

@@ -2,11 +2,11 @@
 """Write a section's schematic netlist: the section and its own capacitor arrays.
 
 Generated into build/cells/sectionN.spice from spice/sectionN.spice and spice/capacitors.spice.
-The transconductor and current_mirror cells come from their own netlists. The section's ideal
-wire estimates are left out, because the drawn section brings its wiring from extraction and
-LVS fails on ideal elements. With --design the arrays take the schematic design's counts,
-before the drawn section's changes, and each node gets back its 20 fF wire estimate: the
-section as it was designed, for comparison runs only.
+The transconductor and current_mirror cells come from their own netlists. The drawn section
+brings its wiring from extraction, and LVS fails on ideal elements, so the schematic has no
+wire estimates. With --design the arrays take the schematic design's counts, before the drawn
+section's changes, and each node gets a 20 fF wire estimate: the section as it was designed,
+for comparison runs only.
 """
 import argparse
 import re
@@ -50,7 +50,6 @@ def main():
     name = found.group(1)
     number = name.removeprefix("section")
 
-    section = re.sub(r"^c\S*\s.*\n", "", section, flags=re.M | re.I)
     if arguments.design:
         blocks = design_arrays(name)
         wires = [f"cwire{node} {node} vss {WIRE_ESTIMATE}" for node in ("n1p", "n1n", "n2p", "n2n")]

@@ -55,12 +55,12 @@ def section_poles(s, gm_code, q_code):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--view", choices=sorted(bench.SECTION1_VIEWS), required=True)
+    parser.add_argument("--view", choices=sorted(bench.VIEWS), required=True)
     parser.add_argument("--range-5m", type=int, choices=(0, 1), required=True)
     parser.add_argument("--output", type=Path, required=True)
     parser.add_argument("--codes", type=int, nargs=2, help="gm_code and q_code, in place of a trim")
     arguments = parser.parse_args()
-    os.environ["PALM_SECTION1"] = arguments.view
+    os.environ["PALM_VIEW"] = arguments.view
     s = bench.setup(f"section_poles/{arguments.view}", arguments.corner, arguments.range_5m)
     trim = (dict(gm_code=arguments.codes[0], q_code=arguments.codes[1]) if arguments.codes
             else bench.trimmed(s))

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Passband gain from the Norton current to the output, stage by stage, at tt in the 10 MHz
-range with extracted section 1, against the synthesis."""
+range with the drawn blocks extracted, against the synthesis."""
 import cmath
 import json
 import math
@@ -24,7 +24,6 @@ PROBES = ("input", "section1", "section2", "section3")
 SPLICES = {
     ".subckt palm_core ": ".subckt palm_core_probed ",
     ".ends palm_core": ".ends palm_core_probed",
-    ".include output_stage.spice": f".include {ROOT / 'spice' / 'output_stage.spice'}",
     "xsection1 inp inn a1p a1n": "vprobe_input_p inp s1p 0\nvprobe_input_n inn s1n 0\n"
                                  "xsection1 s1p s1n a1p a1n",
     "xsection2 a1p a1n a2p a2n": "vprobe_section1_p a1p s2p 0\nvprobe_section1_n a1n s2n 0\n"
@@ -225,7 +224,7 @@ one side's voltage.
 
 ## Stages
 
-Every measured figure comes from transistors with extracted section 1, in run {run} (make
+Every measured figure comes from transistors with the drawn blocks extracted, in run {run} (make
 signal-level). The run takes tt, the 10 MHz range and the CI run's trimmed codes (gm_code
 {GM_CODE}, q_code {Q_CODE}), and simulates one ac point at {signal_level.TONE / 1e6:g} MHz on a
 copy of palm_core with 0 V probes between the stages. The rails sat at vdd {rails['vd']:.4f} V
@@ -305,7 +304,7 @@ def main():
                   "synthesis": signal_level.full_scale_input(design)}
     run = str(s.folder.relative_to(ROOT))
     record = {
-        "run": run, "view": "transistors, extracted section 1", "corner": CORNER,
+        "run": run, "view": "transistors, drawn blocks extracted", "corner": CORNER,
         "range_5m": RANGE_5M, "gm_code": GM_CODE, "q_code": Q_CODE,
         "frequency": signal_level.TONE, "vdd": rails["vd"], "vddq": rails["vq"],
         "stages": {stage: {"unit": signal_level.UNITS[stage], "synthesis": design[stage],

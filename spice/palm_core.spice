@@ -1,8 +1,5 @@
 * palm_core: filter, rails and output stage, driven by the control outputs
 
-* the output stage, found beside this file; an extracted copy defined earlier in a deck wins
-.include output_stage.spice
-
 .subckt palm_core inp inn outp outn vddh vddd vss vref reg_en int_rst int_rst_n bank_en
 + g0 g1 g2 g3 g4 q0 q1 q2 q3 q4
 

@@ -36,17 +36,13 @@ xc2c n2p n2n outp outn vdd vddq vss transconductor
 xc2d n2p n2n outp outn vdd vddq vss transconductor
 xc2e n2p n2n outp outn vdd vddq vss transconductor
 
-* node 1: 5.527 pF per side in all, 74 unit capacitors on 1.80 pF of device and wire load
+* node 1: 5.527 pF per side in all, 74 unit capacitors on 1.80 pF of device and wire load (the wiring comes from extraction)
 xcap1p n1p vss section2_node1_main
 xcap1n n1n vss section2_node1_main
-cwire1p n1p vss 20f
-cwire1n n1n vss 20f
 
 * node 2: 2.059 pF per side in all, 13 unit capacitors on 1.41 pF of device and wire load
 xcap2p n2p vss section2_node2_main
 xcap2n n2n vss section2_node2_main
-cwire2p n2p vss 20f
-cwire2n n2n vss 20f
 
 * 5 MHz banks and switches as in section1, f0 0.35% below half its 10 MHz value
 xbank1p n1p bank1p section2_node1_bank

@@ -27,17 +27,13 @@ xc2e n2p n2n outp outn vdd vddq vss transconductor
 xc2f n2p n2n outp outn vdd vddq vss transconductor
 
 * node 1: 2.716 pF per side in all, 33 unit capacitors and a 0.41-unit trim on 1.02 pF of device and
-* wire load, so that C1 C2 holds f0 with node 2 at 7 units
+* wire load, so that C1 C2 holds f0 with node 2 at 7 units (the wiring comes from extraction)
 xcap1p n1p vss section3_node1_main
 xcap1n n1n vss section3_node1_main
-cwire1p n1p vss 20f
-cwire1n n1n vss 20f
 
 * node 2: 1.227 pF per side in all, 7 unit capacitors on 0.89 pF of device and wire load
 xcap2p n2p vss section3_node2_main
 xcap2n n2n vss section3_node2_main
-cwire2p n2p vss 20f
-cwire2n n2n vss 20f
 
 * 5 MHz banks and switches as in section1, f0 2.4% below half its 10 MHz value and Q 3.5%
 * lower, since the output pole lies twice as far out in that range

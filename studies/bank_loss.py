@@ -171,9 +171,9 @@ def code_for(target, codes, damping):
 
 
 def filter_trim(corner, range_5m, tilt=None, width=None):
-    """Whole filter trimmed at one corner and range, section 1 as designed, with or without
-    the mend's bank counts and switch widths."""
-    os.environ["PALM_SECTION1"] = "design"
+    """Whole filter trimmed at one corner and range, the sections as designed, with or without
+    the mend's bank counts and switch widths in section 1."""
+    os.environ["PALM_VIEW"] = "design"
     name = "bank_loss_filter" if tilt is None else f"bank_loss_filter_t{tilt:g}_w{width:g}"
     s = bench.setup(name, corner, range_5m)
     if tilt is not None:

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """The model's cutoff error with its blocks biased at the filter's node common mode, at Vdd/2
-and at Vddq/2 (design review R13), 10 MHz range, extracted section 1 unless PALM_SECTION1
+and at Vddq/2 (design review R13), 10 MHz range, every drawn block extracted unless PALM_VIEW
 says otherwise."""
 import argparse
 import json

@@ -10,8 +10,8 @@ GROUPS = {"gA": ("n2", "n1"), "gB": ("n1", "n2"), "gQ": ("n1", "n1"), "c1": ("n1
 
 
 def section(number):
-    if number == 1 and not model.SECTIONS[1].is_file():
-        pytest.fail(f"{model.SECTIONS[1]} not built (run make)")
+    if not model.SECTIONS[number].is_file():
+        pytest.fail(f"{model.SECTIONS[number]} not built (run make)")
     return model.section_lines(number)
 
 
@@ -48,11 +48,39 @@ def test_model_netlist_replaces_every_cell():
         assert line.split()[-1] in parameters
 
 
-def test_section1_wiring_must_name_its_nets():
-    extracted = [".subckt section1 inp inn outp outn vdd vddq vss int_rst int_rst_n bank_en",
-                 "Cw0 n1p nowhere 1e-15", ".ends section1"]
+@pytest.mark.parametrize("number", [1, 2, 3])
+def test_section_wiring_must_name_its_nets(number):
+    extracted = [f".subckt section{number} inp inn outp outn vdd vddq vss int_rst int_rst_n bank_en",
+                 "Cw0 n1p nowhere 1e-15", f".ends section{number}"]
     with pytest.raises(model.ModelError, match="nowhere"):
-        model.section_lines(1, extracted)
+        model.section_lines(number, extracted)
+
+
+def test_split_netlist_takes_every_section_view(tmp_path):
+    cell = tmp_path / "transconductor.spice"
+    cell.write_text(".subckt transconductor ip in op on vdd vddq vss\n.ends transconductor\n")
+    included = tmp_path / "section3.spice"
+    included.write_text(".subckt section3 inp inn outp outn vdd vddq vss int_rst int_rst_n bank_en\n"
+                        "Cw0 n1p vss 1e-15\n.ends section3\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join([
+        f'.include "{cell}"',
+        "* section1, extracted by Magic",
+        ".subckt section1 inp inn outp outn vdd vddq vss int_rst int_rst_n bank_en",
+        "C0 n1p vss 2e-15", ".ends section1",
+        ".subckt section2 inp inn outp outn vdd vddq vss int_rst int_rst_n bank_en",
+        "C0 n2p vss 3e-15", ".ends section2",
+        f".include {included}",
+        ".subckt output_stage inp inn outp outn vdd vss", ".ends output_stage", ""]))
+    kept, views = model.split_netlist(netlist)
+    assert sorted(views) == [1, 2, 3]
+    assert views[3][1] == "Cw0 n1p vss 1e-15"
+    assert not any("section" in line and line.startswith((".subckt", ".include")) for line in kept)
+    assert ".subckt output_stage inp inn outp outn vdd vss" in kept
+    assert f'.include "{cell}"' in kept
+    netlist.write_text(netlist.read_text().replace(f".include {included}", ""))
+    with pytest.raises(model.ModelError, match="section3"):
+        model.split_netlist(netlist)
 
 
 def test_pair_must_be_one_pair():
