@@ -1,26 +1,13 @@
 import os
-import xml.etree.ElementTree as ElementTree
+import sys
 
-import pya
+# klayout -r leaves the script's folder off the import path
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Drawing, instances, microns
 
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 netlist_path = globals().get("netlist", os.path.join(root, "spice/output_stage.spice"))
 output_path = globals().get("output", os.path.join(root, "build/layout/output_stage.gds"))
-
-# netlist
-def instances(text):
-    found = {}
-    for line in text.splitlines():
-        words = line.split("$")[0].split()
-        if not words or not words[0].startswith("x"):
-            continue
-        params = dict(word.split("=", 1) for word in words if "=" in word)
-        plain = [word for word in words if "=" not in word]
-        found[plain[0]] = (plain[1:-1], plain[-1], params)
-    return found
-
-def microns(value):
-    return float(value.rstrip("u"))
 
 netlist = instances(open(netlist_path).read())
 load_n, load_p = netlist["xload_pn"][2], netlist["xload_pp"][2]
@@ -33,43 +20,14 @@ WP = microns(load_p["w"]) / LOAD_UNITS
 if LOAD_UNITS % 2 or STAGE_UNITS % 2:
     raise SystemExit("output_stage: the halves need even unit counts")
 
-# layers, from the kit's layer table
-table = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-sources = {}
-for entry in ElementTree.parse(table).getroot().iter("properties"):
-    name, source = entry.findtext("name"), entry.findtext("source")
-    if name and source and "/" in source:
-        sources[name] = tuple(int(n) for n in source.split("@")[0].split("/"))
-
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("output_stage")
-
-def layer(name):
-    return layout.layer(*sources[name])
+drawing = Drawing("output_stage")
+layer, box, label, place = drawing.layer, drawing.box, drawing.label, drawing.place
 
 POLY, CONT, NWELL, PSD = (layer(f"{n}.drawing") for n in ("GatPoly", "Cont", "NWell", "pSD"))
 METAL = {n: layer(f"{n}.drawing") for n in ("Metal1", "Metal2", "Metal3")}
-TEXT = {n: layer(f"{n}.text") for n in METAL}
-PIN = {n: layer(f"{n}.pin") for n in METAL}
-
-def box(target, x1, y1, x2, y2):
-    top.shapes(target).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 def cut(name, x, y, size=0.19):
     box(layer(f"{name}.drawing"), x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-def label(metal, net, x, y):
-    box(PIN[metal], x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    top.shapes(TEXT[metal]).insert(pya.DText(net, x, y))
-
-variants = {}
-
-def place(device, x, y, rotation=0, mirror=False, **params):
-    key = (device, tuple(sorted(params.items())))
-    if key not in variants:
-        variants[key] = layout.create_cell(device, "SG13_dev", {k: str(v) for k, v in params.items()})
-    top.insert(pya.DCellInstArray(variants[key].cell_index(), pya.DCplxTrans(1, rotation, mirror, x, y)))
 
 # one row of unit columns: nmos below, pmos above, rails outside; the drain pad sits on the
 # pmos drain, so that the gate and drain pads straddle the row's middle
@@ -187,7 +145,6 @@ for net in TRACKS:
 label("Metal1", "vss", start, 0.5)
 label("Metal1", "vdd", start, NTAP_Y + 0.5)
 
-os.makedirs(os.path.dirname(output_path), exist_ok=True)
-layout.write(output_path)
-bbox = top.dbbox()
+drawing.write(output_path)
+bbox = drawing.top.dbbox()
 print(f"output_stage: {bbox.width():.1f} um x {bbox.height():.1f} um, {len(sequence)} columns, written to {output_path}")

@@ -1,29 +1,17 @@
 import math
 import os
 import re
-import xml.etree.ElementTree as ElementTree
+import sys
 
 import pya
+
+# klayout -r leaves the script's folder off the import path
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Drawing, instances, microns
 
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 section_path = globals().get("section", os.path.join(root, "spice/section1.spice"))
 capacitors_path = globals().get("capacitors", os.path.join(root, "spice/capacitors.spice"))
-
-# netlists
-def instances(text):
-    text = re.sub(r"\n\+", " ", text)
-    found = {}
-    for line in text.splitlines():
-        words = line.split("$")[0].split()
-        if not words or not words[0].startswith("x"):
-            continue
-        params = dict(word.split("=", 1) for word in words if "=" in word)
-        plain = [word for word in words if "=" not in word]
-        found[plain[0]] = (plain[1:-1], plain[-1], params)
-    return found
-
-def microns(value):
-    return float(value.rstrip("u"))
 
 section_text = open(section_path).read()
 cell_name = re.search(r"^\.subckt (\S+)", section_text, re.M).group(1)
@@ -34,32 +22,15 @@ arrays = re.findall(r"^\.subckt (\S+).*?\n(.*?)^\.ends", capacitors, re.M | re.S
 unit_count = {array: len(re.findall(r"^xunit", body, re.M)) for array, body in arrays}
 trim_side = {array: microns(instances(body)["xtrim"][2]["w"]) for array, body in arrays if "xtrim" in body}
 
-# layers, from the kit's layer table
-table = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-sources = {}
-for entry in ElementTree.parse(table).getroot().iter("properties"):
-    name, source = entry.findtext("name"), entry.findtext("source")
-    if name and source and "/" in source:
-        sources[name] = tuple(int(n) for n in source.split("@")[0].split("/"))
-
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell(cell_name)
-
-def layer(name):
-    return layout.layer(*sources[name])
+drawing = Drawing(cell_name)
+layout, layer, box, label, place = drawing.layout, drawing.layer, drawing.box, drawing.label, drawing.place
 
 ACTIV, POLY, CONT, NWELL = (layer(f"{n}.drawing") for n in ("Activ", "GatPoly", "Cont", "NWell"))
 METAL = {n: layer(f"{n}.drawing") for n in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")}
-TEXT = {n: layer(f"{n}.text") for n in METAL}
-PIN = {n: layer(f"{n}.pin") for n in METAL}
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 # cut layer between STACK[i] and STACK[i+1]: size, space, enclosure
 CUTS = [("Via1", 0.19, 0.22, 0.06), ("Via2", 0.19, 0.22, 0.06), ("Via3", 0.19, 0.22, 0.06),
         ("Via4", 0.19, 0.22, 0.06), ("TopVia1", 0.42, 0.42, 0.42), ("TopVia2", 0.9, 1.06, 0.5)]
-
-def box(target, x1, y1, x2, y2):
-    top.shapes(target).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 def cuts(name, size, space, x1, y1, x2, y2):
     # at most three columns, so no array needs the wider space of a large one (V4.b1)
@@ -79,21 +50,6 @@ def stack(x, y, low, high, width=0.4, height=0.4):
         for metal in STACK[index:index + 2]:
             box(METAL[metal], x - w / 2, y - h / 2, x + w / 2, y + h / 2)
         cuts(name, size, space, x - w / 2 + enclosure, y - h / 2 + enclosure, x + w / 2 - enclosure, y + h / 2 - enclosure)
-
-def label(metal, net, x, y):
-    box(PIN[metal], x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    top.shapes(TEXT[metal]).insert(pya.DText(net, x, y))
-
-# one kit PCell variant per device, placed many times
-variants = {}
-
-def place(device, x, y, rotation=0, **params):
-    key = (device, tuple(sorted(params.items())))
-    if key not in variants:
-        variants[key] = layout.create_cell(device, "SG13_dev", {k: str(v) for k, v in params.items()})
-    transform = pya.DCplxTrans(1, rotation, False, x, y)
-    top.insert(pya.DCellInstArray(variants[key].cell_index(), transform))
-    return variants[key]
 
 # core rows: nmos below, gate contacts, pmos above, tracks on Metal3 over the row
 PITCH = 3.2
@@ -322,7 +278,7 @@ def main_array(x0, y0, count, p_net, n_net, columns):
     x2, y2 = x0 + (total_x - 1) * CAP_PITCH + CAP, y0 + (total_y - 1) * CAP_PITCH + CAP
     ring = pya.Region(pya.DBox(x0 - 2.6, y0 - 2.6, x2 + 2.6, y2 + 2.6).to_itype(layout.dbu))
     ring -= pya.Region(pya.DBox(x0 + CAP - 0.34, y0 + CAP - 0.34, x2 - CAP + 0.34, y2 - CAP + 0.34).to_itype(layout.dbu))
-    top.shapes(METAL["TopMetal1"]).insert(ring)
+    drawing.top.shapes(METAL["TopMetal1"]).insert(ring)
     box(METAL["Metal5"], x0 - 3.0, y0 - 3.0, x2 + 3.0, y2 + 3.0)
     for y in [y0 + CAP_PITCH * j + CAP / 2 for j in range(total_y)]:
         for x in (x0 - 1.6, x2 + 1.6):
@@ -448,13 +404,13 @@ channel = {"vss": core_top + 1.0, "bank_en": core_top + 2.5}
 group_y = core_top + 5.0
 # draw each group once aside to learn its extent, then in place
 extent = {}
-real_top = top
+real_top = drawing.top
 for k in (1, 2):
-    top = layout.create_cell("scratch")
+    scratch = drawing.top = layout.create_cell("scratch")
     node_group(k, 0.0, 0.0)
-    extent[k] = (top.dbbox().left, top.dbbox().right)
-    layout.delete_cell(top.cell_index())
-top = real_top
+    extent[k] = (scratch.dbbox().left, scratch.dbbox().right)
+    layout.delete_cell(scratch.cell_index())
+drawing.top = real_top
 gap = 10.0
 total = sum(right - left for left, right in extent.values()) + gap
 x_centre = {1: -total / 2 - extent[1][0]}
@@ -522,7 +478,6 @@ label("Metal1", "vdd", core_extent[0][0] + 0.5, NTAP_Y + 0.5)
 label("Metal1", "vddq", core_extent[1][0] + 0.5, ROW + NTAP_Y + 0.5)
 label("Metal3", "bank_en", min(x for x, _ in risers["bank_en"]), channel["bank_en"])
 
-os.makedirs(os.path.dirname(output_path), exist_ok=True)
-layout.write(output_path)
-bbox = top.dbbox()
-print(f"{cell_name}: {bbox.width():.1f} um x {bbox.height():.1f} um, {len(variants)} PCell variants, written to {output_path}")
+drawing.write(output_path)
+bbox = drawing.top.dbbox()
+print(f"{cell_name}: {bbox.width():.1f} um x {bbox.height():.1f} um, {len(drawing.variants)} PCell variants, written to {output_path}")

@@ -7,12 +7,14 @@ DRAWN := $(SECTIONS:%=build/layout/%.gds)
 .PHONY: layout
 layout: $(DRAWN)
 
-$(SECTIONS:%=build/layout/%.gds): build/layout/%.gds: layout/section.py spice/%.spice spice/capacitors.spice
+$(SECTIONS:%=build/layout/%.gds): build/layout/%.gds: layout/section.py layout/drawing.py spice/%.spice spice/capacitors.spice
 	mkdir -p $(@D)
 	PDK_ROOT=$(PDK_ROOT) KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/section.py \
 		-rd section=spice/$*.spice -rd capacitors=spice/capacitors.spice -rd output=$@
 
-# the committed picture of the layout
+# the committed pictures of the layouts; a block drawn elsewhere adds its own
 .PHONY: layout-plot
-layout-plot: build/layout/section1.gds
-	PDK_ROOT=$(PDK_ROOT) KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/plot.py
+layout-plot: $(SECTIONS:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds layout/plot.py
+	PDK_ROOT=$(PDK_ROOT) KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/plot.py -rd gds=$< -rd png=$@
