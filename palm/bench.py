@@ -229,23 +229,22 @@ def ac_response(s, gm_code, q_code, name=None, points=20, edge_points=141, nodes
     if nodes:
         probes += [f"db(v(xdut.xsection{k}.n{n}p) - v(xdut.xsection{k}.n{n}n))"
                    for k in (1, 2, 3) for n in (1, 2)]
-    sweeps = [f"ac dec {points} {fp / 100:g} {fp * 20:g}",
-              f"wrdata {wide} " + " ".join(probes),
-              f"ac lin {edge_points} {0.6 * fp:g} {1.3 * fp:g}",
-              f"wrdata {edge} " + " ".join(probes),
-              ".endc", ".end", ""]
-    values, tried = moved_ac(s, gm_code, q_code, name, sweeps)
-    if values is None:
-        # The operating point runs alone first, and the ac deck starts from its exact nodeset:
-        # each analysis computes its own operating point, and at ss_cold a nodeset from the
-        # neighbouring code left every one of them to a transient operating point of minutes,
-        # while the exact one converges at once (doc/failures.rst).
-        values = operating_point(s, gm_code, q_code, name=f"{name}_op", tried=tried)
-        deck = "\n".join([
-            f"* palm_core ac at gm_code {gm_code} q_code {q_code}",
-            s.includes(), AC_OPTIONS, core_static(s, gm_code, q_code),
-            norton(), start_point(s, gm_code, q_code), ".control", *sweeps])
-        s.run(deck, name)
+    # The operating point runs alone first, and the ac deck starts from its exact nodeset:
+    # each analysis computes its own operating point, and at ss_cold a nodeset from the
+    # neighbouring code left every one of them to a transient operating point of minutes,
+    # while the exact one converges at once (doc/failures.rst).
+    values = operating_point(s, gm_code, q_code, name=f"{name}_op")
+    deck = "\n".join([
+        f"* palm_core ac at gm_code {gm_code} q_code {q_code}",
+        s.includes(), AC_OPTIONS, core_static(s, gm_code, q_code),
+        norton(), start_point(s, gm_code, q_code), ".control",
+        f"ac dec {points} {fp / 100:g} {fp * 20:g}",
+        f"wrdata {wide} " + " ".join(probes),
+        f"ac lin {edge_points} {0.6 * fp:g} {1.3 * fp:g}",
+        f"wrdata {edge} " + " ".join(probes),
+        ".endc",
+        ".end", ""])
+    s.run(deck, name)
     tables = [np.loadtxt(path) for path in (wide, edge)]
     if any(table.ndim != 2 or len(table) < 10 for table in tables):
         raise spice.SimulationError(f"{name}: no ac data")
@@ -258,37 +257,6 @@ def ac_response(s, gm_code, q_code, name=None, points=20, edge_points=141, nodes
         result["nodes_db"] = {f"section{k}.n{n}": table[:, 2 * index + 3]
                               for index, (k, n) in enumerate((k, n) for k in (1, 2, 3) for n in (1, 2))}
     return result
-
-
-def moved_ac(s, gm_code, q_code, name, sweeps):
-    """Operating point and ac in one deck, from the bench's last point moved to these codes.
-
-    Newton from the moved point converges at once, so the separate operating point deck and
-    its second load of the netlist are saved. A point that took ngspice's fallbacks is not
-    kept: the transient operating point ends where a transient ends (floating bank plates
-    included), so such a run and a failed one go back to the starts of operating_point.
-    """
-    start = start_points(s, gm_code, q_code)[0]
-    if "operating_point_moved.ns" not in start and "operating_point.ns" not in start:
-        return None, None
-    deck = "\n".join([
-        f"* palm_core operating point and ac at gm_code {gm_code} q_code {q_code}",
-        *core_operating_point(s, gm_code, q_code, start=start), "print cm1 vq vd", *sweeps])
-    try:
-        values = s.run(deck, name)
-    except spice.SimulationError:
-        values = None
-    log = s.folder / f"{name}.log"
-    if (values is None or not log.is_file() or "Transient op" in log.read_text()
-            or any(key not in values for key in ("cm1", "vq", "vd"))):
-        print(f"{name}: no direct operating point from the kept point (its log is kept), "
-              "trying every start", file=sys.stderr)
-        if log.is_file():
-            log.rename(s.folder / f"{name}_moved.log")
-        (s.folder / "operating_point.raw").unlink(missing_ok=True)
-        return None, start
-    keep_start_point(s, gm_code, q_code)
-    return values, start
 
 
 def start_point(s, gm_code, q_code):
@@ -451,10 +419,10 @@ def wakeup_start(s, gm_code, q_code, enable, name):
     return f".include {start}"
 
 
-def operating_point(s, gm_code, q_code, name=None, enable=1, tried=None):
+def operating_point(s, gm_code, q_code, name=None, enable=1):
     """Rails, tap voltages, node common mode and reference current of the core."""
     name = name or f"op_g{gm_code}_q{q_code}"
-    starts = [start for start in start_points(s, gm_code, q_code, enable) if start != tried]
+    starts = start_points(s, gm_code, q_code, enable)
     # with slow transistors, and cold, Newton from the rail nodeset or from a neighbouring
     # code's point took one to eight minutes, often to fail (doc/failures.rst), while the end
     # of a wake-up transient converges in under a minute, so there it comes straight after

@@ -81,25 +81,26 @@ The planted faults, each caught in CI:
 | tests/faults/section1_mirrored_drains.patch: drains of the units right of the centre line swapped in the layout | signoff/section1.toml | LVS |
 | tests/faults/transconductor_quad_swapped.patch: diode pair and cross pair widths exchanged, schematic and layout alike | signoff/section1.toml | q_slope row |
 
-CI's time by bench in the run of commit 568ebe0 (wall time of each run folder, summed over
+CI's time by bench in the run of commit f7e4a48 (wall time of each run folder, summed over
 corners and samples, eight runs at a time):
 
 | Bench | Runs | Sum (s) | Longest (s) |
 |---|---|---|---|
-| response | 30 | 13649 | 838 |
-| function_5m | 5 | 2455 | 550 |
-| function | 5 | 2206 | 478 |
-| wakeup | 5 | 2152 | 470 |
-| hd3 | 5 | 2022 | 450 |
-| model | 10 | 1150 | 145 |
-| power | 2 | 748 | 419 |
-| flow | 1 | 56 | 56 |
+| response | 30 | 5712 | 384 |
+| wakeup | 5 | 1660 | 352 |
+| function_5m | 5 | 1641 | 374 |
+| function | 5 | 1442 | 301 |
+| hd3 | 5 | 1300 | 290 |
+| regloop | 5 | 1087 | 439 |
+| model | 10 | 624 | 84 |
+| power | 2 | 527 | 266 |
+| railpeak | 5 | 178 | 37 |
+| flow | 1 | 55 | 55 |
 | logic | 1 | 3 | 3 |
 
-signoff/palm.toml's benches took 3276 s of wall time, against 1474 s for the whole
-configuration with three corners (commit 4cdbc2c). The 30-minute aim is missed: beyond the two
-corners, the 500-unit strings of the graded DACs more than double each run of the filter
-(runs/attempts/ci_time.md, signoff/pending). The kit's ratings in the table are those of its
+The whole run took 2171 s, of which signoff/palm.toml 2116 s and signoff/section1.toml 32 s,
+against 3891 s in the run of commit 7f708e9 before the last cuts. The 30-minute aim is still
+missed by 371 s (runs/attempts/ci_time.md, signoff/pending). The kit's ratings in the table are those of its
 process specification (IHP, "SG13G2 Process Specification", Rev. 1.2, sections 2.4 and 2.5);
 the gate rating holds for nmos of L 0.6 um and longer, and the regulators' 13 nmos of L 0.5 um
 take their gates from the vddd domain. With the lower rails of the window the largest sg13_hv
@@ -116,8 +117,8 @@ the corners' bands, with a cutoff step of 8.7% and a cutoff of 1.036 and 1.050 o
 The margin aims of the tuning window are not all met: the trimmed ripple is 0.96 and 0.97 dB
 at ss_cold and ss_hot in the 10 MHz range, above the 0.8 dB aim, and one q_code either side of
 the trimmed code reaches up to 1.41 dB, above the 1.0 dB aim (runs/attempts/q_resolution.md,
-five attempts). CI takes about an hour against its 30-minute aim
-(runs/attempts/ci_time.md, three attempts). Between the corners' bands the gm taps take steps
+five attempts). CI takes 36 minutes against its 30-minute aim
+(runs/attempts/ci_time.md, six attempts). Between the corners' bands the gm taps take steps
 of up to 8.7% in cutoff at slow-corner crossings. signoff/pending lists each of these.
 
 ## Pins
@@ -213,8 +214,8 @@ Records too long for CI are make targets. Each writes its results, failures too,
 
 | Target | What it records | View | Record |
 |---|---|---|---|
-| model-codes | cutoff over every gm_code at the five corners, both ranges, with the transistors' ac at codes 0, 16 and 31; the record in runs/model/ was made on the rail span before the tuning window and has not been made again | model, extracted section 1 | runs/model/ |
-| model-temperature | cutoff from -20 to 85 C at tt's trimmed codes, with the transistors' ac at both ends | model, extracted section 1 | runs/model/ |
+| model-codes | cutoff over every gm_code at the five corners, both ranges, with the transistors' ac at codes 0, 16 and 31 (commit f7e4a48, graded taps) | model, extracted section 1 | runs/model/ |
+| model-temperature | cutoff from -20 to 85 C at tt's trimmed codes, with the transistors' ac at both ends (made before the tuning window) | model, extracted section 1 | runs/model/ |
 | signal-level | passband gain stage by stage and the full-scale input | transistors, extracted section 1 | runs/signal_level/ |
 | noise | integrated output noise from .noise, both ranges, by block | transistors, extracted section 1 | runs/noise/, doc/noise_tt.png |
 | dynamic-range | HD3 against output level and the dynamic range at the HD3 limit | transistors, extracted section 1 | runs/dynamic_range/ |
