@@ -113,13 +113,32 @@ same configuration that build/signoff held on 16bbb33 before it, and its fast co
 sits 5.6% under the row's upper bound. `make test` passes: the rule check (LU.b worst distance 10.9, 11.8 and
 13.8 um in sections 1 to 3, no wide-metal violation) and 239 tests.
 
+## Section poles inside the trimmed filter
+
+`python3 scripts/section_poles.py --view V --range-5m R --output runs/review/section_poles/V_rR.json`
+trims the whole filter at tt and fits each section's V(n2)/V(in) with four poles and two zeros.
+The extracted view has all four drawn blocks extracted (sections 1 to 3 and the output stage);
+the design view has every section as designed, with its wire estimates, and the output stage as
+schematic. The design view in the 5 MHz range was run at the extracted view's trimmed codes
+(`--codes 14 14`), since its own trim landed on q_code 15; in the 10 MHz range both trims
+landed on 14/14. Each cell gives f0/fp and, in brackets, Q.
+
+| range | codes gm/q | view | section 1 | section 2 | section 3 |
+|---|---|---|---|---|---|
+| 10 MHz | 14/14 | design | 1.04017 (8.859) | 0.86520 (2.324) | 0.50906 (0.730) |
+| 10 MHz | 14/14 | extracted | 1.04041 (10.190) | 0.86510 (2.341) | 0.50888 (0.732) |
+| 5 MHz | 14/14 | design | 1.03246 (8.308) | 0.85162 (2.214) | 0.49330 (0.685) |
+| 5 MHz | 14/14 | extracted | 1.03202 (8.568) | 0.85163 (2.216) | 0.49319 (0.671) |
+
+From the design view to the extracted one, section 1's pole moves against section 2's by
++0.035% and against section 3's by +0.059% in the 10 MHz range, and by -0.045% and -0.023% in the
+5 MHz range, inside the 0.5% matching budget. The fit's worst error is 4.7e-04. Section 1's Q
+rises from 8.86 to 10.19 in the 10 MHz range and from 8.31 to 8.57 in the 5 MHz range: its
+resize held C1 C2 but left C1/C2 +8.2% and +2.1% off the schematic (above), and a high-Q
+section's Q follows its losses as well as that ratio. These are plain runs in the working tree
+at commit a2aa81b, outside CI.
+
 ## Not run
 
-The node capacitance at ss_hot and ff_cold, the section poles inside the trimmed filter
-(scripts/section_poles.py) and the whole filter with extracted sections 2 and 3 were not run,
-and neither was signoff/palm.toml. The filter's benches still build sections 2 and 3 from
-spice/section2.spice and spice/section3.spice, which now take the resized arrays from
-spice/capacitors.spice with only the 20 fF wire estimates. Counted in units, that leaves C1 C2
-about 13% low in section 2 and 16% low in section 3 in the 10 MHz range, and 7% and 8% low in
-the 5 MHz range, until sections 2 and 3 get their layout keys in signoff/palm.toml as section 1
-has.
+The node capacitance at ss_hot and ff_cold was not run. The whole filter with every drawn block
+extracted is judged by the CI run named in the README.
