@@ -35,3 +35,8 @@ aim would need the benches' work cut by a further fifth. Most of what is left is
 benches' own trims and transients, the 20 mismatch samples' trims and the regulator loop at
 ss_cold. The CI run of commit 70ccb3f, with attempt 6 and about fifteen jobs on the eight
 cores, took 3354 s and gave the same figures.
+
+Drawing sections 2 and 3 and the output stage and simulating them extracted in every bench
+(CI run of commit a1a1af0) raised the run folders' sum to 20464 s and the whole run to 3097 s:
+each run of the filter carries about 44% more work with the extracted wiring of the whole
+signal path.
