@@ -345,6 +345,38 @@ which are exact because the strings carry the same current at every code. From i
 converged in 7.5 s where the old start took 37 s, and at ss_cold every operating point of the
 nominal response runs converged in 6 to 8 s.
 
+Section 3's bank switch shorted to its bank plate
+-------------------------------------------------
+
+The first drawing of section 3 by the shared section script placed the single-finger bank
+switch of node 2 with its via stack on the centre line, where it touched the bank's bottom
+plate, and LVS of signoff/section3.toml merged bank_en and vss with the plate on its first
+run. The switch stacks now keep at least 3.12 um from the centre; section 1's placement did
+not move.
+
+Section 3's resized trim capacitor was off the 5 nm grid
+--------------------------------------------------------
+
+The resize on extraction set section 3's trim capacitor to 0.9531 of a unit, 5.585 um a side.
+Centred on its TopMetal2 line, its plate, vias and Metal5 tongue fell half a grid step off and
+signoff/section3.toml failed DRC on the grid rules. ``trim_side`` in palm/synthesis.py now
+rounds the side to 10 nm (5.580 um).
+
+The output stage's script could not import the shared layout code
+-----------------------------------------------------------------
+
+``klayout -zz -r`` does not put the script's folder on Python's import path, so a plain import
+of layout/drawing.py from layout/section.py failed under KLayout 0.30.8. Both scripts add
+their own folder to the path before the import.
+
+Section 3's f0 row first failed at ss_hot
+-----------------------------------------
+
+The first limit of section 3's f0 row, 3.5 MHz at the bottom, left out the two codes of room
+that the code_room row asks, and the extracted section 3 gave 3.43 MHz at ss_hot. The band is
+now the span from which the gm trim still reaches the synthesised f0 with two codes of room
+(3.36 to 8.46 MHz), and the row's reason says how it was set.
+
 section 1's Q sweep ended below its peak at ff_cold
 ---------------------------------------------------
 
