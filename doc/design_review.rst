@@ -141,7 +141,12 @@ First review
        section 1 gives ripple 0.50 and 0.61 dB at tt in the CI run of commit 45fae40,
        against 0.66 and 0.72 dB on the design schematic in the CI run of commit 52461ab,
        whose trim still took the code nearest a flat edge rather than the less rippling one
-       (runs/review/section1_extraction.md).
+       (runs/review/section1_extraction.md). Sections 2 and 3 are drawn and resized the same
+       way (``python3 scripts/node_capacitance.py --section N``): C1 C2 within 0.031% and
+       0.032% at tt in both ranges, and inside the trimmed filter with every drawn block
+       extracted section 1's pole moves by at most 0.059% against the others
+       (runs/review/section23_extraction.md). Section 1 itself measures +0.106% in the 5 MHz
+       range by that script's present method (signoff/pending).
 
 Second review
 -------------
