@@ -36,7 +36,8 @@ xc2c n2p n2n outp outn vdd vddq vss transconductor
 xc2d n2p n2n outp outn vdd vddq vss transconductor
 xc2e n2p n2n outp outn vdd vddq vss transconductor
 
-* node 1: 5.527 pF per side in all, 74 unit capacitors on 1.80 pF of device and wire load (the wiring comes from extraction)
+* node 1: 5.527 pF per side in all, 74 unit capacitors on 1.80 pF of device and wire load as designed;
+* the drawn counts (LAYOUT_UNITS) are in spice/capacitors.spice and the wiring comes from extraction
 xcap1p n1p vss section2_node1_main
 xcap1n n1n vss section2_node1_main
 

@@ -27,7 +27,8 @@ xc2e n2p n2n outp outn vdd vddq vss transconductor
 xc2f n2p n2n outp outn vdd vddq vss transconductor
 
 * node 1: 2.716 pF per side in all, 33 unit capacitors and a 0.41-unit trim on 1.02 pF of device and
-* wire load, so that C1 C2 holds f0 with node 2 at 7 units (the wiring comes from extraction)
+* wire load as designed, so that C1 C2 holds f0 with node 2 at 7 units; the drawn counts and trim
+* (LAYOUT_UNITS) are in spice/capacitors.spice and the wiring comes from extraction
 xcap1p n1p vss section3_node1_main
 xcap1n n1n vss section3_node1_main
 
