@@ -38,6 +38,7 @@ xbup pb hon vddh vddh sg13_hv_pmos w=1u l=0.5u $ minimum, lifts pb while disable
 * soft-start ramp
 xssi ssm pb vddh vddh sg13_hv_pmos w=1.5u l=1u $ 3/4 of the mirror into 1 pF, about 4.5 V/us
 xssq ss vddd ssm ssm sg13_hv_pmos w=2u l=0.5u $ cascode, keeps xssi inside its rating with ss at vss
+xssk ssm vddd vddh vddh sg13_hv_pmos w=0.45u l=200u $ leaker of about 70 nA, as xlsk: holds ssm a threshold above vddd through xssq while disabled, where it leaked down to vss and left 3.5 V from pb to ssm on xssi
 xssc ss vss cap_cmim w=25.8u l=25.8u $ 1 pF
 xssd1 ss ss ssd1 vss sg13_hv_nmos w=4u l=1u $ clamp above 1.6 V at every corner, keeps ss off the pair
 xssd2 ssd1 ssd1 ssd2 vss sg13_hv_nmos w=4u l=1u $ as xssd1
@@ -72,6 +73,7 @@ xpgup pg hon vddh vddh sg13_hv_pmos w=2u l=0.5u $ lifts pg against the driver
 * pass device and cascode
 xpass mid pg vddh vddh sg13_hv_pmos w=100u l=0.5u ng=20 $ 4.5 mA at ff_hot, small enough that the n1 precharge does not turn it on
 xcas rail vddd mid mid sg13_hv_pmos w=200u l=0.5u ng=40 $ its vsg sets the pass drain, about 2.4 V at 2.5 mA and ss_cold
+xpassk mid vddd vddh vddh sg13_hv_pmos w=0.45u l=200u $ leaker of about 70 nA, as xssk: holds mid a threshold above vddd while disabled, where at ss and -20 C it leaked down to vss and left 3.58 V from pg to mid on xpass
 
 * rail pull-down and bleed
 xpd1 rail enb pdm vss sg13_hv_nmos w=10u l=0.5u ng=2 $ stacked pair, rail at vss within 0.4 us with 40 pF
