@@ -459,3 +459,20 @@ within 0.001% (``trim_side`` in palm/synthesis.py). Sections 1 and 2 keep whole 
 CI run's codes the trimmed ripple moved by -0.02 to +0.04 dB (plain runs of
 benches/response.py at the three corners).
 
+
+Two regulator drains floated down while disabled
+------------------------------------------------
+
+With enable low, xssi's drain (ssm) and the pass device's drain (mid) are held by nothing but
+leakage: each sits under a pmos cascode whose gate is at vddd, so once the cascode turns off the
+node drifts down to where the junction leakage to the substrate and the simulator's conductance
+to ground leave it. Every corner ties vddd's end to vddh's, so this was not seen until vddh and
+vddd were set apart. At vddh = 3.6 V and vddd = 1.08 V the operating point with enable low put
+ssm at 0.09 V under pb at 3.6 V (3.51 V across xssi's gate and drain at tt), and at ss and -20 C
+mid at 0.02 V under pg (3.58 V on xpass), both above the kit's 3.3 V gate rating. A pmos leaker
+of about 70 nA from vddh, with its gate at vddd like xlsk, now holds each node a threshold above
+vddd through its cascode (xssk, xpassk). The first leaker had its gate on hon, so that it
+would conduct only while disabled, and hon's fall at power-down pulled ssm to -0.73 V through
+the leaker's 90 um2 of gate; a gate at vddd does not move. The largest gate voltage over the
+four pairs of supply ends is now 3.06 to 3.12 V at the five corners' process and temperature
+(`python3 benches/supplies.py --corner C`).
