@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Graded string DACs for the gm and q rails, their code-to-rail tables and the rail
-parameters of the plain decks, from the unit transconductor's gm sweeps (runs/dac/)."""
+parameters of the plain decks, from the unit transconductor's gm sweeps and section 1's Q
+against vddq (runs/dac/)."""
 import argparse
 import json
 import sys
@@ -17,58 +18,78 @@ BITS = 5
 TAPS = 2 ** BITS
 VREF = 1.30
 SWEEP = ROOT / "runs" / "dac" / "unit_gm.json"
+Q_SWEEP = ROOT / "runs" / "dac" / "q_per_volt.json"
 
-# rppd unit of about 2.2 kohm: 2.6 mV at the top of the string, so that a step of the
-# finest grading is three or more units
-UNIT = "w=0.5u l=4u"
-UNITS = 500
-UNIT_OHM = 2.17e3
-
-# the legs below tap 0 and above tap 31 carry no tap, so they are drawn as longer rppd
-# devices of at most LEG_UNITS units each, each as long as its whole number of units at the
-# typical corner: an rppd of w=0.5u is 140.3 ohm of ends and 507.81 ohm per um of body
-# (ngspice op at l=4u, 80u and 160u, res_typ, 27 C). a unit is 2171.4 ohm. the ends do not
-# follow the res corner, so at wcs or bcs and 85 or -20 C a leg moves against the units by
-# up to 1%, which moves the taps by at most 3 mV, upwards at ss_hot and downwards at
-# ff_cold, towards the middle of the code range. mismatch scales with area, so a long
-# device draws about the spread of its units in series. 1000 unit devices more than
-# doubled every run of the filter (runs/attempts/ci_time.md)
-LEG_UNITS = 20
-END_OHM = 140.3
+# each string is one rppd device per segment between neighbouring taps and one per leg, each as
+# long as its resistance at the typical corner: an rppd of w=0.5u is 140.0 ohm of ends and
+# 507.81 ohm per um of body (ngspice op at l=80u and 160u, res_typ, 27 C, linear to 5000u). the
+# model and the pcell set no largest length, and mismatch falls with area (100 draws of
+# res_typ_mismatch: 1.28% at l=4u, 0.34% at 85u, 0.075% at 1400u), so one long leg draws the
+# spread of its units in series. the ends do not follow the res corner, so a segment moves
+# against the legs by its share of end resistance (3% at most), which moves the taps by under
+# 1 mV at the outer corners
+STRING_OHM = 1.0857e6
+END_OHM = 140.0
 BODY_OHM_PER_UM = 507.81
 GRID_UM = 0.005
+DEVICE = "w=0.5u"
 
-# largest cutoff step per code where a corner's trim can land, less a margin for rounding
+# largest cutoff step where a corner's trim lands, and where a crossing's trim lands or beyond
+# the outer corners' bands
 STEP_LIMIT = 0.039
+WIDE_STEP_LIMIT = 0.048
 
-# between the bands, where no corner's trim lands, tt's cutoff step may reach this
+# between the bands, where no trim lands, tt's cutoff step may reach this
 GAP_STEP_LIMIT = 0.06
 
 # cutoff step over gm step at each corner's trimmed codes: the node common mode follows vdd,
 # so the cutoff moves faster than the unit's gm at a fixed input common mode
 CUTOFF_PER_GM = {"tt": 1.05, "ss_cold": 1.10, "ff_hot": 1.25, "ss_hot": 1.10, "ff_cold": 1.09}
 
-# unit gm that puts each corner's cutoff on target with the arrays sized for the netlisted unit
-# gm (WINDOW_SCALE 1), from the crossing of the cutoff between the two trimmed gm codes of
-# each trim at WINDOW_SCALE 0.78 (runs/dac/README.md)
-NEEDED_GM_US = {
-    ("tt", 0): 71.8, ("tt", 1): 73.9, ("ss_cold", 0): 73.5, ("ss_cold", 1): 77.4,
-    ("ff_hot", 0): 73.8, ("ff_hot", 1): 72.6, ("ss_hot", 0): 75.2, ("ss_hot", 1): 81.0,
-    ("ff_cold", 0): 70.8, ("ff_cold", 1): 70.1}
+# unit gm in uS that puts the cutoff on target with the arrays sized for the netlisted unit gm
+# (WINDOW_SCALE 1), read on the sweep of the trim's process and temperature from its trimmed
+# gm code, cutoff over target and cutoff step: the corners from the CI run of commit a1a1af0,
+# the crossings from runs/crossings/README.md (graded taps)
+LANDINGS = {
+    ("tt", 0): ("tt", 71.2), ("tt", 1): ("tt", 71.8),
+    ("ss_cold", 0): ("ss_cold", 70.4), ("ss_cold", 1): ("ss_cold", 75.3),
+    ("ff_hot", 0): ("ff_hot", 73.3), ("ff_hot", 1): ("ff_hot", 70.5),
+    ("ss_hot", 0): ("ss_hot", 73.9), ("ss_hot", 1): ("ss_hot", 78.4),
+    ("ff_cold", 0): ("ff_cold", 70.1), ("ff_cold", 1): ("ff_cold", 68.1),
+    ("x_ss_cold_typ", 0): ("ss_cold", 68.1), ("x_ss_cold_typ", 1): ("ss_cold", 70.0),
+    ("x_ff_hot_3v0", 0): ("ff_hot", 73.2), ("x_ff_hot_3v0", 1): ("ff_hot", 70.1),
+    ("x_ss_bcs", 0): ("ss_cold", 65.8), ("x_ss_bcs", 1): ("ss_cold", 64.7),
+    ("x_ff_wcs", 0): ("ff_hot", 78.9), ("x_ff_wcs", 1): ("ff_hot", 81.5)}
 
-# a corner governs the steps over its own landing band, widened for mismatch and temperature;
-# ff_cold also governs every code below its band and ss_hot every code above its band
+# a trim governs the steps over its landing plus and minus BAND, for mismatch and temperature
 BAND = 0.045
 
-# codes by which the q table reaches below the gm table
-Q_SHIFT = 4
+# vddq at each trimmed q code, on the q taps of those runs: the corners from the CI run of
+# commit a1a1af0, the crossings from runs/crossings/README.md (graded taps), each read on the Q
+# sweep of its process, temperature and range
+Q_LANDINGS = {
+    ("tt", 0): ("tt", 0.9698), ("tt", 1): ("tt", 0.9698),
+    ("ss_cold", 0): ("ss_cold", 0.9854), ("ss_cold", 1): ("ss_cold", 1.0426),
+    ("ff_hot", 0): ("ff_hot", 0.9698), ("ff_hot", 1): ("ff_hot", 0.9438),
+    ("ss_hot", 0): ("ss_hot", 1.0790), ("ss_hot", 1): ("ss_hot", 1.1414),
+    ("ff_cold", 0): ("ff_cold", 0.8684), ("ff_cold", 1): ("ff_cold", 0.8606),
+    ("x_ss_cold_typ", 0): ("ss_cold", 1.0036), ("x_ss_cold_typ", 1): ("ss_cold", 1.0166),
+    ("x_ff_hot_3v0", 0): ("ff_hot", 0.9698), ("x_ff_hot_3v0", 1): ("ff_hot", 0.9308),
+    ("x_ss_bcs", 0): ("ss_cold", 1.0166), ("x_ss_bcs", 1): ("ss_cold", 1.0036),
+    ("x_ff_wcs", 0): ("ff_hot", 0.9698), ("x_ff_wcs", 1): ("ff_hot", 1.0036)}
 
-# a step in units, at most
-MAX_STEP_UNITS = 12
+# a q step moves section 1's Q by at most Q_STEP within Q_BAND_V of a corner's landing and by
+# at most WIDE_Q_STEP about a crossing's, and is at most GAP_Q_STEP_V anywhere. the band covers
+# the old step about each trimmed code. the top tap leaves ss_hot three codes above its landing
+Q_STEP = 0.055
+WIDE_Q_STEP = 0.10
+Q_BAND_V = 0.012
+GAP_Q_STEP_V = 0.03
+Q_TOP = 1.19
 
 HEADER = """\
-* generated by scripts/gen_string_dac.py from runs/dac/unit_gm.json, edit the script rather
-* than this file
+* generated by scripts/gen_string_dac.py from runs/dac/unit_gm.json and runs/dac/q_per_volt.json,
+* edit the script rather than this file
 *
 * the tree gates swing from vss to vref, because a tap can sit above vddd and a pmos switch
 * with vddd = 1.08 V on its gate and 1.30 V on its source would be partly on. each code bit
@@ -88,101 +109,106 @@ def gm_at(sweep, corner, rail):
     return float(np.interp(rail, rails, values))
 
 
-def gm_limit(corner, limit=STEP_LIMIT):
+def gm_limit(corner, limit):
     return (1 + limit) ** (1 / CUTOFF_PER_GM[corner]) - 1
 
 
-def governs(sweep, corner, rail, scale):
-    needed = [scale * 1e-6 * NEEDED_GM_US[(corner, r)] for r in (0, 1)]
-    low, high = min(needed) * (1 - BAND), max(needed) * (1 + BAND) * (1 + gm_limit(corner))
-    if corner == "ff_cold":
-        low = 0.0
-    if corner == "ss_hot":
-        high = float("inf")
-    return low <= gm_at(sweep, corner, rail) <= high
+def ruling_limits(sweep, rail, scale):
+    """Largest gm step of each sweep whose trims can land at this rail."""
+    limits = {}
+    for (name, _), (curve, needed_us) in LANDINGS.items():
+        needed = scale * 1e-6 * needed_us
+        corner = not name.startswith("x_")
+        limit = STEP_LIMIT if corner else WIDE_STEP_LIMIT
+        low, high = needed * (1 - BAND), needed * (1 + BAND) * (1 + gm_limit(curve, limit))
+        gm = gm_at(sweep, curve, rail)
+        if low <= gm <= high:
+            limits[curve] = min(limits.get(curve, 1.0), gm_limit(curve, limit))
+        elif (name == "ff_cold" and gm < low) or (name == "ss_hot" and gm > high):
+            limits[curve] = min(limits.get(curve, 1.0), gm_limit(curve, WIDE_STEP_LIMIT))
+    return limits
 
 
-def graded_taps(sweep, scale, units=UNITS, extra=0):
-    """Units below each tap, from the top down: each step the most whole units that keep
-    every governing corner's gm step within STEP_LIMIT. extra codes graded below the
-    bottom shift the table down, and the top extra taps are dropped."""
-    counts = [units]
-    unit_v = VREF / units
-    for _ in range(TAPS - 1 + extra):
-        top = counts[-1]
-        step = 1
-        while step < MAX_STEP_UNITS:
-            low = (top - step - 1) * unit_v
-            rail = top * unit_v
-            ruling = [corner for corner in sweep if governs(sweep, corner, rail, scale)]
-            limits = {corner: gm_limit(corner) for corner in ruling}
-            if not ruling:
+def graded_gm_taps(sweep, scale):
+    """Tap voltages from the top down, each step the largest that keeps every ruling sweep's
+    gm step within its limit at both of its ends."""
+    rails = [VREF]
+    for _ in range(TAPS - 1):
+        top = rails[-1]
+
+        def fits(low):
+            limits = ruling_limits(sweep, top, scale)
+            for corner, limit in ruling_limits(sweep, low, scale).items():
+                limits[corner] = min(limits.get(corner, 1.0), limit)
+            if not limits:
                 limits = {"tt": gm_limit("tt", GAP_STEP_LIMIT)}
-            if any(gm_at(sweep, corner, rail) / gm_at(sweep, corner, low) > 1 + limit
-                   for corner, limit in limits.items()):
-                break
-            step += 1
-        counts.append(top - step)
-    return counts[::-1][:TAPS]
+            return all(gm_at(sweep, corner, top) / gm_at(sweep, corner, low) - 1 <= limit
+                       for corner, limit in limits.items())
+
+        short, long = top - 1e-4, top - 0.1
+        for _ in range(40):
+            middle = (short + long) / 2
+            short, long = (middle, long) if fits(middle) else (short, middle)
+        rails.append(short)
+    return rails[::-1]
 
 
-def leg_lengths(count):
-    """Lengths in um of the devices of a leg of count units, LEG_UNITS or fewer each."""
-    devices = -(-count // LEG_UNITS)
-    sizes = [count // devices + (index < count % devices) for index in range(devices)]
-    unit_ohm = END_OHM + 4.0 * BODY_OHM_PER_UM
-    return [(size, round((size * unit_ohm - END_OHM) / BODY_OHM_PER_UM / GRID_UM) * GRID_UM)
-            for size in sizes]
+def landing_code(sweep, rails, curve, needed):
+    """First code whose gm reaches the needed gm, as a trim that takes the lowest reaching code."""
+    return next((code for code in range(TAPS) if gm_at(sweep, curve, rails[code]) >= needed), TAPS)
 
 
-def leg(prefix, bottom, top, count):
-    """A leg of count units from bottom to top as longer devices."""
-    lines = []
-    below = bottom
-    lengths = leg_lengths(count)
-    for index, (size, length) in enumerate(lengths):
-        above = top if index == len(lengths) - 1 else f"{prefix}{index + 1}"
-        reason = f" $ {size} units in one device, no tap between" if index == 0 else f" $ {size} units"
-        lines.append(f"x{prefix}{index + 1} {below} {above} vss rppd w=0.5u l={length:.3f}u{reason}")
-        below = above
-    return lines
+def device_length(ohm):
+    return round((ohm - END_OHM) / BODY_OHM_PER_UM / GRID_UM) * GRID_UM
 
 
-def netlist(name, counts, units=UNITS):
-    rails = [VREF * count / units for count in counts]
+def device_ohm(length):
+    return END_OHM + BODY_OHM_PER_UM * length
+
+
+def string_lengths(rails, top_leg=True):
+    """Lengths in um of the bottom leg, each segment and the top leg, from the designed taps."""
+    ohm = [STRING_OHM * rails[0] / VREF]
+    ohm += [STRING_OHM * (high - low) / VREF for low, high in zip(rails, rails[1:])]
+    if top_leg:
+        ohm.append(STRING_OHM * (VREF - rails[-1]) / VREF)
+    return [device_length(value) for value in ohm]
+
+
+def typical_taps(lengths):
+    """Tap voltages that the drawn lengths give at the typical corner."""
+    ohm = np.cumsum([device_ohm(length) for length in lengths])
+    return [float(VREF * value / ohm[-1]) for value in ohm[:TAPS]]
+
+
+def netlist(name, lengths, top_leg):
+    rails = typical_taps(lengths)
+    total = sum(device_ohm(length) for length in lengths)
     lines = [HEADER.rstrip("\n"), "*",
-             f"* {units} units of about {UNIT_OHM / 1e3:.2f} kohm, {units * UNIT_OHM / 1e6:.2f} Mohm "
-             f"from vref, {VREF / (units * UNIT_OHM) * 1e6:.2f} uA; the {counts[-1] - counts[0]} "
-             f"units between the taps are unit devices,",
-             f"* the {units - counts[-1] + counts[0]} of the legs "
-             f"{len(leg_lengths(counts[0])) + (len(leg_lengths(units - counts[-1])) if counts[-1] < units else 0)}"
-             f" longer devices",
-             "* code: units below the tap, tap voltage at vref = 1.30 V"]
-    for start in range(0, TAPS, 4):
-        lines.append("* " + "  ".join(f"{code:2d}: {counts[code]:3d} {rails[code]:.4f}"
-                                       for code in range(start, min(start + 4, TAPS))))
+             f"* {len(lengths)} rppd devices, {total / 1e6:.4f} Mohm from vref, "
+             f"{VREF / total * 1e6:.2f} uA: the bottom leg, one device per segment between taps"
+             + (", the top leg" if top_leg else ""),
+             "* code: tap voltage at vref = 1.30 V, typical corner"]
+    for start in range(0, TAPS, 8):
+        lines.append("* " + "  ".join(f"{code:2d}: {rails[code]:.4f}"
+                                       for code in range(start, min(start + 8, TAPS))))
     lines.append("")
     lines.append(f".subckt {name} vref code0 code1 code2 code3 code4 en tap vddd vss")
 
     lines += ["", "* bottom leg and disconnect"]
     lines.append("xsw bottom en vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ a few hundred ohm, under 0.2 mV at tap 0")
-    lines += leg("rb", "bottom", "t0", counts[0])
+    lines.append(f"xrb bottom t0 vss rppd {DEVICE} l={lengths[0]:.3f}u $ no tap below code 0")
 
     # the top tap is vref itself unless the table stops below it
     taps = [f"t{code}" for code in range(TAPS - 1)]
-    taps.append("vref" if counts[-1] == units else f"t{TAPS - 1}")
-    lines += ["", "* segments between taps, whole units each, so that the steps keep their ratios"]
-    for segment in range(TAPS - 1):
-        size = counts[segment + 1] - counts[segment]
-        below = taps[segment]
-        for unit in range(size):
-            above = taps[segment + 1] if unit == size - 1 else f"s{segment + 1}_{unit + 1}"
-            reason = " $ short unit, fine grading in whole units" if segment == 0 and unit == 0 else ""
-            lines.append(f"xrs{segment + 1}_{unit + 1} {below} {above} vss rppd {UNIT}{reason}")
-            below = above
-    if counts[-1] < units:
+    taps.append(f"t{TAPS - 1}" if top_leg else "vref")
+    lines += ["", "* segments, one device each, as long as the step's share of the string"]
+    for segment in range(1, TAPS):
+        lines.append(f"xrs{segment} {taps[segment - 1]} {taps[segment]} vss rppd {DEVICE} "
+                     f"l={lengths[segment]:.3f}u")
+    if top_leg:
         lines += ["", "* top leg"]
-        lines += leg("rt", taps[-1], "vref", units - counts[-1])
+        lines.append(f"xrt {taps[-1]} vref vss rppd {DEVICE} l={lengths[-1]:.3f}u")
 
     lines += ["", "* gate drive on vref"]
     for bit in range(BITS):
@@ -214,12 +240,6 @@ def netlist(name, counts, units=UNITS):
     return "\n".join(lines)
 
 
-def steps_table(sweep, rails):
-    """gm step per code in percent at each corner of the sweep."""
-    return {corner: [100 * (gm_at(sweep, corner, rails[code]) / gm_at(sweep, corner, rails[code - 1]) - 1)
-                     for code in range(1, TAPS)] for corner in sweep}
-
-
 def rails_module(gm_rails, q_rails):
     def rows(values):
         return "\n".join("    " + ", ".join(f"{value:.4f}" for value in values[start:start + 8]) + ","
@@ -247,39 +267,136 @@ def rails_spice(gm_rails, q_rails):
     return "\n".join(lines) + "\n"
 
 
-def design(sweep_path=SWEEP):
+
+def load_q_sweep(path=Q_SWEEP):
+    """ln Q against vddq for each corner and range, from section 1 alone on its own rails."""
+    curves = {}
+    for case in json.loads(Path(path).read_text()):
+        vddq, q = np.array(case["vddq"]), np.array(case["q"])
+        curves[(case["corner"], case["range_5m"])] = (vddq, np.log(q))
+    return curves
+
+
+def q_at(curves, case, vddq):
+    vddqs, log_q = curves[case]
+    if not vddqs[0] <= vddq <= vddqs[-1]:
+        raise ValueError(f"vddq {vddq:.4f} V is outside the Q sweep of {case}")
+    return float(np.exp(np.interp(vddq, vddqs, log_q)))
+
+
+def graded_q_taps(curves, top):
+    """Tap voltages from top down, each step the largest that moves section 1's Q by at most
+    Q_STEP in every landing band that it reaches into, and at most GAP_Q_STEP_V anywhere."""
+    rails = [top]
+    for _ in range(TAPS - 1):
+        high = rails[-1]
+
+        def fits(low):
+            for (name, range_5m), (corner, landing) in Q_LANDINGS.items():
+                limit = WIDE_Q_STEP if name.startswith("x_") else Q_STEP
+                if low <= landing + Q_BAND_V and high >= landing - Q_BAND_V:
+                    # a crossing may reach past its corner's sweep, which then judges the part inside
+                    case = (corner, range_5m)
+                    vddqs = curves[case][0]
+                    top, bottom = min(high, vddqs[-1]), max(low, vddqs[0])
+                    if top > bottom and q_at(curves, case, top) / q_at(curves, case, bottom) - 1 > limit:
+                        return False
+            return True
+
+        short, long = high - 1e-4, high - GAP_Q_STEP_V
+        if fits(long):
+            short = long
+        else:
+            for _ in range(40):
+                middle = (short + long) / 2
+                short, long = (middle, long) if fits(middle) else (short, middle)
+        rails.append(short)
+    return rails[::-1]
+
+
+def nearest_code(rails, vddq):
+    return int(np.argmin([abs(rail - vddq) for rail in rails]))
+
+
+def gm_steps(sweep, rails):
+    """gm step per code in percent at each corner of the sweep."""
+    return {corner: [100 * (gm_at(sweep, corner, rails[code]) / gm_at(sweep, corner, rails[code - 1]) - 1)
+                     for code in range(1, TAPS)] for corner in sweep}
+
+
+def gm_landings(sweep, rails, scale):
+    """Code that each trim is expected to take, and its cutoff step from the code below."""
+    rows = []
+    for (name, range_5m), (curve, needed_us) in LANDINGS.items():
+        code = landing_code(sweep, rails, curve, scale * 1e-6 * needed_us)
+        step = float("nan")
+        if 0 < code < TAPS:
+            ratio = gm_at(sweep, curve, rails[code]) / gm_at(sweep, curve, rails[code - 1])
+            step = 100 * (ratio ** CUTOFF_PER_GM[curve] - 1)
+        rows.append((name, range_5m, code, step))
+    return rows
+
+
+def q_landings(curves, q_rails):
+    """Nearest q code to each landing, and the Q step to the codes below and above it."""
+    rows = []
+    for (name, range_5m), (corner, landing) in Q_LANDINGS.items():
+        case = (corner, range_5m)
+        code = nearest_code(q_rails, landing)
+        vddqs = curves[case][0]
+
+        def q(index):
+            return q_at(curves, case, min(max(q_rails[index], vddqs[0]), vddqs[-1]))
+
+        below = 100 * (q(code) / q(code - 1) - 1) if code > 0 else float("nan")
+        above = 100 * (q(code + 1) / q(code) - 1) if code < TAPS - 1 else float("nan")
+        rows.append((name, range_5m, code, landing, below, above))
+    return rows
+
+
+def design(sweep_path=SWEEP, q_path=Q_SWEEP):
     sweep = load_sweep(sweep_path)
-    gm_counts = graded_taps(sweep, synthesis.WINDOW_SCALE)
-    # vddq follows vdd down the window (the quad's common mode sits near vddq/2), so the q
-    # string takes the same grading. it reaches Q_SHIFT codes lower, because at ff_cold the
-    # q trim lands a few codes below the gm trim, and stops as far below vref, where
-    # ss_hot's q trim still has room
-    q_counts = graded_taps(sweep, synthesis.WINDOW_SCALE, extra=Q_SHIFT)
-    return sweep, gm_counts, q_counts
+    curves = load_q_sweep(q_path)
+    gm_lengths = string_lengths(graded_gm_taps(sweep, synthesis.WINDOW_SCALE), top_leg=False)
+    q_lengths = string_lengths(graded_q_taps(curves, Q_TOP), top_leg=True)
+    return sweep, curves, gm_lengths, q_lengths
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--sweep", type=Path, default=SWEEP)
+    parser.add_argument("--q-sweep", type=Path, default=Q_SWEEP)
     parser.add_argument("--output", type=Path, default=ROOT / "spice",
                         help="folder of string_dac_gm.spice and string_dac_q.spice")
     parser.add_argument("--rails", type=Path, default=ROOT / "palm" / "rails.py")
     parser.add_argument("--params", type=Path, default=ROOT / "spice" / "rails.spice")
-    parser.add_argument("--steps", action="store_true", help="print the gm step per code")
+    parser.add_argument("--steps", action="store_true",
+                        help="print the gm step per code and the expected landings of both strings")
     arguments = parser.parse_args()
-    sweep, gm_counts, q_counts = design(arguments.sweep)
-    gm_rails = [VREF * count / UNITS for count in gm_counts]
-    q_rails = [VREF * count / UNITS for count in q_counts]
-    for name, counts in (("string_dac_gm", gm_counts), ("string_dac_q", q_counts)):
-        (arguments.output / f"{name}.spice").write_text(netlist(name, counts))
+    sweep, curves, gm_lengths, q_lengths = design(arguments.sweep, arguments.q_sweep)
+    gm_rails, q_rails = typical_taps(gm_lengths), typical_taps(q_lengths)
+    for name, lengths, top_leg in (("string_dac_gm", gm_lengths, False),
+                                   ("string_dac_q", q_lengths, True)):
+        (arguments.output / f"{name}.spice").write_text(netlist(name, lengths, top_leg))
     arguments.rails.write_text(rails_module(gm_rails, q_rails))
     arguments.params.write_text(rails_spice(gm_rails, q_rails))
-    if arguments.steps:
-        table = steps_table(sweep, gm_rails)
-        print("code rail " + " ".join(f"{corner:>8s}" for corner in table))
-        for code in range(1, TAPS):
-            print(f"{code:4d} {gm_rails[code]:.4f} "
-                  + " ".join(f"{table[corner][code - 1]:8.2f}" for corner in table))
+    if not arguments.steps:
+        return
+
+    table = gm_steps(sweep, gm_rails)
+    print("gm step per code (%), unit gm at a fixed input common mode")
+    print("code  gm rail  q rail " + " ".join(f"{corner:>8s}" for corner in table))
+    print(f"   0   {gm_rails[0]:.4f}   {q_rails[0]:.4f}")
+    for code in range(1, TAPS):
+        print(f"{code:4d}   {gm_rails[code]:.4f}   {q_rails[code]:.4f} "
+              + " ".join(f"{table[corner][code - 1]:8.2f}" for corner in table))
+    print("\nexpected gm landings: code, cutoff step from the code below (%)")
+    for name, range_5m, code, step in gm_landings(sweep, gm_rails, synthesis.WINDOW_SCALE):
+        print(f"{name:14s} range {range_5m}  {code:2d}  {step:5.2f}")
+    print("\nexpected q landings: code nearest the landing, section 1's Q step to the code "
+          "below and above (%)")
+    for name, range_5m, code, landing, below, above in q_landings(curves, q_rails):
+        print(f"{name:14s} range {range_5m}  {landing:.4f} V  {code:2d}  {below:5.2f}  {above:5.2f}")
 
 
 if __name__ == "__main__":
