@@ -42,9 +42,10 @@ WIDE_STEP_LIMIT = 0.048
 # between the bands, where no trim lands, tt's cutoff step may reach this
 GAP_STEP_LIMIT = 0.06
 
-# cutoff step over gm step at each corner's trimmed codes: the node common mode follows vdd,
-# so the cutoff moves faster than the unit's gm at a fixed input common mode
-CUTOFF_PER_GM = {"tt": 1.05, "ss_cold": 1.10, "ff_hot": 1.25, "ss_hot": 1.10, "ff_cold": 1.09}
+# cutoff step over gm step at each corner's trimmed codes, the largest of both ranges in the
+# response runs (runs/dac/README.md) rounded up: the node common mode follows vdd, so the
+# cutoff moves faster than the unit's gm at a fixed input common mode
+CUTOFF_PER_GM = {"tt": 1.08, "ss_cold": 1.10, "ff_hot": 1.25, "ss_hot": 1.10, "ff_cold": 1.11}
 
 # unit gm in uS that puts the cutoff on target with the arrays sized for the netlisted unit gm
 # (WINDOW_SCALE 1), read on the sweep of the trim's process and temperature from its trimmed
