@@ -488,3 +488,17 @@ let every other step reach 25 mV. Between ss_cold's landings in the two ranges (
 1.017 V) and where one step moves section 1's Q by 14 to 26% at ss and -20 C. Holding the crossings to
 5.5% as well needed more than 31 codes with two codes of room at ff_cold and ss_hot, so the
 crossings' landings are held to 10% (``WIDE_Q_STEP`` in scripts/gen_string_dac.py).
+
+ff_cold's 5 MHz trim left one q code of room
+--------------------------------------------
+
+On the taps of commit 6f71605 ff_cold trimmed in the 5 MHz range on gm_code 2 and q_code 1,
+one code from the bottom of the q string, against the two that the code_room row asks
+(`signoff sim signoff/palm.toml response --corner ff_cold --samples 0`). Its cutoff reached the
+target one gm code lower than the landing read from the CI run of commit a1a1af0 had
+predicted, and the lower vdd moved its q landing down by about 6 mV, to 0.855 V. The same
+taps left ss_hot two q codes below the top in the 5 MHz range. The q landings of tt, ss_hot
+and ff_cold are now taken where each trim's Q figure crosses 0 dB in those runs, the q step is
+held to 6% instead of 5.5%, and the band about each gm landing is 4% instead of 4.5% with k at
+ff_hot 1.20 instead of 1.25 (the trims showed up to 1.19), which lowers gm code 0 by 11 mV and
+leaves three codes below ff_cold's expected landings in both strings.

@@ -21,8 +21,8 @@ through 80 um and 160 um. Neither
 the model card nor the kit's rppd PCell sets a largest length (the PCell has a minimum only),
 and the mismatch falls with area: 100 draws each of res_typ_mismatch gave 1.28% at l=4u, 0.34%
 at 85u and 0.075% at 1400u, about the 1.28%/sqrt(350) of 350 units in series. A leg is
-therefore one device, 1400.7 um in the gm string and 1386.5 um and 180.6 um in the q string,
-and the segments are 9.0 to 49.1 um. A leg that long would be drawn folded, with the PCell's
+therefore one device, 1383.2 um in the gm string and 1348.3 um and 82.0 um in the q string,
+and the segments are 10.4 to 49.1 um. A leg that long would be drawn folded, with the PCell's
 bends, whose model length adds the bends; the strings are not drawn.
 
 The ends do not follow the res corner (132.3 ohm at res_wcs and 85 C, 146.3 ohm at res_bcs and
@@ -34,12 +34,12 @@ corners are below.
 
 | String | Corner | Code 0 (mV) | Code 4 | Code 16 | Code 31 | Largest |
 |---|---|---|---|---|---|---|
-| gm | tt | +0.03 | +0.02 | +0.06 | 0.00 | +0.09 (code 7) |
-| gm | ss, 85 C, wcs (ss_hot) | +0.58 | +0.49 | +0.32 | 0.00 | +0.61 (code 1) |
-| gm | ff, -20 C, bcs (ff_cold) | -0.56 | -0.49 | -0.22 | 0.00 | -0.56 (code 0) |
-| q | tt | +0.09 | +0.09 | +0.03 | +0.01 | +0.10 (code 1) |
-| q | ss_hot | +0.65 | +0.56 | +0.28 | -0.02 | +0.65 (code 0) |
-| q | ff_cold | -0.51 | -0.42 | -0.23 | +0.05 | -0.52 (code 2) |
+| gm | tt | +0.05 | +0.01 | +0.05 | 0.00 | +0.09 (code 1) |
+| gm | ss, 85 C, wcs (ss_hot) | +0.59 | +0.48 | +0.31 | 0.00 | +0.61 (code 1) |
+| gm | ff, -20 C, bcs (ff_cold) | -0.53 | -0.48 | -0.22 | 0.00 | -0.53 (code 0) |
+| q | tt | +0.06 | +0.09 | +0.06 | 0.00 | +0.10 (code 5) |
+| q | ss_hot | +0.60 | +0.56 | +0.31 | 0.00 | +0.61 (code 1) |
+| q | ff_cold | -0.53 | -0.42 | -0.20 | 0.00 | -0.53 (code 0) |
 
 The strings of whole units, whose legs alone were longer devices, sat up to 2.7 mV high at
 ss_hot and 3.0 mV low at ff_cold. The offsets still point towards the middle of the code range
@@ -53,60 +53,60 @@ there. With exact lengths a step need not be a whole number of units, so each st
 for directly. A trim's landing is the unit gm that puts its cutoff on target (`LANDINGS`), read
 on the sweep of its process and temperature from its trimmed code, its cutoff over target and
 its cutoff step: the five corners from the CI run of commit a1a1af0 (every drawn block
-extracted) and the four crossings of runs/crossings/README.md (ss or ff at the other
-temperature or passives, section 1 extracted). A landing governs the steps over its gm plus
-and minus 4.5% (mismatch and temperature), at most 3.9% in cutoff for a corner and 4.8% for a
-crossing. Below ff_cold's lowest landing and above ss_hot's highest, the end corner governs at
-4.8%; where no trim lands at all, tt's cutoff step may reach 6%, although with the crossings
-included no such code remains. The cutoff moves faster than the unit's gm at a fixed input
-common mode, because the node common mode follows vdd, so each corner's gm step is held to its
-cutoff limit to the power 1/k, with k (`CUTOFF_PER_GM`) 1.08 at tt, 1.10 at the slow corners,
-1.25 at ff_hot and 1.11 at ff_cold. These are the largest ratios of cutoff step to gm step
-that the trims of both ranges showed, rounded up: with k = 1.05 at tt a first grading left the
-5 MHz range's cutoff step at 3.98% against the 4% row.
+extracted; ff_cold's 5 MHz range from its response run on the taps of commit 6f71605) and the
+four crossings of runs/crossings/README.md (ss or ff at the other temperature or passives,
+section 1 extracted). A landing governs the steps over its gm plus and minus 4% (mismatch and
+temperature), at most 3.9% in cutoff for a corner and 4.8% for a crossing. Below ff_cold's
+lowest landing and above ss_hot's highest the end corner governs at 4.8%. Where no trim lands
+at all, tt's cutoff step may reach 6%, although with the crossings included no such code
+remains. The cutoff moves faster than the unit's gm at a fixed input common mode, because the
+node common mode follows vdd, so each corner's gm step is held to its cutoff limit to the power
+1/k, with k (`CUTOFF_PER_GM`) 1.08 at tt, 1.10 at the slow corners, 1.20 at ff_hot and 1.11 at
+ff_cold. These are the largest ratios of cutoff step to gm step that the trims of both ranges
+showed, rounded up (doc/failures.rst).
 
 `python3 scripts/gen_string_dac.py --steps` prints the gm step per code at each corner, the
 code each landing is expected to take with its cutoff step, and the same for the q string.
 
 | Code | gm rail (V) | q rail (V) | gm step tt (%) | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.8519 | 0.8432 | | | | | |
-| 1 | 0.8617 | 0.8505 | 3.88 | 6.48 | 2.49 | 3.92 | 3.51 |
-| 2 | 0.8719 | 0.8574 | 3.89 | 6.46 | 2.51 | 3.93 | 3.51 |
-| 3 | 0.8823 | 0.8638 | 3.89 | 6.44 | 2.53 | 3.94 | 3.51 |
-| 4 | 0.8931 | 0.8698 | 3.89 | 6.41 | 2.55 | 3.96 | 3.51 |
-| 5 | 0.9042 | 0.8755 | 3.90 | 6.37 | 2.57 | 3.97 | 3.51 |
-| 6 | 0.9156 | 0.8811 | 3.90 | 6.33 | 2.59 | 3.98 | 3.51 |
-| 7 | 0.9296 | 0.9111 | 4.66 | 7.51 | 3.11 | 4.77 | 4.18 |
-| 8 | 0.9441 | 0.9300 | 4.62 | 7.38 | 3.11 | 4.75 | 4.15 |
-| 9 | 0.9590 | 0.9397 | 4.58 | 7.24 | 3.11 | 4.72 | 4.11 |
-| 10 | 0.9744 | 0.9487 | 4.55 | 7.10 | 3.11 | 4.70 | 4.08 |
-| 11 | 0.9902 | 0.9572 | 4.51 | 6.96 | 3.11 | 4.67 | 4.04 |
-| 12 | 1.0034 | 0.9659 | 3.61 | 5.49 | 2.50 | 3.74 | 3.23 |
-| 13 | 1.0169 | 0.9741 | 3.61 | 5.44 | 2.52 | 3.75 | 3.23 |
-| 14 | 1.0309 | 0.9817 | 3.61 | 5.39 | 2.54 | 3.75 | 3.23 |
-| 15 | 1.0454 | 0.9888 | 3.61 | 5.34 | 2.55 | 3.76 | 3.22 |
-| 16 | 1.0577 | 0.9974 | 2.97 | 4.35 | 2.11 | 3.10 | 2.65 |
-| 17 | 1.0705 | 1.0061 | 2.99 | 4.35 | 2.14 | 3.13 | 2.67 |
-| 18 | 1.0813 | 1.0187 | 2.45 | 3.54 | 1.76 | 2.57 | 2.19 |
-| 19 | 1.0924 | 1.0299 | 2.47 | 3.54 | 1.78 | 2.59 | 2.20 |
-| 20 | 1.1038 | 1.0383 | 2.48 | 3.54 | 1.80 | 2.61 | 2.22 |
-| 21 | 1.1156 | 1.0462 | 2.50 | 3.54 | 1.82 | 2.63 | 2.23 |
-| 22 | 1.1277 | 1.0535 | 2.51 | 3.54 | 1.84 | 2.65 | 2.24 |
-| 23 | 1.1402 | 1.0603 | 2.53 | 3.54 | 1.86 | 2.67 | 2.25 |
-| 24 | 1.1578 | 1.0736 | 3.46 | 4.81 | 2.55 | 3.65 | 3.07 |
-| 25 | 1.1755 | 1.0858 | 3.35 | 4.62 | 2.48 | 3.54 | 2.97 |
-| 26 | 1.1937 | 1.0971 | 3.34 | 4.57 | 2.49 | 3.54 | 2.96 |
-| 27 | 1.2125 | 1.1271 | 3.33 | 4.53 | 2.50 | 3.54 | 2.96 |
-| 28 | 1.2321 | 1.1388 | 3.33 | 4.49 | 2.51 | 3.54 | 2.95 |
-| 29 | 1.2523 | 1.1498 | 3.32 | 4.45 | 2.52 | 3.54 | 2.94 |
-| 30 | 1.2733 | 1.1600 | 3.31 | 4.40 | 2.53 | 3.54 | 2.93 |
-| 31 | 1.3000 | 1.1900 | 4.07 | 5.37 | 3.12 | 4.35 | 3.58 |
+| 0 | 0.8412 | 0.8200 | | | | | |
+| 1 | 0.8529 | 0.8396 | 4.77 | 8.00 | 3.04 | 4.80 | 4.31 |
+| 2 | 0.8628 | 0.8478 | 3.88 | 6.47 | 2.50 | 3.92 | 3.51 |
+| 3 | 0.8730 | 0.8554 | 3.89 | 6.46 | 2.51 | 3.93 | 3.51 |
+| 4 | 0.8835 | 0.8625 | 3.89 | 6.44 | 2.53 | 3.95 | 3.51 |
+| 5 | 0.8943 | 0.8691 | 3.89 | 6.41 | 2.55 | 3.96 | 3.51 |
+| 6 | 0.9054 | 0.8756 | 3.90 | 6.37 | 2.57 | 3.97 | 3.51 |
+| 7 | 0.9229 | 0.9056 | 5.97 | 9.73 | 3.96 | 6.11 | 5.37 |
+| 8 | 0.9378 | 0.9251 | 4.84 | 7.76 | 3.24 | 4.96 | 4.34 |
+| 9 | 0.9531 | 0.9360 | 4.80 | 7.61 | 3.24 | 4.93 | 4.30 |
+| 10 | 0.9689 | 0.9460 | 4.76 | 7.46 | 3.24 | 4.91 | 4.26 |
+| 11 | 0.9853 | 0.9555 | 4.72 | 7.31 | 3.24 | 4.88 | 4.23 |
+| 12 | 1.0021 | 0.9650 | 4.68 | 7.16 | 3.24 | 4.85 | 4.19 |
+| 13 | 1.0157 | 0.9739 | 3.61 | 5.45 | 2.52 | 3.75 | 3.23 |
+| 14 | 1.0296 | 0.9822 | 3.61 | 5.39 | 2.53 | 3.75 | 3.23 |
+| 15 | 1.0441 | 0.9910 | 3.61 | 5.34 | 2.55 | 3.76 | 3.22 |
+| 16 | 1.0563 | 0.9991 | 2.97 | 4.35 | 2.11 | 3.10 | 2.65 |
+| 17 | 1.0690 | 1.0087 | 2.99 | 4.35 | 2.14 | 3.13 | 2.67 |
+| 18 | 1.0798 | 1.0210 | 2.45 | 3.54 | 1.76 | 2.57 | 2.19 |
+| 19 | 1.0908 | 1.0319 | 2.47 | 3.54 | 1.78 | 2.58 | 2.20 |
+| 20 | 1.1022 | 1.0409 | 2.48 | 3.54 | 1.80 | 2.60 | 2.21 |
+| 21 | 1.1139 | 1.0492 | 2.50 | 3.54 | 1.82 | 2.62 | 2.23 |
+| 22 | 1.1260 | 1.0570 | 2.51 | 3.54 | 1.84 | 2.64 | 2.24 |
+| 23 | 1.1385 | 1.0716 | 2.53 | 3.54 | 1.86 | 2.66 | 2.25 |
+| 24 | 1.1578 | 1.0850 | 3.81 | 5.31 | 2.81 | 4.03 | 3.39 |
+| 25 | 1.1755 | 1.1073 | 3.35 | 4.62 | 2.48 | 3.54 | 2.97 |
+| 26 | 1.1937 | 1.1373 | 3.34 | 4.57 | 2.49 | 3.54 | 2.96 |
+| 27 | 1.2125 | 1.1493 | 3.33 | 4.53 | 2.50 | 3.54 | 2.96 |
+| 28 | 1.2321 | 1.1604 | 3.33 | 4.49 | 2.51 | 3.54 | 2.95 |
+| 29 | 1.2523 | 1.1900 | 3.32 | 4.45 | 2.52 | 3.54 | 2.94 |
+| 30 | 1.2733 | 1.2200 | 3.31 | 4.40 | 2.53 | 3.54 | 2.93 |
+| 31 | 1.3000 | 1.2500 | 4.07 | 5.37 | 3.12 | 4.35 | 3.58 |
 
-Over the 31 steps the unit's gm rises by 2.92 times at tt, 4.91 at ss_cold, 2.13 at ff_hot,
-3.05 at ss_hot and 2.61 at ff_cold. The largest gm steps, 7.5% at ss_cold and 4.8% at ss_hot
-(codes 7 to 11), lie where only ff_hot and tt land; the ss crossings' landings are at codes 16
-to 19, where the ss_cold step is 3.5 to 4.4%.
+Over the 31 steps the unit's gm rises by 3.05 times at tt, 5.27 at ss_cold, 2.19 at ff_hot,
+3.18 at ss_hot and 2.71 at ff_cold. The largest gm steps at the slow corners (codes 7 to 11)
+lie where only ff_hot and tt land; the ss crossings' landings are at codes 16 to 19, where the
+ss_cold gm step is 4.4% at most.
 
 Expected landings on these taps, from the data above:
 
@@ -114,13 +114,13 @@ Expected landings on these taps, from the data above:
 |---|---|---|
 | tt | 14 / 14 | 3.90 / 3.90 |
 | ss_cold | 19 / 21 | 3.90 / 3.90 |
-| ff_hot | 10 / 8 | 3.90 / 3.90 |
+| ff_hot | 10 / 9 | 3.90 / 3.90 |
 | ss_hot | 26 / 28 | 3.90 / 3.90 |
-| ff_cold | 3 / 3 | 3.90 / 3.90 |
+| ff_cold | 4 / 3 | 3.90 / 3.90 |
 | x_ss_cold_typ | 18 / 19 | 3.90 / 3.90 |
-| x_ff_hot_3v0 | 10 / 8 | 3.90 / 3.90 |
+| x_ff_hot_3v0 | 10 / 9 | 3.90 / 3.90 |
 | x_ss_bcs | 17 / 17 | 4.80 / 4.80 |
-| x_ff_wcs | 12 / 13 | 3.14 / 3.16 |
+| x_ff_wcs | 12 / 14 | 3.90 / 3.05 |
 
 ## q taps
 
@@ -147,27 +147,62 @@ that run (`Q_LANDINGS`) the isolated Q and its slope are:
 
 Near the landings one volt of vddq moves ln Q by 4.4 to 8.6 at every corner; the steep rise of
 the qslope bench (tens of percent per code at ss_cold) belongs to the codes above, where Q runs
-towards the oscillation. The old q steps of 7.8 to 18.2 mV moved Q by 6.5 to 12.1% at the
-landings. The new q taps are graded from 1.19 V downwards, each step the largest that moves Q
-by at most 5.5% wherever it reaches within 12 mV of a corner's landing (the old step about each
-trimmed code), by at most 10% within 12 mV of a crossing's landing (read on the sweep of the
-same process, temperature and range), and by at most 30 mV anywhere. The top tap leaves three
-codes above ss_hot's landing in the 5 MHz range. vddq still follows vdd down the window: at
-every expected landing the q code is within five codes of the gm code, inside the trim's eight.
+towards oscillation. The old q steps of 7.8 to 18.2 mV moved Q by 6.5 to 12.1% at the landings.
+
+The new q taps are graded from 1.25 V downwards, each step the largest that moves Q by at most
+6% wherever it reaches within 10 mV of a corner's landing, by at most 10% within 10 mV of a
+crossing's landing, and by at most 30 mV anywhere; tap 0 is held at 0.82 V, the old string's
+bottom, where regloop checked code 0. The landings (`Q_LANDINGS`) of tt, ss_hot and ff_cold are
+where each trim's Q figure crossed 0 dB between its two codes in the response runs on the taps
+of commit 6f71605; those of ss_cold and ff_hot are their trimmed codes of the CI run of commit
+a1a1af0, and the crossings' are their trimmed codes on the graded taps, each read on the sweep
+of the same process, temperature and range. The top tap leaves four codes above ss_hot's
+landing in the 5 MHz range, and the bottom three below ff_cold's. vddq still follows vdd down
+the window: at every expected landing the q code is within five codes of the gm code, inside
+the trim's eight.
 
 | Trim | q code, 10 / 5 MHz | Q step to the code below / above, 10 MHz (%) | 5 MHz (%) |
 |---|---|---|---|
-| tt | 12 / 12 | 5.50 / 5.50 | 4.89 / 4.86 |
-| ss_cold | 15 / 21 | 4.16 / 5.50 | 5.50 / 5.50 |
-| ff_hot | 12 / 9 | 4.78 / 4.74 | 5.50 / 5.50 |
-| ss_hot | 24 / 28 | 5.50 / 5.50 | 5.50 / 5.50 |
-| ff_cold | 4 / 3 | 5.22 / 5.23 | 5.50 / 5.50 |
-| x_ss_cold_typ | 17 / 18 | 6.06 / 10.00 | 6.89 / 6.69 |
-| x_ff_hot_3v0 | 12 / 8 | 4.78 / 4.74 | 10.00 / 5.50 |
-| x_ss_bcs | 18 / 17 | 10.00 / 10.00 | 4.28 / 6.89 |
-| x_ff_wcs | 12 / 17 | 4.78 / 4.74 | 8.84 / 6.18 |
+| tt | 12 / 14 | 6.00 / 6.00 | 5.26 / 6.00 |
+| ss_cold | 14 / 20 | 4.51 / 5.23 | 6.00 / 6.00 |
+| ff_hot | 13 / 10 | 5.17 / 5.10 | 6.00 / 6.00 |
+| ss_hot | 23 / 27 | 6.00 / 6.00 | 6.00 / 6.00 |
+| ff_cold | 4 / 3 | 5.72 / 5.67 | 6.00 / 6.00 |
+| x_ss_cold_typ | 16 / 18 | 5.30 / 6.82 | 6.85 / 6.67 |
+| x_ff_hot_3v0 | 13 / 9 | 5.17 / 5.10 | 6.00 / 6.00 |
+| x_ss_bcs | 18 / 16 | 10.00 / 10.00 | 3.77 / 4.78 |
+| x_ff_wcs | 13 / 16 | 5.17 / 5.10 | 7.71 / 10.00 |
 
 The q codes are those nearest the landing voltages, and the trims can take the neighbour on
 either side.
 
-WHOLE_FILTER
+## Whole filter
+
+`signoff sim signoff/palm.toml response --corner C --samples 0` ran each corner in both ranges
+on the taps of commit f62ba8c, every drawn block extracted and the strings, regulators and logic
+as schematic or RTL. The ripple one q code either side is the bench's own figure.
+
+| Figure | tt 10 / 5 MHz | ss_hot 10 / 5 MHz | ff_cold 10 / 5 MHz | Limit or aim |
+|---|---|---|---|---|
+| gm / q code | 14 / 12, 14 / 14 | SS_CODES | FF_CODES | printed |
+| code room | 12 / 14 | SS_ROOM | FF_ROOM | at least 2 |
+| cutoff over target | 1.028 / 1.013 | SS_CUT | FF_CUT | 0.94 to 1.06 |
+| cutoff step (%) | 3.64 / 3.91 | SS_STEP | FF_STEP | at most 4 |
+| ripple (dB) | 0.67 / 0.72 | SS_RIP | FF_RIP | at most 1.0, aim 0.7 |
+| ripple one q code below / above, 10 MHz (dB) | 0.84 / 0.73 | SS_N0 | FF_N0 | aim 1.0 |
+| ripple one q code below / above, 5 MHz (dB) | 0.64 / 0.98 | SS_N1 | FF_N1 | aim 1.0 |
+| stopband (dB) | 61.8 / 60.4 | SS_SB | FF_SB | at least 40 |
+
+OTHER_RUNS
+
+## Run time
+
+The strings' devices are most of the nodes that ngspice solves outside the signal path. In
+the response bench at tt the ac deck ac_g14_q14 and its operating point deck took 48.4 s and
+27.4 s in the 10 MHz range (44.5 s and 28.6 s in the 5 MHz range) with the strings of whole
+units (commit 21d67f3), and 21.1 s and 10.4 s (20.0 s and 9.5 s) with the exact strings of
+commit 3aec839, which have the device count of these, from the file times of the run folders
+of `signoff sim signoff/palm.toml response --corner tt --samples 0`. Both runs shared the
+machine with other benches at a load average of about 9 on 8 cores. The whole nominal run at
+tt took 478 s before and 311 s after (commit 3aec839), and 336 s on the taps of commit f62ba8c,
+whose trims took the same six and three ac runs.
