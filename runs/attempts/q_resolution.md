@@ -64,3 +64,16 @@ After attempt 5 the q codes of the two ranges at one corner are at most four apa
 remaining excess at the slow corners comes from the sections' places against each other, which
 the cap corner moves (MIM against device capacitance), and a finer q step would not remove it.
 The aim stays listed with these figures; the CI run's figures are in the README.
+
+## On the exact strings
+
+| attempt | change | ripple dB, trimmed, and one q_code below / above | run |
+|---|---|---|---|
+| 6 | the q string graded from section 1's Q per volt of vddq (at most 6% of Q per q code within 10 mV of each corner's landing), every segment of both strings one device of its exact length, the gm taps regraded (runs/dac/README.md) | 10 / 5 MHz: tt 0.67 (0.84 / 0.73) and 0.72 (0.64 / 0.98); ss_hot 0.97 (0.95 / 1.11) and 0.76 (0.68 / 0.88); ff_cold 0.85 (1.01 / 0.97) and 0.80 (0.59 / 1.22). Against the CI run of commit a1a1af0 the worst neighbour falls from 1.56 to 1.22 dB and tt's from 1.36 to 0.98 dB; the trimmed ripple moves by -0.01 to +0.11 dB | `signoff sim signoff/palm.toml response --corner C --samples 0` at tt, ss_hot and ff_cold, every drawn block extracted, commit f62ba8c |
+
+With the q step near 6% of Q at every landing the neighbours no longer differ by the step
+alone. At ss_hot in the 10 MHz range the code below the trimmed one reads less ripple (0.95
+against 0.97 dB), which the trim's comparison of two codes about the crossing does not see,
+and at ff_cold in the 5 MHz range the code above reads 1.22 dB after a step of 6% in Q. The
+trimmed ripple above 0.7 dB at ss_hot and ff_cold is set by the sections' places against each
+other (architecture, section Section tracking), which the q string does not move.

@@ -184,14 +184,15 @@ as schematic or RTL. The ripple one q code either side is the bench's own figure
 
 | Figure | tt 10 / 5 MHz | ss_hot 10 / 5 MHz | ff_cold 10 / 5 MHz | Limit or aim |
 |---|---|---|---|---|
-| gm / q code | 14 / 12, 14 / 14 | SS_CODES | FF_CODES | printed |
-| code room | 12 / 14 | SS_ROOM | FF_ROOM | at least 2 |
-| cutoff over target | 1.028 / 1.013 | SS_CUT | FF_CUT | 0.94 to 1.06 |
-| cutoff step (%) | 3.64 / 3.91 | SS_STEP | FF_STEP | at most 4 |
-| ripple (dB) | 0.67 / 0.72 | SS_RIP | FF_RIP | at most 1.0, aim 0.7 |
-| ripple one q code below / above, 10 MHz (dB) | 0.84 / 0.73 | SS_N0 | FF_N0 | aim 1.0 |
-| ripple one q code below / above, 5 MHz (dB) | 0.64 / 0.98 | SS_N1 | FF_N1 | aim 1.0 |
-| stopband (dB) | 61.8 / 60.4 | SS_SB | FF_SB | at least 40 |
+| gm code | 14 / 14 | 26 / 28 | 4 / 3 | printed |
+| q code | 12 / 14 | 23 / 27 | 4 / 3 | printed |
+| code room | 12 / 14 | 5 / 3 | 4 / 3 | at least 2 |
+| cutoff over target | 1.028 / 1.013 | 1.016 / 1.024 | 1.016 / 1.010 | 0.94 to 1.06 |
+| cutoff step (%) | 3.64 / 3.91 | 3.57 / 3.80 | 3.66 / 3.83 | at most 4 |
+| ripple (dB) | 0.67 / 0.72 | 0.97 / 0.76 | 0.85 / 0.80 | at most 1.0, aim 0.7 |
+| ripple one q code below / above, 10 MHz (dB) | 0.84 / 0.73 | 0.95 / 1.11 | 1.01 / 0.97 | aim 1.0 |
+| ripple one q code below / above, 5 MHz (dB) | 0.64 / 0.98 | 0.68 / 0.88 | 0.59 / 1.22 | aim 1.0 |
+| stopband (dB) | 61.8 / 60.4 | 62.1 / 60.5 | 61.8 / 60.4 | at least 40 |
 
 OTHER_RUNS
 
