@@ -14,16 +14,16 @@ five corners in both ranges (q_per_volt.json, below).
 
 ## Devices
 
-An rppd of w=0.5u is 140.0 ohm of ends and 507.81 ohm per um of body at res_typ and 27 C (ngspice
-op of single devices at l=80u and 160u). The model is linear in length: at res_typ and 27 C, res_wcs
-and 85 C and res_bcs and -20 C, devices of 1400 um and 5000 um came within 1 ohm of the line
-through 80 um and 160 um. Neither
+An rppd of w=0.5u is 140.0 ohm of ends and 507.81 ohm per um of body at res_typ and 27 C. The
+model is linear in length: at res_typ and 27 C, res_wcs and 85 C and res_bcs and -20 C,
+devices of 1400 um and 5000 um came within 1 ohm of the line through 80 um and 160 um. Neither
 the model card nor the kit's rppd PCell sets a largest length (the PCell has a minimum only),
 and the mismatch falls with area: 100 draws each of res_typ_mismatch gave 1.28% at l=4u, 0.34%
-at 85u and 0.075% at 1400u, about the 1.28%/sqrt(350) of 350 units in series. A leg is
-therefore one device, 1383.2 um in the gm string and 1348.3 um and 82.0 um in the q string,
-and the segments are 10.4 to 49.1 um. A leg that long would be drawn folded, with the PCell's
-bends, whose model length adds the bends; the strings are not drawn.
+at 85u and 0.075% at 1400u, close to the 0.071% of the 322 units of l=4u that 1400 um
+replaces. These figures come from ngspice op runs of single devices in scratch decks, not
+kept. A leg is therefore one device, 1383.2 um in the gm string and 1348.3 um and 82.0 um in
+the q string, and the segments are 10.4 to 49.1 um. A leg that long would be drawn folded,
+with the PCell's bends, whose model length adds the bends; the strings are not drawn.
 
 The ends do not follow the res corner (132.3 ohm at res_wcs and 85 C, 146.3 ohm at res_bcs and
 -20 C, while the body moves by +11.2% and -10.6%), so a segment moves against the legs by its
@@ -194,7 +194,36 @@ as schematic or RTL. The ripple one q code either side is the bench's own figure
 | ripple one q code below / above, 5 MHz (dB) | 0.64 / 0.98 | 0.68 / 0.88 | 0.59 / 1.22 | aim 1.0 |
 | stopband (dB) | 61.8 / 60.4 | 62.1 / 60.5 | 61.8 / 60.4 | at least 40 |
 
-OTHER_RUNS
+Every row of the response bench holds at the three corners, with at least three codes of room
+in both strings. On the old taps (CI run of commit a1a1af0) one q code either side reached
+1.56 dB at ss_hot in the 5 MHz range and 1.36 dB at tt in the 10 MHz range; here the largest is
+1.22 dB (ff_cold, 5 MHz). At the trimmed codes above, one q code moves section 1's isolated Q by
+5.3 to 6.0% (tt 6.0 / 6.0% below / above in the 10 MHz range and 5.3 / 6.0% in the 5 MHz range,
+ss_hot 6.0 / 6.0% in both, ff_cold 5.7 / 5.7% and 6.0 / 6.0%), against 6.5 to 12.1% on the old
+taps. The trimmed ripple and its neighbours stay above the aims at ss_hot and ff_cold
+(runs/attempts/q_resolution.md).
+
+The crossing ss, -20 C, 3.0 V with best-case passives, which trimmed on the old taps with a
+cutoff step of 8.7% and 8.0%, ran as plain runs of `python3 benches/response.py --corner
+x_ss_bcs --range-5m R` (every drawn block extracted, commit f62ba8c):
+
+| Range | gm / q code | Code room | Cutoff over target | Cutoff step (%) | Ripple (dB) | One q code below / above (dB) |
+|---|---|---|---|---|---|---|
+| 10 MHz | 17 / 17 | 14 | 1.004 | 4.47 | 0.90 | 1.10 / 1.23 |
+XSSBCS1
+
+The other benches that include the strings ran once on the same taps, with every drawn block
+extracted:
+
+| Bench | Corner | Figure | Limit |
+|---|---|---|---|
+| railpeak | tt | rail peak 1.2483 V, settled error 4.0 mV | at most 1.30 V, at most 0.02 V |
+| regloop | ss_cold | phase margin 86.8 deg (vdd) and 84.4 deg (vddq), worst of codes 0, 16 and 31 | at least 50 deg |
+| qslope (signoff/section1.toml) | tt, ss_cold, ff_hot, ss_hot, ff_cold | 8.7, 20.4, 4.2, 11.5 and 6.2% per code | at least 0.5% |
+
+Each ran by `signoff sim signoff/palm.toml BENCH --corner C` (qslope by `signoff sim
+signoff/section1.toml qslope --corner C`). Before the change, CI gave 88.2 and 83.8 deg at
+ss_cold and a rail peak of 1.2544 V at tt.
 
 ## Run time
 
