@@ -210,7 +210,11 @@ x_ss_bcs --range-5m R` (every drawn block extracted, commit f62ba8c):
 | Range | gm / q code | Code room | Cutoff over target | Cutoff step (%) | Ripple (dB) | One q code below / above (dB) |
 |---|---|---|---|---|---|---|
 | 10 MHz | 17 / 17 | 14 | 1.004 | 4.47 | 0.90 | 1.10 / 1.23 |
-XSSBCS1
+| 5 MHz | 17 / 17 | 14 | 1.014 | 4.46 | 0.69 | 0.67 / 1.08 |
+
+Its cutoff step is within the 5% that the grading holds wherever a crossing lands. The other
+three crossings of runs/crossings/README.md were not run on these taps; their expected steps are
+in the table of landings above.
 
 The other benches that include the strings ran once on the same taps, with every drawn block
 extracted:
