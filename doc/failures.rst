@@ -468,8 +468,8 @@ whole units, so the ratio of cutoff step to gm step (``CUTOFF_PER_GM``) no longe
 rounding as margin. At k = 1.05 for tt the 5 MHz range trimmed on gm_code 14 with a cutoff step
 of 3.98%, against the 4% row (`signoff sim signoff/palm.toml response --corner tt --samples 0`),
 because the trims at tt show k up to 1.07. k is now the largest of both ranges' trims rounded
-up, 1.08 at tt and 1.11 at ff_cold, and the same command on the regraded taps gives 3.64% and
-3.85% in the 10 and 5 MHz ranges.
+up, 1.08 at tt and 1.11 at ff_cold, and the same command on the taps of commit 6f71605 gives
+3.64% and 3.85% in the 10 and 5 MHz ranges.
 
 Q per volt of vddq failed on the frequency of the peak
 ------------------------------------------------------
@@ -485,8 +485,8 @@ q taps graded for the corners alone left 25 mV steps under the ss crossings
 A first q grading held the Q step to 5.5% only within 12 mV of the five corners' landings and
 let every other step reach 25 mV. Between ss_cold's landings in the two ranges (0.985 and
 1.043 V) that left two 25 mV steps, where the ss crossings trimmed on the old taps (1.004 and
-1.017 V) and where one step moves section 1's Q by 14 to 26% at ss and -20 C. Holding the crossings to
-5.5% as well needed more than 31 codes with two codes of room at ff_cold and ss_hot, so the
+1.017 V) and where one step moves section 1's Q by 14 to 26% at ss and -20 C. Holding the
+crossings to 5.5% as well needed more than 31 codes with two codes of room at ff_cold and ss_hot, so the
 crossings' landings are held to 10% (``WIDE_Q_STEP`` in scripts/gen_string_dac.py).
 
 ff_cold's 5 MHz trim left one q code of room
