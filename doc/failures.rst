@@ -501,4 +501,6 @@ taps left ss_hot two q codes below the top in the 5 MHz range. The q landings of
 and ff_cold are now taken where each trim's Q figure crosses 0 dB in those runs, the q step is
 held to 6% instead of 5.5%, and the band about each gm landing is 4% instead of 4.5% with k at
 ff_hot 1.20 instead of 1.25 (the trims showed up to 1.19), which lowers gm code 0 by 11 mV and
-leaves three codes below ff_cold's expected landings in both strings.
+leaves three codes below ff_cold's expected landings in both strings. On the taps of commit
+f62ba8c the same command trims ff_cold on gm_code 4 and q_code 4 in the 10 MHz range and on 3
+and 3 in the 5 MHz range.
