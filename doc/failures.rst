@@ -476,3 +476,48 @@ would conduct only while disabled, and hon's fall at power-down pulled ssm to -0
 the leaker's 90 um2 of gate; a gate at vddd does not move. The largest gate voltage over the
 four pairs of supply ends is now 3.06 to 3.12 V at the five corners' process and temperature
 (`python3 benches/supplies.py --corner C`).
+
+The first exact gm taps left tt's cutoff step at 3.98%
+------------------------------------------------------
+
+With exact segment lengths each gm step is solved for its limit instead of being rounded down to
+whole units, so the ratio of cutoff step to gm step (``CUTOFF_PER_GM``) no longer had the
+rounding as margin. At k = 1.05 for tt the 5 MHz range trimmed on gm_code 14 with a cutoff step
+of 3.98%, against the 4% row (`signoff sim signoff/palm.toml response --corner tt --samples 0`),
+because the trims at tt show k up to 1.07. k is now the largest of both ranges' trims rounded
+up, 1.08 at tt and 1.11 at ff_cold, and the same command on the taps of commit 6f71605 gives
+3.64% and 3.85% in the 10 and 5 MHz ranges.
+
+Q per volt of vddq failed on the frequency of the peak
+------------------------------------------------------
+
+The first run of studies/q_per_volt.py also measured the frequency of the peak with ``meas ac
+fpeak when v1=peak``. A maximum is touched and never crossed, so the measure failed at every
+point, and the run stopped after six of its ten cases. The measure was dropped, since the Q
+comes from the two -3 dB crossings alone, and the study was run again in full.
+
+q taps graded for the corners alone left 25 mV steps under the ss crossings
+---------------------------------------------------------------------------
+
+A first q grading held the Q step to 5.5% only within 12 mV of the five corners' landings and
+let every other step reach 25 mV. Between ss_cold's landings in the two ranges (0.985 and
+1.043 V) that left two 25 mV steps, where the ss crossings trimmed on the old taps (1.004 and
+1.017 V) and where one step moves section 1's Q by 14 to 26% at ss and -20 C. Holding the
+crossings to 5.5% as well needed more than 31 codes with two codes of room at ff_cold and ss_hot, so the
+crossings' landings are held to 10% (``WIDE_Q_STEP`` in scripts/gen_string_dac.py).
+
+ff_cold's 5 MHz trim left one q code of room
+--------------------------------------------
+
+On the taps of commit 6f71605 ff_cold trimmed in the 5 MHz range on gm_code 2 and q_code 1,
+one code from the bottom of the q string, against the two that the code_room row asks
+(`signoff sim signoff/palm.toml response --corner ff_cold --samples 0`). Its cutoff reached the
+target one gm code lower than the landing read from the CI run of commit a1a1af0 had
+predicted, and the lower vdd moved its q landing down by about 6 mV, to 0.855 V. The same
+taps left ss_hot two q codes below the top in the 5 MHz range. The q landings of tt, ss_hot
+and ff_cold are now taken where each trim's Q figure crosses 0 dB in those runs, the q step is
+held to 6% instead of 5.5%, and the band about each gm landing is 4% instead of 4.5% with k at
+ff_hot 1.20 instead of 1.25 (the trims showed up to 1.19), which lowers gm code 0 by 11 mV and
+leaves three codes below ff_cold's expected landings in both strings. On the taps of commit
+f62ba8c the same command trims ff_cold on gm_code 4 and q_code 4 in the 10 MHz range and on 3
+and 3 in the 5 MHz range.
