@@ -13,10 +13,18 @@ from palm import bench, measure, model  # noqa: E402
 TEST_GROUP = "s1_n2_n1"
 
 
+# codes where the two views are compared, the trimmed codes of an earlier CI run, fixed here
+# so that a new table of trim starts cannot move this bench's figures
+CODES = {("tt", 0): (14, 14), ("tt", 1): (14, 14), ("ss_cold", 0): (19, 16),
+         ("ss_cold", 1): (21, 19), ("ff_hot", 0): (10, 14), ("ff_hot", 1): (8, 11),
+         ("ss_hot", 0): (26, 22), ("ss_hot", 1): (27, 26), ("ff_cold", 0): (4, 5),
+         ("ff_cold", 1): (3, 4)}
+
+
 def codes(s):
-    """The corner's trimmed codes from CI, so that both views run at the same codes
-    without a trim of their own."""
-    return bench.TRIM_START.get((s.corner, s.range_5m), (16, 16))
+    """The corner's fixed codes, so that both views run at the same codes without a trim of
+    their own."""
+    return CODES.get((s.corner, s.range_5m), (16, 16))
 
 
 def main():

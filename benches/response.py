@@ -39,22 +39,28 @@ def main():
     s = bench.setup("response", arguments.corner, arguments.range_5m)
     drawn_views(s)
 
-    untrimmed = bench.ac_response(s, 16, 16, name="untrimmed")
-    result = bench.trimmed(s)
+    untrimmed = bench.ac_response(s, 16, 16, name="untrimmed", sweeps=bench.TRIM_SWEEP)
+    result = bench.trimmed(s, untrimmed=untrimmed)
     gm_code, q_code = result["gm_code"], result["q_code"]
-    final = bench.ac_response(s, gm_code, q_code, name="trimmed", points=200, edge_points=151)
+    final = bench.ac_response(s, gm_code, q_code, name="trimmed", sweeps=bench.FULL_SWEEPS)
     trimmed = figures(s, final)
 
-    # the q step's margin: ripple one q code either side of the trimmed code, on the nominal
-    # run only, because mismatch samples judge the stopband alone
+    # the q step's margin: ripple one q code either side of the trimmed code on the trim's own
+    # sweep, on the nominal run only, because mismatch samples judge the stopband alone. the
+    # trim has already run most of these codes at the trimmed gm code
     neighbours = {}
     for side, code in () if s.seed else (("below", q_code - 1), ("above", q_code + 1)):
-        response = bench.ac_response(s, gm_code, code, name=f"q_{side}", points=100, edge_points=151)
-        neighbours[f"ripple_q_{side}_db"] = figures(s, response)["ripple_db"]
+        if code in result["fine_ripples"]:
+            ripple = result["fine_ripples"][code]
+        else:
+            response = bench.ac_response(s, gm_code, code, name=f"q_{side}", sweeps=bench.TRIM_SWEEP)
+            ripple = measure.ripple(response["freq"], response["gain_db"], s.fp)
+        neighbours[f"ripple_q_{side}_db"] = ripple
     # codes left between each trimmed code and the nearer end of its range
     room = min(min(code - trim.CODE_LOW, trim.CODE_HIGH - code) for code in (gm_code, q_code))
     bench.emit(**trimmed, **neighbours,
-               untrimmed_cutoff_ratio=figures(s, untrimmed)["cutoff_ratio"],
+               untrimmed_cutoff_ratio=measure.cutoff(untrimmed["freq"], untrimmed["gain_db"])
+               / s.target_cutoff,
                gm_code=gm_code, q_code=q_code, code_room=room,
                gm_step_pct=100 * result["gm_step"], trim_calls=result["calls"],
                vdd_v=final["vdd"], vddq_v=final["vddq"], cm1_v=final["cm1"])

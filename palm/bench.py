@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from palm import rails, spice
+from palm.trim_start import TRIM_START, TRIMMED_RATIO, UNTRIMMED_RATIO  # noqa: F401
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ("palm_core", "palm_logic", "palm_channel")
@@ -52,14 +53,6 @@ CORNERS = {
                      dio="ss"),
 }
 
-# trimmed codes (gm, q) at each corner and range on the graded taps (runs/dac/README.md). a
-# trim that starts there needs three to six ac runs where one from code 16 needs up to sixteen;
-# other corners start at 16
-TRIM_START = {("tt", 0): (14, 14), ("tt", 1): (14, 14), ("ss_cold", 0): (19, 16),
-              ("ss_cold", 1): (21, 19), ("ff_hot", 0): (10, 14), ("ff_hot", 1): (8, 11),
-              ("ss_hot", 0): (26, 22), ("ss_hot", 1): (27, 26), ("ff_cold", 0): (4, 5),
-              ("ff_cold", 1): (3, 4)}
-
 FP = {0: 10e6, 1: 5e6}
 CUTOFF_OVER_FP = 1.0276
 VREF = 1.30
@@ -84,6 +77,8 @@ class Setup:
     process: str = "tt"
     calls: list = field(default_factory=list)
     view: str = "extracted"
+    # operating points of this run, by (gm_code, q_code, enable): values and kept starts
+    kept: dict = field(default_factory=dict)
 
     @property
     def fp(self):
@@ -273,15 +268,30 @@ def core_operating_point(s, gm_code, q_code, enable=1, start=None):
             "let vq = v(xdut.vddq)", "let vd = v(xdut.vdd)"]
 
 
-def ac_response(s, gm_code, q_code, name=None, points=20, edge_points=141, nodes=False):
+# the final response's sweeps: a log sweep from fp/100 to 20 fp and a linear one across the
+# band edge, where the gain falls by 60 dB within 0.4 fp. frequencies are in units of fp
+EDGE_STEP = 0.7 / 150
+FULL_SWEEPS = (("dec", 200, 0.01, 20.0), ("lin", 151, 0.6, 1.3))
+
+# every trim run takes one linear sweep on the final sweep's edge grid, from 0.0027 fp to 3 fp.
+# each ac analysis solves its own operating point, about 11 s of Newton at tt against 4 ms a
+# point, so one analysis of 643 points costs less than the two of the full sweeps, and it is
+# dense enough for the cutoff, the q figure and the ripple (runs/attempts/ci_time.md)
+TRIM_SWEEP = (("lin", 643, 0.6 - 128 * EDGE_STEP, 0.6 + 514 * EDGE_STEP),)
+
+
+def ac_response(s, gm_code, q_code, name=None, points=20, edge_points=141, nodes=False,
+                sweeps=None):
     """AC of the whole core at fixed codes: frequency, gain in dB, node common mode, vddq.
 
-    A coarse log sweep covers fp/100 to 20 fp and a linear sweep resolves the band edge,
-    where the gain falls by 60 dB within 0.4 fp.
+    Without sweeps, a coarse log sweep covers fp/100 to 20 fp and a linear sweep resolves the
+    band edge.
     """
     name = name or f"ac_g{gm_code}_q{q_code}"
     fp = s.fp
-    wide, edge = s.folder / f"{name}.wide.txt", s.folder / f"{name}.edge.txt"
+    sweeps = sweeps or (("dec", points, 0.01, 20.0), ("lin", edge_points, 0.6, 1.3))
+    files = [s.folder / f"{name}.{('wide', 'edge')[index] if index < 2 else f'part{index}'}.txt"
+             for index in range(len(sweeps))]
     probes = ["db(v(outp) - v(outn))"]
     if nodes:
         probes += [f"db(v(xdut.xsection{k}.n{n}p) - v(xdut.xsection{k}.n{n}n))"
@@ -289,20 +299,24 @@ def ac_response(s, gm_code, q_code, name=None, points=20, edge_points=141, nodes
     # The operating point runs alone first, and the ac deck starts from its exact nodeset:
     # each analysis computes its own operating point, and at ss_cold a nodeset from the
     # neighbouring code left every one of them to a transient operating point of minutes,
-    # while the exact one converges at once (doc/failures.rst).
-    values = operating_point(s, gm_code, q_code, name=f"{name}_op")
+    # while the exact one converges at once (doc/failures.rst). A code that this run has
+    # already solved takes its kept point and skips the operating-point deck.
+    kept = s.kept.get((gm_code, q_code, 1))
+    if kept:
+        values, start = kept["values"], f".include {kept['whole']}"
+    else:
+        values = operating_point(s, gm_code, q_code, name=f"{name}_op")
+        start = start_point(s, gm_code, q_code)
+    analyses = []
+    for (kind, count, low, high), path in zip(sweeps, files):
+        analyses += [f"ac {kind} {count} {low * fp:.12g} {high * fp:.12g}",
+                     f"wrdata {path} " + " ".join(probes)]
     deck = "\n".join([
         f"* palm_core ac at gm_code {gm_code} q_code {q_code}",
         s.includes(), AC_OPTIONS, core_static(s, gm_code, q_code),
-        norton(), start_point(s, gm_code, q_code), ".control",
-        f"ac dec {points} {fp / 100:g} {fp * 20:g}",
-        f"wrdata {wide} " + " ".join(probes),
-        f"ac lin {edge_points} {0.6 * fp:g} {1.3 * fp:g}",
-        f"wrdata {edge} " + " ".join(probes),
-        ".endc",
-        ".end", ""])
+        norton(), start, ".control", *analyses, ".endc", ".end", ""])
     s.run(deck, name)
-    tables = [np.loadtxt(path) for path in (wide, edge)]
+    tables = [np.loadtxt(path, ndmin=2) for path in files]
     if any(table.ndim != 2 or len(table) < 10 for table in tables):
         raise spice.SimulationError(f"{name}: no ac data")
     table = np.concatenate(tables)
@@ -348,6 +362,28 @@ def keep_start_point(s, gm_code, q_code, enable=1):
     (s.folder / "operating_point_fresh.ns").write_text("\n".join(fresh) + "\n")
     (s.folder / "operating_point.codes").write_text(f"{gm_code} {q_code} {enable}\n")
     raw.unlink()
+
+
+def keep_code_start(s, gm_code, q_code, enable, values):
+    """Copy the start just kept under its codes, for later decks of this run at the same codes."""
+    stem = f"start_g{gm_code}_q{q_code}_e{enable}"
+    paths = {}
+    for kind, source in (("whole", "operating_point.ns"), ("fresh", "operating_point_fresh.ns")):
+        paths[kind] = s.folder / f"{stem}.{kind}.ns"
+        paths[kind].write_text((s.folder / source).read_text())
+    s.kept[(gm_code, q_code, enable)] = dict(values=values, **paths)
+
+
+def restore_start(s, gm_code, q_code, enable=1):
+    """Make a kept code's operating point the run's next start, as a new operating point there
+    would."""
+    kept = s.kept.get((gm_code, q_code, enable))
+    if not kept:
+        operating_point(s, gm_code, q_code, name=f"op_g{gm_code}_q{q_code}", enable=enable)
+        return
+    (s.folder / "operating_point.ns").write_text(kept["whole"].read_text())
+    (s.folder / "operating_point_fresh.ns").write_text(kept["fresh"].read_text())
+    (s.folder / "operating_point.codes").write_text(f"{gm_code} {q_code} {enable}\n")
 
 
 NODESET = re.compile(r"^\.nodeset v\(([^)]+)\) = (\S+)$")
@@ -429,17 +465,74 @@ def rail_nodeset(gm_code, q_code, vddh=3.3):
     return "\n".join(lines)
 
 
-def trimmed(s):
-    """Trim at the bench's own corner and range, logging every step."""
+# threshold sum of the prediction where the table has no corner, fitted at tt
+SAMPLE_V0 = 0.53
+
+
+def sample_start(corner, range_5m, gm_code, ratio):
+    """Start codes of a mismatch sample's trim from its cutoff over target at one gm code.
+
+    The cutoff follows gm over C, and the unit inverter's gm follows its overdrive, so the
+    cutoff at gm_code g is taken as proportional to GM_RAIL[g] - v0 (palm/rails.py). v0 is
+    fitted per corner and range from the nominal run's cutoff at codes 16/16 and at its
+    trimmed codes (palm/trim_start.py). The start is the lowest code whose predicted cutoff
+    reaches the target, and q_code keeps the nominal run's offset from gm_code.
+    """
+    key = (corner, range_5m)
+    rail = rails.GM_RAIL
+    v0, offset = SAMPLE_V0, 0
+    if key in TRIM_START:
+        gm_nominal, q_nominal = TRIM_START[key]
+        offset = q_nominal - gm_nominal
+        before, after = UNTRIMMED_RATIO.get(key), TRIMMED_RATIO.get(key)
+        if before and after and gm_nominal != 16 and abs(before - after) > 1e-3:
+            fitted = (before * rail[gm_nominal] - after * rail[16]) / (before - after)
+            if 0 < fitted < rail[0] - 0.1:
+                v0 = fitted
+    predicted = [ratio * (level - v0) / (rail[gm_code] - v0) for level in rail]
+    start = next((code for code, value in enumerate(predicted) if value >= 1.0), len(rail) - 1)
+    return start, min(max(start + offset, 0), len(rail) - 1)
+
+
+def trimmed(s, untrimmed=None):
+    """Trim at the bench's own corner and range, logging every step.
+
+    A nominal run starts at its corner's codes in the generated table; a mismatch sample
+    starts where its own cutoff predicts (sample_start), from the untrimmed run at codes 16/16
+    where the bench has one, else from a trim sweep at the table's codes, which the trim then
+    takes as its own run there.
+    """
     import logging
-    from palm import trim
+    from palm import measure, trim
     logging.basicConfig(level=logging.INFO, stream=sys.stderr, format="%(message)s")
+    records = {}
+    if untrimmed is not None:
+        records[(16, 16)] = untrimmed
     gm_start, q_start = TRIM_START.get((s.corner, s.range_5m), (16, 16))
-    result = trim.trim(lambda gm, q: ac_response(s, gm, q), s.target_cutoff, s.fp,
-                       gm_start=gm_start, q_start=q_start)
+    if s.seed:
+        if untrimmed is None:
+            records[(gm_start, q_start)] = ac_response(s, gm_start, q_start, sweeps=TRIM_SWEEP)
+            measured_code = gm_start
+        else:
+            measured_code = 16
+        record = records[(measured_code, q_start if untrimmed is None else 16)]
+        ratio = measure.cutoff(record["freq"], record["gain_db"]) / s.target_cutoff
+        gm_start, q_start = sample_start(s.corner, s.range_5m, measured_code, ratio)
+        print(f"sample start: cutoff {ratio:.4f} of target at gm code {measured_code}, "
+              f"start at gm {gm_start} q {q_start}", file=sys.stderr)
+
+    def search(gm_code, q_code):
+        if (gm_code, q_code) in records:
+            return records[(gm_code, q_code)]
+        return ac_response(s, gm_code, q_code, sweeps=TRIM_SWEEP)
+
+    result = trim.trim(search, s.target_cutoff, s.fp, gm_start=gm_start, q_start=q_start)
     log = s.folder / "trim.json"
-    log.write_text(json.dumps({key: value for key, value in result.items()
-                               if isinstance(value, (int, float, str, list))}, indent=1))
+    summary = {key: value for key, value in result.items()
+               if isinstance(value, (int, float, str, list))}
+    summary["fine_ripples"] = {str(code): value for code, value in result["fine_ripples"].items()}
+    summary["start"] = [gm_start, q_start]
+    log.write_text(json.dumps(summary, indent=1))
     return result
 
 
@@ -518,6 +611,7 @@ def operating_point(s, gm_code, q_code, name=None, enable=1):
     for key in ("cm1", "vq", "vd", "vref_pin", "vref_ua", "vddh_ma"):
         if key not in values:
             raise spice.SimulationError(f"{name}: no {key} printed")
+    keep_code_start(s, gm_code, q_code, enable, values)
     return values
 
 
@@ -534,6 +628,7 @@ def bench_codes(name, range_5m, description):
     result = trimmed(s)
 
     # the trim's last ac run can be a neighbouring code, and a transient that starts from that
-    # point failed Newton at ff_cold and took minutes of stepping, so the start is made again
-    operating_point(s, result["gm_code"], result["q_code"], name="trimmed_op")
+    # point failed Newton at ff_cold and took minutes of stepping, so the trimmed codes' own
+    # operating point becomes the start again
+    restore_start(s, result["gm_code"], result["q_code"])
     return s, result["gm_code"], result["q_code"]

@@ -1,4 +1,5 @@
 import logging
+import math
 
 from palm import measure as figures
 
@@ -10,25 +11,48 @@ Q_SPAN = 8
 CM_WINDOW = 0.05
 ROUNDS = 4
 
+# q codes about the crossing whose fine-sweep ripple the q pass compares
+CHOICE_BELOW = 2
+CHOICE_ABOVE = 1
+
 
 class TrimError(RuntimeError):
     pass
 
 
 class _Bench:
-    def __init__(self, measure, fp, target, cm_window, track_edge):
+    """Search figures and fine ripple by code, each code simulated at most once per sweep.
+
+    A fine record may carry the search sweep's own points under "search"; its search figures
+    then come from those points, so they equal a search run's at the same code.
+    """
+
+    def __init__(self, measure, fine, fp, target, cm_window, track_edge):
         self.measure = measure
+        self.fine_measure = fine
         self.fp = fp
         self.target = target
         self.cm_window = cm_window
         self.track_edge = track_edge
         self.cache = {}
+        self.fine_cache = {}
+        self.runs = 0
 
-    def __call__(self, gm_code, q_code):
+    def _record(self, gm_code, q_code, fine):
+        self.runs += 1
+        return (self.fine_measure if fine else self.measure)(gm_code, q_code)
+
+    def __call__(self, gm_code, q_code, fine=False):
         key = (gm_code, q_code)
+        if fine and self.fine_measure is not None:
+            self.fine(gm_code, q_code)
         if key in self.cache:
             return self.cache[key]
-        result = self.measure(gm_code, q_code)
+        if key in self.fine_cache:
+            record = self.fine_cache[key]["measurement"]
+            result = {**record, **record.get("search", {})}
+        else:
+            result = self._record(gm_code, q_code, False)
         try:
             freq, gain = result["freq"], result["gain_db"]
             cutoff = figures.cutoff(freq, gain)
@@ -39,7 +63,6 @@ class _Bench:
             point = {"gm_code": gm_code, "q_code": q_code, "cutoff": cutoff, "edge": edge,
                      "q_figure": figures.gain_at(freq, gain, edge)
                      - figures.gain_at(freq, gain, freq[0]),
-                     "ripple": figures.ripple(freq, gain, self.fp),
                      "cm1": float(result["cm1"]), "vddq": float(result["vddq"])}
         except (KeyError, TypeError, ValueError) as error:
             raise TrimError(f"measurement at gm {gm_code}, q {q_code} is unusable: {error}") from error
@@ -47,9 +70,31 @@ class _Bench:
         point["measurement"] = result
         self.cache[key] = point
         LOG.info("trim call %d: gm %2d q %2d cutoff %.6g Hz q figure %+.3f dB cm1 %.4f V "
-                 "vddq %.4f V%s", len(self.cache), gm_code, q_code, point["cutoff"],
+                 "vddq %.4f V%s", self.runs, gm_code, q_code, point["cutoff"],
                  point["q_figure"], point["cm1"], point["vddq"],
                  "" if point["cm_ok"] else " (cm1 rejected)")
+        return point
+
+    def fine(self, gm_code, q_code):
+        """Passband ripple and common-mode check of one code on the fine sweep."""
+        key = (gm_code, q_code)
+        if key in self.fine_cache:
+            return self.fine_cache[key]
+        if self.fine_measure is None:
+            result = self(gm_code, q_code)["measurement"]
+        else:
+            result = self._record(gm_code, q_code, True)
+        try:
+            point = {"gm_code": gm_code, "q_code": q_code,
+                     "ripple": figures.ripple(result["freq"], result["gain_db"], self.fp),
+                     "cm1": float(result["cm1"]), "vddq": float(result["vddq"])}
+        except (KeyError, TypeError, ValueError) as error:
+            raise TrimError(f"fine sweep at gm {gm_code}, q {q_code} is unusable: {error}") from error
+        point["cm_ok"] = abs(point["cm1"] - point["vddq"] / 2) <= self.cm_window
+        point["measurement"] = result
+        self.fine_cache[key] = point
+        LOG.info("trim fine %d: gm %2d q %2d ripple %.3f dB%s", self.runs, gm_code, q_code,
+                 point["ripple"], "" if point["cm_ok"] else " (cm1 rejected)")
         return point
 
 
@@ -85,6 +130,28 @@ def lowest_reaching(value, target, low, high, start):
     return reached
 
 
+def least_ripple(points):
+    """q code of least ripple among the compared codes whose cm1 lies in its window.
+
+    points maps each q code to its fine-sweep figures (ripple, cm_ok). A tie goes to the lower
+    code. Every compared code must carry a finite ripple, so that a lost run cannot hand the
+    choice to its neighbour.
+    """
+    if not points:
+        raise TrimError("no q code to compare")
+    for code, point in points.items():
+        ripple = point.get("ripple") if isinstance(point, dict) else None
+        if not isinstance(ripple, (int, float)) or not math.isfinite(ripple):
+            raise TrimError(f"q code {code} has no usable ripple ({ripple!r})")
+        if not isinstance(point.get("cm_ok"), bool):
+            raise TrimError(f"q code {code} has no common-mode check")
+    accepted = [code for code, point in points.items() if point["cm_ok"]]
+    if not accepted:
+        raise TrimError(f"every compared q code ({min(points)}..{max(points)}) puts cm1 "
+                        "outside its window")
+    return min(accepted, key=lambda code: (points[code]["ripple"], code))
+
+
 def _gm_pass(bench, target, gm_code, q_code):
     code = lowest_reaching(lambda gm: bench(gm, q_code)["cutoff"], target, CODE_LOW, CODE_HIGH,
                            gm_code)
@@ -96,30 +163,29 @@ def _gm_pass(bench, target, gm_code, q_code):
 
 def _q_pass(bench, gm_code, q_code):
     low, high = max(CODE_LOW, gm_code - Q_SPAN), min(CODE_HIGH, gm_code + Q_SPAN)
-    figure = lambda q: bench(gm_code, q)["q_figure"]
+
+    # the probes near the crossing are compared on the fine sweep below, so they run it at once
+    figure = lambda q: bench(gm_code, q, fine=True)["q_figure"]
     crossing = lowest_reaching(figure, 0.0, low, high, q_code)
     if crossing == low or crossing > high:
         raise TrimError(f"q figure does not cross 0 dB within q codes {low}..{high} "
                         f"(gm code {gm_code})")
 
-    # nearest accepted code on each side of the crossing, and of the two the one with less
-    # ripple: where one q step moves Q by tens of percent, the code nearer a flat edge can
-    # still hold the larger passband peak
-    choices = []
-    for codes in (range(crossing - 1, low - 1, -1), range(crossing, high + 1)):
-        for code in codes:
-            if bench(gm_code, code)["cm_ok"]:
-                choices.append(code)
-                break
-    if not choices:
-        raise TrimError(f"every q code in {low}..{high} puts cm1 outside vddq/2 +- "
-                        f"{bench.cm_window * 1e3:.0f} mV (gm code {gm_code})")
-    return min(choices, key=lambda q: (bench(gm_code, q)["ripple"], q))
+    # where one q step moves Q by tens of percent, the code nearest a flat edge can still hold
+    # the larger passband peak, so the ripple itself decides among the codes about the crossing
+    codes = range(max(low, crossing - CHOICE_BELOW), min(high, crossing + CHOICE_ABOVE) + 1)
+    return least_ripple({code: bench.fine(gm_code, code) for code in codes})
 
 
 def trim(measure, target_cutoff, fp, gm_start=16, q_start=16, rounds=ROUNDS, cm_window=CM_WINDOW,
-         track_edge=True):
-    bench = _Bench(measure, fp, target_cutoff, cm_window, track_edge)
+         track_edge=True, fine=None):
+    """Codes of the filter: the lowest gm code whose cutoff reaches the target, and the q code
+    of least passband ripple about the crossing of the q figure.
+
+    measure(gm, q) returns the search sweep (cutoff and q figure) and fine(gm, q) the sweep
+    whose ripple decides q; without fine, measure serves both.
+    """
+    bench = _Bench(measure, fine, fp, target_cutoff, cm_window, track_edge)
     gm_code, q_code = gm_start, q_start
     for round_number in range(1, rounds + 1):
         gm_next = _gm_pass(bench, target_cutoff, gm_code, q_code)
@@ -145,9 +211,10 @@ def trim(measure, target_cutoff, fp, gm_start=16, q_start=16, rounds=ROUNDS, cm_
     for name, code in (("gm", gm_code), ("q", q_code)):
         if code in (CODE_LOW, CODE_HIGH):
             raise TrimError(f"{name} code {code} is at the end of its span")
-    LOG.info("trim done: gm %d q %d after %d calls", gm_code, q_code, len(bench.cache))
+    LOG.info("trim done: gm %d q %d after %d runs", gm_code, q_code, bench.runs)
+    ripples = {q: point["ripple"] for (gm, q), point in bench.fine_cache.items() if gm == gm_code}
     return {"gm_code": gm_code, "q_code": q_code, "cutoff": final["cutoff"],
             "q_figure": final["q_figure"], "cm1": final["cm1"], "vddq": final["vddq"],
-            "gm_step": final["cutoff"] / below - 1,
-            "measurement": final["measurement"], "calls": len(bench.cache),
-            "rounds": round_number}
+            "gm_step": final["cutoff"] / below - 1, "ripple": ripples[q_code],
+            "measurement": final["measurement"], "calls": bench.runs,
+            "rounds": round_number, "fine_ripples": ripples}

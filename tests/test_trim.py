@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from palm import measure, synthesis
-from palm.trim import TrimError, lowest_reaching, trim
+from palm.trim import TrimError, least_ripple, lowest_reaching, trim
 
 FP = 10e6
 FREQ = np.concatenate([np.logspace(-3, 0, 900), np.logspace(0, math.log10(3.0), 200)[1:]]) * FP
@@ -45,6 +45,13 @@ def q_figure(gain, edge=FP):
     return measure.gain_at(FREQ, gain, edge) - gain[0]
 
 
+def check_cutoff_rule(model, result, target=TARGET):
+    gm, q = result["gm_code"], result["q_code"]
+    cutoff = measure.cutoff(FREQ, response_db(model.scale(gm), model.q_factor(q)))
+    below = measure.cutoff(FREQ, response_db(model.scale(gm - 1), model.q_factor(q)))
+    assert cutoff >= target > below
+
+
 def check_rules(model, result, target=TARGET):
     gm, q = result["gm_code"], result["q_code"]
     cutoff = measure.cutoff(FREQ, response_db(model.scale(gm), model.q_factor(q)))
@@ -56,10 +63,13 @@ def check_rules(model, result, target=TARGET):
     figure = lambda other: q_figure(response_db(model.scale(gm), model.q_factor(other)),
                                     edge(other))
     ripple = lambda other: measure.ripple(FREQ, response_db(model.scale(gm), model.q_factor(other)), FP)
-    # q is one of the two codes about the crossing of the q figure, the one with less ripple
-    other = q + 1 if figure(q) < 0 else q - 1
-    assert figure(q) * figure(other) <= 0
-    assert ripple(q) <= ripple(other)
+    # q holds the least ripple among the codes from two below the crossing of the q figure to
+    # one above it
+    crossing = next(code for code in range(gm - 8, gm + 9) if figure(code) >= 0)
+    assert figure(crossing - 1) < 0
+    window = range(crossing - 2, crossing + 2)
+    assert q in window
+    assert all(ripple(q) <= ripple(other) for other in window)
     assert len(model.calls) == len(set(model.calls)) == result["calls"]
 
 
@@ -170,3 +180,100 @@ def test_literal_edge_from_high_side():
     result = trim(model, TARGET * 0.999, FP, q_start=24, track_edge=False)
     assert (result["gm_code"], result["q_code"]) == (15, 16)
     assert result["measurement"]["freq"] is FREQ
+
+
+def fine_point(ripple, cm_ok=True):
+    return {"ripple": ripple, "cm_ok": cm_ok}
+
+
+def test_least_ripple_known_answer():
+    points = {12: fine_point(0.81), 13: fine_point(0.62), 14: fine_point(0.67), 15: fine_point(1.35)}
+    assert least_ripple(points) == 13
+
+
+@pytest.mark.parametrize("low,high", [(0.52, 0.61), (0.61, 0.52)])
+def test_least_ripple_unequal_both_orders(low, high):
+    expected = 13 if low < high else 14
+    assert least_ripple({13: fine_point(low), 14: fine_point(high)}) == expected
+    assert least_ripple({14: fine_point(high), 13: fine_point(low)}) == expected
+
+
+def test_least_ripple_tie_takes_lower_code():
+    assert least_ripple({15: fine_point(0.7), 14: fine_point(0.7)}) == 14
+
+
+def test_least_ripple_skips_common_mode_rejects():
+    points = {12: fine_point(0.40, cm_ok=False), 13: fine_point(0.62), 14: fine_point(0.55)}
+    assert least_ripple(points) == 14
+    with pytest.raises(TrimError, match="outside its window"):
+        least_ripple({code: fine_point(0.5, cm_ok=False) for code in (12, 13)})
+
+
+@pytest.mark.parametrize("garbled", [float("nan"), float("inf"), None, "0.5", {}])
+def test_least_ripple_garbled_fails(garbled):
+    points = {12: fine_point(0.81), 13: fine_point(0.62), 14: fine_point(0.67)}
+    points[12] = {} if garbled == {} else fine_point(garbled)
+    with pytest.raises(TrimError):
+        least_ripple(points)
+
+
+def test_least_ripple_missing_fails():
+    with pytest.raises(TrimError):
+        least_ripple({})
+    with pytest.raises(TrimError):
+        least_ripple({13: None, 14: fine_point(0.6)})
+
+
+class FineModel(Model):
+    """The search sweep of Model, with a fine sweep that adds a known ripple per q code."""
+
+    def __init__(self, extra, **options):
+        super().__init__(**options)
+        self.extra = extra
+        self.fine_calls = []
+
+    def fine(self, gm_code, q_code):
+        self.fine_calls.append((gm_code, q_code))
+        record = dict(Model.__call__(self, gm_code, q_code))
+        self.calls.pop()
+        gain = record["gain_db"].copy()
+        bump = (FREQ > 0.3 * FP) & (FREQ < 0.35 * FP)
+        gain[bump] += self.extra.get(q_code, 0.0)
+        record["search"] = {"freq": FREQ, "gain_db": record["gain_db"]}
+        record["gain_db"] = gain
+        return record
+
+
+def test_fine_sweep_decides_q():
+    # the crossing is 16; the fine sweep adds 0.3 dB of peak at 16 and 17, so 15 or 14 wins
+    model = FineModel({16: 0.3, 17: 0.3}, gm_offset=15, q_nominal=16)
+    result = trim(model, TARGET * 0.999, FP, fine=model.fine)
+    assert result["q_code"] in (14, 15)
+    check_cutoff_rule(model, result, TARGET * 0.999)
+    ripples = result["fine_ripples"]
+    assert len(ripples) >= 4 and {15, 16, 17} <= set(ripples)
+    assert ripples[result["q_code"]] == min(ripples.values())
+    assert result["ripple"] == ripples[result["q_code"]]
+    assert result["calls"] == len(model.calls) + len(model.fine_calls)
+    assert len(set(model.fine_calls)) == len(model.fine_calls)
+
+
+def test_fine_sweep_gives_search_figures():
+    # a code swept fine first must not be swept again for its cutoff and q figure
+    model = FineModel({}, gm_offset=15, q_nominal=16)
+    order = []
+    search, fine = model.__call__, model.fine
+    result = trim(lambda gm, q: order.append(("search", gm, q)) or search(gm, q), TARGET * 0.999,
+                  FP, fine=lambda gm, q: order.append(("fine", gm, q)) or fine(gm, q))
+    for index, (kind, gm, q) in enumerate(order):
+        if kind == "fine":
+            assert ("search", gm, q) not in order[index:]
+    assert (result["gm_code"], result["q_code"]) == (15, 16)
+
+
+@pytest.mark.parametrize("start", [(15, 16), (16, 16), (10, 4), (24, 28), (4, 10)])
+def test_start_costs_runs_only(start):
+    model = Model(gm_offset=15.4, q_nominal=14)
+    result = trim(model, TARGET, FP, gm_start=start[0], q_start=start[1])
+    assert (result["gm_code"], result["q_code"]) == (16, 14)
+    check_rules(model, result)
