@@ -212,6 +212,11 @@ def trim(measure, target_cutoff, fp, gm_start=16, q_start=16, rounds=ROUNDS, cm_
         if code in (CODE_LOW, CODE_HIGH):
             raise TrimError(f"{name} code {code} is at the end of its span")
     LOG.info("trim done: gm %d q %d after %d runs", gm_code, q_code, bench.runs)
+    # every run at the trimmed gm code gives its ripple where one sweep serves both
+    if bench.fine_measure is None:
+        for gm, q in list(bench.cache):
+            if gm == gm_code:
+                bench.fine(gm, q)
     ripples = {q: point["ripple"] for (gm, q), point in bench.fine_cache.items() if gm == gm_code}
     return {"gm_code": gm_code, "q_code": q_code, "cutoff": final["cutoff"],
             "q_figure": final["q_figure"], "cm1": final["cm1"], "vddq": final["vddq"],
