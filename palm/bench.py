@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 import sys
@@ -478,6 +479,8 @@ def sample_start(corner, range_5m, gm_code, ratio):
     trimmed codes (palm/trim_start.py). The start is the lowest code whose predicted cutoff
     reaches the target, and q_code keeps the nominal run's offset from gm_code.
     """
+    if not (isinstance(ratio, (int, float)) and math.isfinite(ratio) and ratio > 0):
+        raise ValueError(f"cutoff ratio {ratio!r} is not a positive number")
     key = (corner, range_5m)
     rail = rails.GM_RAIL
     v0, offset = SAMPLE_V0, 0
