@@ -13,6 +13,7 @@ three of section 1's qslope.
 | 4 | the string DACs' legs without a tap (328 units of the gm string, 316 and 30 of the q string) drawn as 17, 16 and 2 longer rppd devices of at most 20 units; the units between the taps stay | the nominal response run at tt in the 10 MHz range took 284 s, with every ac deck 16 s and its operating point 9 s | `signoff sim signoff/palm.toml response --corner tt`, 22 runs, beside one other ngspice run |
 | 5 | an operating point at a new code starts from the last point moved to the new codes (`moved_start` in palm/bench.py), where the old start failed Newton and fell back to gmin stepping, source stepping and a transient operating point | in the run of attempt 4, 71 of 167 operating points took 30 s or more (3978 s of the 7675 s); an op at tt from the moved start took 7.5 s against 37 s; at ss_cold every operating point of the nominal runs took 6 to 8 s, and each nominal response run 163 s | scratch copy of one run folder; `signoff sim signoff/palm.toml response --corner ss_cold --samples 0` |
 | 6 | each ac run took its operating point in the same deck as its sweeps when the kept point moved to the new codes converged directly, saving the separate operating point deck (tried in commit 7dffedd, then taken out) | the nominal response runs at tt took 164 and 163 s in the CI run of f7e4a48 and 165 and 166 s with the change, under a like load, so the second load of the netlist costs nothing measurable; the change was taken out again | `signoff sim signoff/palm.toml response --corner tt --samples 0` beside a model sweep of five workers |
+| 7 | every trim run is one ac analysis, a linear sweep of 643 points from 0.0027 fp to 3 fp on the final sweep's edge grid, in place of two analyses of 207 points; a code that the run has already solved takes its kept operating point and skips the operating-point deck (the final sweep, the transient benches' start at the trimmed codes); the q neighbours' ripple comes from the trim's own runs; mismatch samples start where their untrimmed cutoff predicts; the q pass now compares the ripple of four codes (design review R23), which adds two runs to every trim | response at tt with two samples per range: 2310 s before, 1824 s after, same codes, cutoff, ripple and stopband in all six runs; hd3 at tt 502 s before, 463 s after, trim 156 s before and 179 s after | `signoff sim -j 2 signoff/palm.toml response --corner tt --samples 2`, `signoff sim signoff/palm.toml hd3 --corner tt`, commit 21d67f3 against 2e58e8d |
 
 Before attempt 4, the run of one ac deck of the
 filter at tt (ac_g14_q14 of the response bench) took 117 s with the graded strings of 500
@@ -40,3 +41,50 @@ Drawing sections 2 and 3 and the output stage and simulating them extracted in e
 (CI run of commit a1a1af0) raised the run folders' sum to 20464 s and the whole run to 3097 s:
 each run of the filter carries about 44% more work with the extracted wiring of the whole
 signal path.
+
+## Where a trim run's time goes
+
+An ac run of the filter is an operating-point deck and an ac deck, and every ac analysis in a
+deck solves the operating point again. A scratch copy of one ac deck of the response bench at
+tt (codes 14/15, 10 MHz range, from its own kept operating point) took 3.5 s to load, 11.0 s
+for `op`, 12.8 s for `ac dec 100` over fp/100 to 20 fp (331 points), 12.3 s for `ac lin 151`,
+11.5 s for an `ac lin` of two points and 18.2 s for `ac dec 500` (1651 points). ngspice's
+`rusage` on the same deck counts 16 Newton iterations for the operating point and 13.2 s of
+matrix load in its 13.4 s of analysis. An analysis therefore costs about 11 s and a point
+about 4 ms, so the number of analyses sets the time and the number of points hardly does.
+KLU as the solver took the operating point to 9.3 s and made the points slower; it was not
+taken.
+
+Attempt 7 follows from this. Each trim run is one linear analysis of 643 points on the
+final sweep's edge grid, dense enough that its figures are the final sweep's (below), and a
+second deck at a code that the run has already solved starts from that code's kept point
+without a new operating-point deck. The final sweep keeps its two analyses. The q pass's
+comparison of four codes (design review R23) adds two runs to a trim that starts at its
+codes, so a trim takes five runs where it took three, each about 12 s shorter.
+
+At the trimmed codes the trim sweep gives the final full sweep's figures within 0.0022% in
+cutoff, 0.0022 dB in the q figure and 0.0012 dB in ripple, in all six response runs at tt
+(`python3 scripts/trim_sweep_check.py build/signoff/after_tt/spec/response/tt_*`, extracted
+signal path). The q neighbours' ripple read off the trim's runs is 0.815509 / 1.35628 dB in
+the 10 MHz range and 0.850792 / 0.74598 dB in the 5 MHz range, against 0.815507 / 1.35509 and
+0.85081 / 0.746052 dB from the 100-point-per-decade sweeps before. The gm step row moved from
+3.557% to 3.551% and from 3.331% to 3.337%, because the cutoff one gm code below now comes
+from the denser sweep. The cutoff before trim reads 1.08027 and 1.07343 against 1.08032 and
+1.07341, because the untrimmed run takes the trim sweep too.
+
+| Run folder (tt) | Trim runs before / after | Wall time before / after (s) |
+|---|---|---|
+| range_5m 0 | 3 / 5 | 353 / 269 |
+| range_5m 0, sample 1 | 6 / 6 | 489 / 369 |
+| range_5m 0, sample 2 | 6 / 6 | 418 / 305 |
+| range_5m 1 | 3 / 5 | 351 / 259 |
+| range_5m 1, sample 1 | 3 / 5 | 311 / 314 |
+| range_5m 1, sample 2 | 6 / 7 | 389 / 307 |
+
+Both runs ran two ngspice processes beside about six of other work on the eight cores, so the
+wall times carry a few percent of load. The hd3 run after the change shared the machine with
+one response run of its own, which shortened its transients (283 s against 327 s); its trim
+took 179 s against 156 s and it no longer runs a separate operating point at the trimmed
+codes (19 s before). Every transient bench's trim pays the same two extra runs, so attempt 7
+saves time in the response bench only: about 80 s of each of its 30 CI runs, against about
+4 s more in each of the 22 runs of the transient benches.
