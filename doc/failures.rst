@@ -459,3 +459,19 @@ within 0.001% (``trim_side`` in palm/synthesis.py). Sections 1 and 2 keep whole 
 CI run's codes the trimmed ripple moved by -0.02 to +0.04 dB (plain runs of
 benches/response.py at the three corners).
 
+
+A trim from codes 16/16 at ss_hot landed on another pair
+--------------------------------------------------------
+
+With no start for ss_hot in palm/trim_start.py, the response bench's trim in the 10 MHz range
+began at codes 16/16 and ended at gm 25, q 20, with 1.06 dB of ripple against the 1.0 dB row
+(`signoff sim -j 1 --out build/signoff/after_fast_hot signoff/palm.toml response --corner
+ff_hot,ss_hot --samples 0`, commit 7656e5a, extracted signal path). The CI run of commit
+a1a1af0 started at 26/22 and trimmed to 26/21 with 0.96 dB. Both pairs keep the trim's rules:
+at q 20 gm 25 is the lowest code that reaches the cutoff, and at q 21 gm 25 falls 0.03% short,
+so gm 26 is. Which pair the trim reaches depends on its start. At ff_hot in the 10 MHz range
+the same happened in the other direction: from 16/16 the trim ended at 11/16 (gm 10 at q 16 is
+0.03% short), where the CI run took 10/14. Every corner therefore keeps a start in the table,
+and ss_hot's start is taken from a run that began at the earlier table's codes. A trim that
+compares the ripple of both pairs where a gm code lies within a fraction of a percent of the
+target at one of the compared q codes would remove the dependence; it is not built.

@@ -13,12 +13,13 @@ WHERE = re.compile(r"^(?P<corner>\w+) range_5m=(?P<range>[01])$")
 def read_record(folder):
     """Nominal runs of one record folder: codes and cutoff ratios by (corner, range_5m)."""
     codes_path, values_path = folder / "response_codes.csv", folder / "values.csv"
-    for path in (codes_path, values_path, folder / "commit"):
+    tables = not (folder / "note").is_file()
+    for path in (codes_path, folder / "commit", *((values_path,) if tables else ())):
         if not path.is_file():
             sys.exit(f"{path}: missing (scripts/record_ci.py writes it)")
     rows = {}
-    with open(values_path, newline="") as stream:
-        for row in csv.DictReader(stream):
+    with open(values_path if tables else codes_path, newline="") as stream:
+        for row in csv.DictReader(stream) if tables else ():
             where = WHERE.match(row["where"])
             if where and row["row"] in ("cutoff", "cutoff_untrimmed"):
                 key = (where.group("corner"), int(where.group("range")))
@@ -34,7 +35,7 @@ def read_record(folder):
                          after=float(row["cutoff_ratio"]))
             # the signed-off rows and the run's own printout must be the same run
             table = rows.get(key, {})
-            for name, figure in (("cutoff", "after"), ("cutoff_untrimmed", "before")):
+            for name, figure in (("cutoff", "after"), ("cutoff_untrimmed", "before")) if tables else ():
                 if name not in table:
                     sys.exit(f"{values_path}: no {name} row at {key[0]} range_5m={key[1]}")
                 if abs(table[name] - entry[figure]) > 1e-4:
@@ -43,7 +44,7 @@ def read_record(folder):
             found[key] = entry
     if not found:
         sys.exit(f"{codes_path}: no nominal response run")
-    return found, (folder / "commit").read_text().split()[0]
+    return found, (folder / "commit").read_text().split()[0], tables
 
 
 def main():
@@ -56,11 +57,12 @@ def main():
 
     table, sources = {}, []
     for folder in arguments.records:
-        found, commit = read_record(folder)
+        found, commit, tables = read_record(folder)
         table.update(found)
         name = folder.resolve().relative_to(ROOT) if folder.resolve().is_relative_to(ROOT) else folder
         corners = sorted({corner for corner, _ in found})
-        sources.append(f"{name} (commit {commit[:7]}: {', '.join(corners)})")
+        sources.append(f"{name} (commit {commit[:7]}: {', '.join(corners)}"
+                       f"{'' if tables else '; run folders only, no spec tables'})")
 
     order = sorted(table, key=lambda key: (["tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold"].index(key[0])
                                            if key[0] in ("tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold")

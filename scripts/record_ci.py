@@ -29,7 +29,7 @@ def commit_of(clone):
     return result.stdout.strip()
 
 
-def response_codes(spec):
+def response_codes(spec, partial=False):
     rows = []
     for folder in sorted((spec / "response").glob("*")):
         match = RUN_FOLDER.match(folder.name)
@@ -42,6 +42,8 @@ def response_codes(spec):
             if figure and figure.group(1) in RESPONSE_FIGURES:
                 values[figure.group(1)] = figure.group(2)
         missing = [name for name in RESPONSE_FIGURES if name not in values]
+        if missing and partial and not values:
+            continue
         if missing:
             sys.exit(f"{log}: no {', '.join(missing)} printed")
         rows.append(dict(corner=match.group("corner"), range_5m=match.group("range"),
@@ -56,11 +58,16 @@ def main():
                         "(default: every one with a spec table)")
     parser.add_argument("--to", type=Path, default=ROOT / "runs" / "ci")
     parser.add_argument("--commit", help="commit that a copy without its git folder was made from")
+    parser.add_argument("--no-tables", action="store_true",
+                        help="a run stopped before signoff wrote its spec tables: keep the run "
+                        "folders' figures alone and say so")
     arguments = parser.parse_args()
 
     signoff = arguments.clone / "build" / "signoff"
     names = arguments.configs or sorted(path.parent.parent.name
                                         for path in signoff.glob("*/spec/values.csv"))
+    if arguments.no_tables and not arguments.configs:
+        sys.exit("--no-tables needs --configs")
     if not names:
         sys.exit(f"{signoff}: no configuration with spec/values.csv")
     commit = arguments.commit or commit_of(arguments.clone)
@@ -69,11 +76,14 @@ def main():
         target = arguments.to / name
         target.mkdir(parents=True, exist_ok=True)
         (target / "commit").write_text(commit + "\n")
-        for table in ("table.md", "values.csv"):
+        for table in () if arguments.no_tables else ("table.md", "values.csv"):
             if not (spec / table).is_file():
                 sys.exit(f"{spec / table}: missing")
             shutil.copyfile(spec / table, target / table)
-        rows = response_codes(spec)
+        if arguments.no_tables:
+            (target / "note").write_text("the run was stopped before signoff wrote its spec "
+                                         "tables; only finished run folders are kept\n")
+        rows = response_codes(spec, arguments.no_tables)
         if rows:
             with open(target / "response_codes.csv", "w", newline="") as stream:
                 writer = csv.DictWriter(stream, fieldnames=list(rows[0]))

@@ -152,3 +152,24 @@ def test_record_refuses_run_without_codes(tmp_path):
     result = record(tmp_path / "clone", tmp_path / "ci")
     assert result.returncode != 0
     assert "no gm_code" in result.stderr
+
+
+def test_stopped_run_is_recorded_without_tables(tmp_path):
+    spec = fake_signoff_run(tmp_path / "clone", "cutoff_ratio = 1.0375\nuntrimmed_cutoff_ratio = 1.179\n"
+                            "gm_code = 11\nq_code = 16\ntrim_calls = 9\n")
+    (spec / "values.csv").unlink()
+    (spec / "response" / "tt_range_5m_1").mkdir()
+    (spec / "response" / "tt_range_5m_1" / "command.log").write_text("extracted_section1 = 1\n")
+    assert record(tmp_path / "clone", tmp_path / "ci").returncode != 0
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "record_ci.py"),
+                             str(tmp_path / "clone"), "--to", str(tmp_path / "ci"), "--commit",
+                             "feedbeef", "--no-tables", "--configs", "palm"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    out = tmp_path / "trim_start.py"
+    result = generate(tmp_path / "ci" / "palm", out=out)
+    assert result.returncode == 0, result.stderr
+    assert "no spec tables" in out.read_text().splitlines()[1]
+    space = {}
+    exec(out.read_text(), space)
+    assert space["TRIM_START"] == {("tt", 0): (11, 16)}
