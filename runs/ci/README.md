@@ -22,5 +22,10 @@ python3 scripts/record_ci.py /path/to/clone --configs palm
 python3 scripts/gen_trim_start.py runs/ci/palm
 ```
 
-palm/trim_start.py names the record folders that it was written from. A stale table costs ac
-runs only: every trim searches from its start to the same codes.
+palm/trim_start.py names the record folders that it was written from. A stale start costs ac
+runs, and where two code pairs both keep the trim's rules it can also decide which of them the
+trim reaches (doc/failures.rst), so every corner keeps a start.
+
+seed/ holds the `signoff sim` runs that the present table was written from, each with the
+commit that ran it. after_fast_hot was stopped before signoff wrote its spec tables, so it is
+recorded with `--no-tables` and holds the finished run folders' figures only.
