@@ -88,3 +88,11 @@ took 179 s against 156 s and it no longer runs a separate operating point at the
 codes (19 s before). Every transient bench's trim pays the same two extra runs, so attempt 7
 saves time in the response bench only: about 80 s of each of its 30 CI runs, against about
 4 s more in each of the 22 runs of the transient benches.
+
+The runs at the other four corners (`signoff sim -j 1`, records in runs/ci/seed/) had no start
+for their corner in the table and began at codes 16/16, except ss_hot, which began at the
+earlier table's codes. From 16/16 a trim took 8 to 32 runs (32 for ff_cold in the 10 MHz
+range), from a start at its own codes 5 or 6, so every corner must
+keep its start. The nominal runs' trims at tt took 5 runs each and the mismatch samples' 5 to
+7, with the samples starting at the code that their untrimmed cutoff predicted: the gm start
+was the trimmed gm code in all four samples.

@@ -59,6 +59,7 @@ which halves with the frequency, and 6 to 11% on the bank switches' series resis
 |---|---|---|---|
 | 4 | section 1's node 1 bank 8% larger in C1/C2 against node 2's (`BANK_Q_CORRECTION`), switches at 8 um per pF of the new banks, the mend that the bank-loss study decides | section 1 alone at q_code 12: the 5 MHz range's Q deficit falls from 3.1 to 4.0 codes to -0.8 to +1.1 codes over the five corners. On the whole filter the 10 MHz range then showed 1.08 dB at tt, 1.15 dB at ff_hot and 1.08 dB at ff_cold, above the ripple row, from the rescaled arrays (doc/failures.rst) | `python3 studies/bank_loss.py --cases a --mend 8 1.08`; plain runs of `python3 benches/response.py --corner C --range-5m R`, not kept |
 | 5 | sections 2 and 3 raised in Q by half of their deficit against section 1 in the trimmed filter (`Q_CORRECTION`), section 3 giving most of it back in the 5 MHz range | 10 / 5 MHz: tt 0.69 (0.78 / 1.41) and 0.59 (0.88 / 0.75); ss_cold 0.95 (1.15 / 1.16) and 0.93 (0.86 / 1.13); ff_hot 0.72 (0.79 / 1.40) and 0.57 (0.71 / 1.00); ss_hot 0.97 (0.89 / 1.08) and 0.84 (1.01 / 0.88); ff_cold 0.66 (0.83 / 0.93) and 0.59 (0.52 / 0.86). The trimmed ripple meets the row everywhere and the 0.8 dB aim at tt, ff_hot and ff_cold; one q_code either side reaches up to 1.41 dB | plain runs of `python3 benches/response.py --corner C --range-5m R` with extracted section 1 (`python3 scripts/section_poles.py --view extracted --range-5m R --output FILE` at tt for the deficit) |
+| 6 | the q pass takes the least ripple over the crossing's codes from two below to one above, each on the trim's 643-point sweep, where it compared the two codes about the crossing on the coarse sweep (design review R23); whole signal path extracted | 10 / 5 MHz, codes gm/q: tt 14/14 0.67 (0.82 / 1.36) and 14/14 0.61 (0.85 / 0.75), as before; ss_cold 19/15 0.88 (1.21 / 1.05) and 21/18 0.72 (0.96 / 0.83), was 21/19 0.83 (0.72 / 1.09); ff_hot 11/16 0.85 (0.89 / 1.48), was 10/14 0.89 (1.10 / 1.11), and 8/11 0.68 (0.93 / 0.92), was 8/12 0.92 (0.68 / 1.49); ss_hot 26/21 0.96 (0.99 / 1.07), as before, and 27/26 0.69 (0.85 / 0.77), was 27/27 0.77 (0.69 / 1.56); ff_cold 4/6 0.84 (1.01 / 1.16), as before, and 3/4 0.59 (0.66 / 0.80), was 3/5 0.80 (0.59 / 1.27). Where the code moved, the trimmed ripple fell by 0.08 to 0.24 dB and the worse neighbour by 0.13 to 0.71 dB, except ff_hot in the 10 MHz range, which moved gm too (doc/failures.rst) | `signoff sim -j 2 --out build/signoff/after_tt signoff/palm.toml response --corner tt --samples 2` and `signoff sim -j 1 --out build/signoff/FOLDER signoff/palm.toml response --corner C --samples 0` at the other corners, ff_hot from codes 16/16 and stopped after its two runs (FOLDER and commit of each in runs/ci/seed/); the earlier figures are the CI run of a1a1af0 |
 
 After attempt 5 the q codes of the two ranges at one corner are at most four apart. The
 remaining excess at the slow corners comes from the sections' places against each other, which
