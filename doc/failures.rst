@@ -521,3 +521,19 @@ ff_hot 1.20 instead of 1.25 (the trims showed up to 1.19), which lowers gm code 
 leaves three codes below ff_cold's expected landings in both strings. On the taps of commit
 f62ba8c the same command trims ff_cold on gm_code 4 and q_code 4 in the 10 MHz range and on 3
 and 3 in the 5 MHz range.
+
+A trim from codes 16/16 at ss_hot landed on another pair
+--------------------------------------------------------
+
+With no start for ss_hot in palm/trim_start.py, the response bench's trim in the 10 MHz range
+began at codes 16/16 and ended at gm 25, q 20, with 1.06 dB of ripple against the 1.0 dB row
+(`signoff sim -j 1 --out build/signoff/after_fast_hot signoff/palm.toml response --corner
+ff_hot,ss_hot --samples 0`, commit 7656e5a, extracted signal path). The CI run of commit
+a1a1af0 started at 26/22 and trimmed to 26/21 with 0.96 dB. Both pairs keep the trim's rules:
+at q 20 gm 25 is the lowest code that reaches the cutoff, and at q 21 gm 25 falls 0.03% short,
+so gm 26 is. Which pair the trim reaches depends on its start. At ff_hot in the 10 MHz range
+the same happened in the other direction: from 16/16 the trim ended at 11/16 (gm 10 at q 16 is
+0.03% short), where the CI run took 10/14. Every corner therefore keeps a start in the table,
+and ss_hot's start is taken from a run that began at the earlier table's codes. A trim that
+compares the ripple of both pairs where a gm code lies within a fraction of a percent of the
+target at one of the compared q codes would remove the dependence; it is not built.
