@@ -25,13 +25,16 @@ def text(nodes):
             lines.append(f".subckt {name}_{part} top bottom")
             lines += [f"xunit{index} top bottom cap_cmim w={synthesis.UNIT_CAP_SIDE} "
                       f"l={synthesis.UNIT_CAP_SIDE}" for index in range(1, count + 1)]
-            if part == "main" and node["trim"]:
-                trim = drawn.get("trim", node["trim"])
+            design_trim = node["trim"] if part == "main" else 0.0
+            trim = drawn.get("trim" if part == "main" else "bank_trim", design_trim)
+            if trim:
                 side = f"{synthesis.trim_side(trim):.3f}u"
-                if trim == node["trim"]:
+                if trim == design_trim:
                     note = "the fraction that whole units leave of C1 C2"
+                elif design_trim:
+                    note = f"{design_trim:.4f} in the schematic design, resized for the drawn section"
                 else:
-                    note = f"{node['trim']:.4f} in the schematic design, resized for the drawn section"
+                    note = "added for the drawn section"
                 lines.append(f"xtrim top bottom cap_cmim w={side} l={side} $ {trim:.4f} of a unit, {note}")
             lines += [f".ends {name}_{part}", ""]
     return "\n".join(lines)

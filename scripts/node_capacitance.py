@@ -23,6 +23,7 @@ DRIVE = 1e-6
 NODES = ("n1", "n2")
 GM_CODE, Q_CODE = 16, 12
 PRODUCT_TOLERANCE = 0.001
+RATIO_TOLERANCE = 0.005
 TRIM_LEAST = 0.1
 CELLS = bench.ROOT / "build" / "cells"
 
@@ -146,54 +147,32 @@ def residuals(reference, one, two):
 
 
 def resize(section, table, corner):
-    """Unit changes that bring C1 C2 back, mains from the 10 MHz range, banks from the 5 MHz.
+    """Whole units and a trim on each array that bring both nodes back to the schematic's.
 
-    Both ranges are searched together, since the mains move the 5 MHz nodes as well: C1 C2
-    within 0.1% in each range first, then the smallest change of C1/C2 over the two ranges (the
-    root of the sum of squares), which q_code has to take up.
+    The mains are set from the 10 MHz range and the banks from the 5 MHz range, after the mains'
+    change, which the 5 MHz nodes carry as well. Each part's new amount is split into whole units
+    and a trim of TRIM_LEAST to 1 + TRIM_LEAST of a unit, so that the trim stays a drawable plate.
     """
     present = drawn(section)
     wide, narrow = table[(corner, 0, "schematic")], table[(corner, 1, "schematic")]
     wide_drawn, narrow_drawn = table[(corner, 0, "extracted")], table[(corner, 1, "extracted")]
     unit = wide_drawn["unit"]
-    # a trim on node 1's main array takes any fraction of a unit, so C1 C2 holds exactly there
-    trimmed = "trim" in present["n1"]
-
-    def steps(reference, one, two, whole):
-        """Node 1's step that holds C1 C2 for each of node 2's steps near its own value."""
-        exact2 = round((reference["n2"] - two) / unit)
-        for step2 in range(exact2 - 3, exact2 + 4):
-            step1 = (reference["n1"] * reference["n2"] / (two + step2 * unit) - one) / unit
-            yield (round(step1) if whole else step1), step2
-
-    best = None
-    for main1, main2 in steps(wide, wide_drawn["n1"], wide_drawn["n2"], not trimmed):
-        product, ratio = residuals(wide, wide_drawn["n1"] + main1 * unit, wide_drawn["n2"] + main2 * unit)
-        one, two = narrow_drawn["n1"] + main1 * unit, narrow_drawn["n2"] + main2 * unit
-        for bank1, bank2 in steps(narrow, one, two, True):
-            narrow_product, narrow_ratio = residuals(narrow, one + bank1 * unit, two + bank2 * unit)
-            excess = sum(max(abs(value) - PRODUCT_TOLERANCE, 0.0) for value in (product, narrow_product))
-            score = (excess, math.hypot(ratio, narrow_ratio))
-            if best is None or score < best[0]:
-                best = (score, main1, main2, bank1, bank2, product, ratio, narrow_product, narrow_ratio)
-    _, main1, main2, bank1, bank2, product, ratio, narrow_product, narrow_ratio = best
-    one_step = f"{main1:+.3f}" if trimmed else f"{main1:+d}"
-    print(f"section {section} {corner} 10 MHz: main n1 {one_step} n2 {main2:+d} units leave C1 C2 "
-          f"{100 * product:+.3f} % and C1/C2 {100 * ratio:+.3f} %")
-    print(f"section {section} {corner} 5 MHz: bank n1 {bank1:+d} n2 {bank2:+d} units leave C1 C2 "
-          f"{100 * narrow_product:+.3f} % and C1/C2 {100 * narrow_ratio:+.3f} %")
-
-    step = {"n1": {"main": main1, "bank": bank1}, "n2": {"main": main2, "bank": bank2}}
+    proposal = {}
     for node in NODES:
-        proposal = {part: present[node][part] + step[node][part] for part in ("main", "bank")}
-        if "trim" in present[node]:
-            # whole units and a trim of at least TRIM_LEAST, so that the trim stays a drawable plate
-            total = proposal["main"] + present[node]["trim"]
+        main_step = (wide[node] - wide_drawn[node]) / unit
+        bank_step = (narrow[node] - narrow_drawn[node]) / unit - main_step
+        entry = {}
+        for part, trim, step in (("main", "trim", main_step), ("bank", "bank_trim", bank_step)):
+            total = present[node][part] + present[node].get(trim, 0.0) + step
             whole = math.floor(total - TRIM_LEAST)
-            proposal["main"], proposal["trim"] = whole, round(total - whole, 4)
-        print(f"LAYOUT_UNITS section{section}_node{node[-1]}: "
-              + ", ".join(f"trim {value:.4f}" if part == "trim" else f"{part} {value:+d}"
-                          for part, value in proposal.items()))
+            entry[part], entry[trim] = whole, round(total - whole, 4)
+        name = f"section{section}_node{node[-1]}"
+        proposal[name] = {key: entry[key] for key in ("main", "bank", "trim", "bank_trim")}
+        print(f"section {section} {corner} {node}: main {main_step:+.3f} and bank {bank_step:+.3f} "
+              f"units bring it back")
+        print(f"LAYOUT_UNITS {name}: main {entry['main']:+d}, bank {entry['bank']:+d}, "
+              f"trim {entry['trim']:.4f}, bank_trim {entry['bank_trim']:.4f}")
+    return proposal
 
 
 def main():
@@ -202,6 +181,7 @@ def main():
     parser.add_argument("--corners", nargs="+", default=["tt"])
     parser.add_argument("--views", nargs="+", default=list(VIEWS), choices=VIEWS)
     parser.add_argument("--output", type=Path)
+    parser.add_argument("--proposal", type=Path, help="write the proposed LAYOUT_UNITS entries as JSON")
     arguments = parser.parse_args()
     section = arguments.section
 
@@ -227,17 +207,19 @@ def main():
                                  extracted_ff=extracted[node] * 1e15, delta_pct=100 * delta))
                 print(f"{corner:9}{5 if range_5m else 10:>5}MHz{node:>6}{schematic[node] * 1e15:14.1f}"
                       f"{extracted[node] * 1e15:14.1f}{100 * delta:9.3f}")
-            product = extracted["n1"] * extracted["n2"] / (schematic["n1"] * schematic["n2"]) - 1
-            ratio = extracted["n1"] / extracted["n2"] / (schematic["n1"] / schematic["n2"]) - 1
-            print(f"{corner:9}{5 if range_5m else 10:>5}MHz  C1 C2 residual {100 * product:.3f} %, "
-                  f"C1/C2 {100 * ratio:+.3f} %")
+            product, ratio = residuals(schematic, extracted["n1"], extracted["n2"])
+            held = abs(product) <= PRODUCT_TOLERANCE and abs(ratio) <= RATIO_TOLERANCE
+            print(f"{corner:9}{5 if range_5m else 10:>5}MHz  C1 C2 residual {100 * product:+.3f} %, "
+                  f"C1/C2 {100 * ratio:+.3f} %{'' if held else ', outside the resize tolerance'}")
             rows.append(dict(section=section, corner=corner, range_mhz=5 if range_5m else 10,
                              node="c1c2", delta_pct=100 * product))
             rows.append(dict(section=section, corner=corner, range_mhz=5 if range_5m else 10,
                              node="c1/c2", delta_pct=100 * ratio))
     for corner in arguments.corners:
         print(f"{corner}: unit capacitor {table[(corner, 0, 'extracted')]['unit'] * 1e15:.2f} fF")
-    resize(section, table, arguments.corners[0])
+    proposal = resize(section, table, arguments.corners[0])
+    if arguments.proposal:
+        arguments.proposal.write_text(json.dumps(proposal, indent=1) + "\n")
     if arguments.output:
         arguments.output.write_text(json.dumps(rows, indent=1) + "\n")
 
