@@ -212,7 +212,7 @@ for row in (0, 1):
 TRACKS = [["n1p", "int_rst", "n1n", "inp", "n2p", "int_rst_n", "n2n", "inn", "outp", "outn"],
           ["n1p", "outp", "n2p", "n1n", "outn", "n2n"]]
 NODES = ("n1p", "n1n", "n2p", "n2n")
-NODE_TRACK = 1.8
+NODE_TRACK = 1.0
 TRACK_GAP = 0.3
 reach = {}
 track_centre = {}

@@ -90,17 +90,19 @@ BANK_CORRECTION = (1.0, 0.9965, 0.976)
 # about 25% low in the 5 MHz range, worth three to four q codes (runs/review/bank_loss.md)
 BANK_Q_CORRECTION = (1.08, 1.0, 0.9417)
 
-# units that the drawn sections' arrays differ by from the schematic counts, so that each node's
-# differential capacitance, measured by ac on the extracted section at tt, returns to the
-# schematic's with its wire estimate (scripts/node_capacitance.py). the mains are set in the
-# 10 MHz range and the banks in the 5 MHz range, holding C1 C2 within 0.1% in each. where a
-# node has a trim, its drawn fraction of a unit replaces the schematic's
-LAYOUT_UNITS = {"section1_node1": {"main": -2, "bank": -4},
-                "section1_node2": {"main": -5, "bank": 1},
-                "section2_node1": {"main": -6, "bank": -1},
-                "section2_node2": {"main": -3, "bank": 0},
-                "section3_node1": {"main": -5, "bank": -2, "trim": 0.9531},
-                "section3_node2": {"main": -2, "bank": 1}}
+# units that the drawn sections' arrays differ by from the schematic counts, and each array's
+# trim capacitor in fractions of a unit, so that each node's differential capacitance, measured
+# by ac on the extracted section at tt, returns to the schematic's with its wire estimate
+# (scripts/node_capacitance.py). the mains are set in the 10 MHz range and the banks in the
+# 5 MHz range, holding C1 C2 within 0.1% and C1/C2 within 0.5% in each, which whole units
+# cannot do on node 2. "trim" sits on the main array and replaces the schematic's where it has
+# one, and "bank_trim" sits in the bank and is switched with it
+LAYOUT_UNITS = {"section1_node1": {"main": -11, "bank": -2, "trim": 0.5933, "bank_trim": 1.0836},
+                "section1_node2": {"main": -6, "bank": -1, "trim": 1.2774, "bank_trim": 0.8432},
+                "section2_node1": {"main": -9, "bank": -1, "trim": 0.5202, "bank_trim": 0.3303},
+                "section2_node2": {"main": -6, "bank": -1, "trim": 1.2502, "bank_trim": 0.8829},
+                "section3_node1": {"main": -6, "bank": -1, "trim": 0.5049, "bank_trim": 0.6921},
+                "section3_node2": {"main": -4, "bank": -1, "trim": 0.6361, "bank_trim": 0.9463}}
 
 # per side: wire estimate, reset gates, and bank switch junction per pF of bank
 NODE_EXTRA = 22e-15

@@ -24,7 +24,7 @@ NODES = ("n1", "n2")
 GM_CODE, Q_CODE = 16, 12
 PRODUCT_TOLERANCE = 0.001
 RATIO_TOLERANCE = 0.005
-TRIM_LEAST = 0.1
+TRIM_LEAST = 0.3
 CELLS = bench.ROOT / "build" / "cells"
 
 # each section's load as it sits in palm_core: the next section's input mirrors, or the output

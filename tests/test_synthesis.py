@@ -274,6 +274,7 @@ def test_layout_units_leave_drawable_arrays():
     for name, offsets in synthesis.LAYOUT_UNITS.items():
         node = nodes[name]
         assert node["main"] + offsets["main"] >= 1 and node["bank"] + offsets["bank"] >= 1
-        # a drawn trim replaces the schematic's, and none is added where the design has none
-        if "trim" in offsets:
-            assert node["trim"] and 0.1 <= offsets["trim"] < 1.1
+        # a drawn trim is a plate of 0.3 to 1.3 units, large enough for its own TopVia2
+        for key in ("trim", "bank_trim"):
+            if key in offsets:
+                assert 0.3 <= offsets[key] < 1.3
