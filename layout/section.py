@@ -443,8 +443,9 @@ def node_group(k, x_centre, y_base):
             landed = topvias(x, *ends[side])
             stops += [(y, bank_units / len(landed), "bank") for y in landed]
     # trims above the ring, under the left p line and the right n line, on a tongue of the plate
-    if main_name in trim_side:
-        side_length = trim_side[main_name]
+    main_trim = trim_side.get(main_name)
+    if main_trim:
+        side_length = main_trim
         trim_y = plate[3] + 2.0
         for net, offset in ((p_net, -outer), (n_net, inner)):
             x = x_centre + offset
@@ -498,10 +499,19 @@ for k in (1, 2):
     for net, point in node_group(k, x_centre[k], group_y).items():
         risers.setdefault(net, []).append(point)
 
-# node risers on Metal4 at the centre line, where every group of transconductors has its
-# centroid, p and n mirrored about it and node 1 nearest
+# node risers on Metal4 at the centroid of each node's transconductor drops, p and n mirrored
+# about it 1 um apart; node 2's pair moves aside where it would meet node 1's
 RISER = 4.0
-riser_x = {"n1p": -2.5, "n1n": 2.5, "n2p": -7.5, "n2n": 7.5}
+centroid = {}
+for net in NODES:
+    xs = [x for x, _, name, role in drops if name == net and role in ("gate", "drain")]
+    centroid[net] = sum(xs) / len(xs)
+middle = {k: (centroid[f"n{k}p"] + centroid[f"n{k}n"]) / 2 for k in (1, 2)}
+if abs(middle[2] - middle[1]) < 2 * RISER + 2.0:
+    middle[2] = middle[1] + math.copysign(2 * RISER + 2.0, middle[2] - middle[1])
+riser_x = {}
+for k in (1, 2):
+    riser_x[f"n{k}p"], riser_x[f"n{k}n"] = middle[k] - RISER / 2 - 0.5, middle[k] + RISER / 2 + 0.5
 vertical = [(x, RISER / 2) for x in riser_x.values()]
 
 # buses on TopMetal1 out to the groups; the bus whose join lies nearest the centre runs on top,
@@ -578,11 +588,8 @@ for (row, net), xs in reach.items():
     box(METAL["Metal3"], min(xs) - 0.5, y - width / 2, max(xs) + 0.5, y + width / 2)
 
 # node tracks as wiring, with the transconductors' drops as taps
-centroid = {}
 for net in NODES:
     own = [(x, y, role) for x, y, name, role in drops if name == net]
-    centroid[net] = sum(x for x, _, role in own if role in ("gate", "drain")) / \
-        sum(1 for _, _, role in own if role in ("gate", "drain"))
     for row in (0, 1):
         xs = sorted({round(x, 3) for x in reach[(row, net)]})
         for a, b in zip(xs, xs[1:]):

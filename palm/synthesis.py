@@ -97,12 +97,12 @@ BANK_Q_CORRECTION = (1.08, 1.0, 0.9417)
 # 5 MHz range, holding C1 C2 within 0.1% and C1/C2 within 0.5% in each, which whole units
 # cannot do on node 2. "trim" sits on the main array and replaces the schematic's where it has
 # one, and "bank_trim" sits in the bank and is switched with it
-LAYOUT_UNITS = {"section1_node1": {"main": -11, "bank": -2, "trim": 0.5933, "bank_trim": 1.0836},
-                "section1_node2": {"main": -6, "bank": -1, "trim": 1.2774, "bank_trim": 0.8432},
-                "section2_node1": {"main": -9, "bank": -1, "trim": 0.5202, "bank_trim": 0.3303},
-                "section2_node2": {"main": -6, "bank": -1, "trim": 1.2502, "bank_trim": 0.8829},
-                "section3_node1": {"main": -6, "bank": -1, "trim": 0.5049, "bank_trim": 0.6921},
-                "section3_node2": {"main": -4, "bank": -1, "trim": 0.6361, "bank_trim": 0.9463}}
+LAYOUT_UNITS = {"section1_node1": {"main": -11, "bank": -2, "trim": 0.6974, "bank_trim": 1.084},
+                "section1_node2": {"main": -6, "bank": -1, "trim": 1.2319, "bank_trim": 0.843},
+                "section2_node1": {"main": -9, "bank": -1, "trim": 0.6281, "bank_trim": 0.329},
+                "section2_node2": {"main": -6, "bank": -1, "trim": 1.2611, "bank_trim": 0.8846},
+                "section3_node1": {"main": -6, "bank": -1, "trim": 0.5687, "bank_trim": 0.6917},
+                "section3_node2": {"main": -4, "bank": -1, "trim": 0.5176, "bank_trim": 0.9356}}
 
 # per side: wire estimate, reset gates, and bank switch junction per pF of bank
 NODE_EXTRA = 22e-15
