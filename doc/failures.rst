@@ -459,3 +459,32 @@ within 0.001% (``trim_side`` in palm/synthesis.py). Sections 1 and 2 keep whole 
 CI run's codes the trimmed ripple moved by -0.02 to +0.04 dB (plain runs of
 benches/response.py at the three corners).
 
+
+Small main trims failed DRC
+---------------------------
+
+The first resize with a trim on every array split each part into whole units and a trim of
+0.1 to 1.1 units. Main trims of 0.13 and 0.17 units (plates of 2.04 and 2.33 um) failed
+signoff/section2.toml and section3.toml on TM1.a and TV2.c: the plate's own TopMetal1 is too
+narrow to hold the TopVia2 that lands on it. A trim of 0.23 units (2.73 um) passed. Trims now
+run from 0.3 to 1.3 units (``TRIM_LEAST`` in scripts/node_capacitance.py). Bank trims sit
+under the bank's TopMetal1 sheet and would take any size, but keep the same bounds.
+
+A node track ended inside its riser's via array
+-----------------------------------------------
+
+Each track ran 0.5 um past its last connection, and the riser's connection was taken at its
+centre line. The riser is 4 um wide, so its Via3 array reached 1.5 um past the end of section
+3's row 1 n2n track and failed V3.c1 (Metal3 endcap enclosure). The track now reaches both
+edges of every riser (layout/section.py).
+
+Wide node tracks took MIM share from node 2
+-------------------------------------------
+
+The first wiring for the node resistance gave each node track 1.8 um of Metal3, 0.3 to 0.4 ohm
+of each node's 2.8 to 3.5 ohm. With the arrays resized, the extracted wiring had grown by
+about 100 fF on node 1 and 110 to 130 fF on node 2 (``python3 scripts/node_capacitance.py``
+at tt), and node 2's main array lost one to two units in every section. Node 2 is mostly
+device and wire capacitance already, so its C1/C2 follows the cap corner further (design review
+R22). Tracks of 1.0 um keep every node under 3.6 ohm by the same estimate and gave back about
+half a unit on each node 2.

@@ -506,7 +506,7 @@ centroid = {}
 for net in NODES:
     xs = [x for x, _, name, role in drops if name == net and role in ("gate", "drain")]
     centroid[net] = sum(xs) / len(xs)
-middle = {k: (centroid[f"n{k}p"] + centroid[f"n{k}n"]) / 2 for k in (1, 2)}
+middle = {k: round((centroid[f"n{k}p"] + centroid[f"n{k}n"]) / 2, 1) for k in (1, 2)}
 if abs(middle[2] - middle[1]) < 2 * RISER + 2.0:
     middle[2] = middle[1] + math.copysign(2 * RISER + 2.0, middle[2] - middle[1])
 riser_x = {}
