@@ -1,0 +1,107 @@
+# Sections resized on both nodes
+
+Every drawn section now holds both of its nodes to the schematic's in each range, C1 C2 within
+0.1% and C1/C2 within 0.5% (design review R21 and R32). Whole 50 fF units cannot, since one unit
+is 2 to 4% of node 2, so every main array and every bank carries one trim capacitor of 0.3 to
+1.3 units beside its whole units (`LAYOUT_UNITS` in palm/synthesis.py, "trim" and
+"bank_trim"). A main trim sits above the array's dummy ring on a tongue of its plate, the p trim
+under the left p line and the n trim under the right n line, as section 3's node 1 had it. A bank
+trim takes the slot after the bank's last unit, under the bank's own TopMetal1 sheet, and is
+switched with the bank. spice/capacitors.spice (scripts/gen_capacitors.py) carries the same
+trims, and with it build/cells/sectionN.spice, so LVS compares them.
+
+## Method
+
+`python3 scripts/node_capacitance.py --section N --corners tt` measures each node by
+differential ac against the section as designed (build/cells/sectionN_design.spice), mains from
+the 10 MHz range and banks from the 5 MHz range. For each array it proposes the whole units and
+trim that bring the node back, the banks after the mains' change, which the 5 MHz nodes carry
+too. Each step was `python3 scripts/gen_capacitors.py`, `make cells layout`, `make
+build/extracted/section1.spice build/extracted/section2.spice build/extracted/section3.spice`
+and the script for each section, with the proposals written into `LAYOUT_UNITS`. A change of a
+trim's size moves its plate's own wiring, so the proposals were drawn again until both figures
+held. The layout moved twice on the way (node tracks from 1.8 to 1.0 um, and the risers to each
+node's own centroid, runs/review/node_resistance.md), and two more steps followed each move.
+
+## Result
+
+Extracted against schematic at tt. Before is the layout of commit 21d67f3, after is the final
+drawing of this record's commit (runs/review/section_resize.json).
+
+| Section, range | C1 C2 before | C1/C2 before | C1 C2 after | C1/C2 after |
+|---|---|---|---|---|
+| 1, 10 MHz | -0.022% | +8.208% | -0.000% | +0.002% |
+| 1, 5 MHz | +0.106% | +2.066% | -0.000% | +0.001% |
+| 2, 10 MHz | +0.031% | +0.930% | +0.000% | -0.002% |
+| 2, 5 MHz | +0.004% | +0.170% | +0.002% | -0.003% |
+| 3, 10 MHz | -0.004% | -0.184% | +0.001% | -0.005% |
+| 3, 5 MHz | +0.031% | -3.812% | +0.003% | -0.003% |
+
+The arrays as drawn, units a side and the trim in units, against the schematic design:
+
+| Node | Main | Bank | Design main, bank |
+|---|---|---|---|
+| section 1 node 1 | 121 + 0.6974 | 207 + 1.0840 | 132, 209 |
+| section 1 node 2 | 10 + 1.2319 | 47 + 0.8430 | 16, 48 |
+| section 2 node 1 | 65 + 0.6281 | 112 + 0.3290 | 74, 113 |
+| section 2 node 2 | 7 + 1.2611 | 40 + 0.8846 | 13, 41 |
+| section 3 node 1 | 27 + 0.5687 | 49 + 0.6917 | 33 + 0.4133, 50 |
+| section 3 node 2 | 3 + 0.5176 | 28 + 0.9356 | 7, 29 |
+
+Each node lost one to two more units than before to the wider wiring of the node buses and
+risers and to the trims' own plates. Node 2 of section 3 is down to 3.5 units of MIM in a
+1.24 pF node.
+
+## Other corners
+
+`python3 scripts/node_capacitance.py --section N --corners tt ss_cold ff_hot ss_hot ff_cold`
+on the same drawing:
+
+| Section | Range | ss_cold | ff_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| 1 | 10 MHz | -1.235% / +0.296% | +1.314% / -0.221% | -1.188% / +0.277% | +1.202% / -0.189% |
+| 1 | 5 MHz | -0.639% / +0.167% | +0.733% / -0.162% | -0.618% / +0.156% | +0.680% / -0.141% |
+| 2 | 10 MHz | -1.714% / +0.407% | +1.815% / -0.326% | -1.661% / +0.402% | +1.691% / -0.302% |
+| 2 | 5 MHz | -0.855% / +0.170% | +0.986% / -0.173% | -0.833% / +0.168% | +0.930% / -0.162% |
+| 3 | 10 MHz | -2.278% / +0.350% | +2.396% / -0.241% | -2.128% / +0.281% | +2.185% / -0.171% |
+| 3 | 5 MHz | -1.104% / +0.087% | +1.264% / -0.069% | -1.043% / +0.061% | +1.175% / -0.047% |
+
+Each cell gives C1 C2 and C1/C2 against the schematic at that corner. C1/C2 stays within 0.5%
+everywhere. C1 C2 does not, because the MIM units follow the cap corner and the wiring does not,
+and the drawn nodes now hold more wiring and fewer units than the schematic's: section 3's
+10 MHz f0 moves by about -1.2% against its schematic at ff_hot and +1.1% at ss_cold, section 1's
+by -0.65% and +0.6%, so section 3 moves about 0.5% against section 1 at the outer corners,
+against about 0.2% before the resize (runs/review/section23_extraction.md). This is the
+corner tracking that design review R22 names, and the MIM shares were not changed here.
+
+## Section poles
+
+`python3 scripts/section_poles.py --view extracted --range-5m R --output ...` trims the whole
+filter at tt with every drawn block extracted; the design view was run at the same codes (`--codes
+14 15`). Both ranges trimmed to gm_code 14 and q_code 15 (runs/review/section_poles_resized/).
+Each cell gives f0/fp and Q.
+
+| Range | View | Section 1 | Section 2 | Section 3 |
+|---|---|---|---|---|
+| 10 MHz | design | 1.02981, 9.757 | 0.85578, 2.382 | 0.50210, 0.735 |
+| 10 MHz | extracted | 1.02973, 9.968 | 0.85560, 2.386 | 0.50149, 0.740 |
+| 5 MHz | design | 1.02306, 9.127 | 0.84313, 2.265 | 0.48684, 0.689 |
+| 5 MHz | extracted | 1.02309, 9.211 | 0.84305, 2.267 | 0.48664, 0.691 |
+
+From the design view to the extracted one, section 1's pole moves against section 2's by
++0.013% and against section 3's by +0.114% in the 10 MHz range, and by +0.012% and +0.044% in
+the 5 MHz range. Section 1's Q is 2.2% above the design view's in the 10 MHz range and 0.9% in
+the 5 MHz range, against 15% (10.19 against 8.86) and 3.1% before the resize. The fit's worst
+error is 8.1e-4.
+
+## Q correction
+
+`Q_CORRECTION` in palm/synthesis.py raises sections 2 and 3 against section 1 and was fitted
+while section 1 sat at Q 10.19. With the resize, the extracted sections' Q over section 1's is
+0.2394 and 0.0742 in the 10 MHz range, against 0.2338 and 0.0739 for the prototype (Q 9.512,
+2.224, 0.703): section 2 sits 2.4% and section 3 0.4% above the prototype's place. A fit to the
+prototype would set `Q_CORRECTION` to about (1, 1.079, 1.054) from (1, 1.1052, 1.0581). Both are
+inside the 3% aim of the architecture's section "Section tracking", so the correction was kept
+and the arrays were not sized again. In the 5 MHz range the same ratios are 0.2461 and 0.0750,
+5.3% and 1.5% above the prototype; section 2's place there is set by `BANK_Q_CORRECTION`, which
+this resize did not change.
