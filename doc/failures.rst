@@ -488,3 +488,14 @@ at tt), and node 2's main array lost one to two units in every section. Node 2 i
 device and wire capacitance already, so its C1/C2 follows the cap corner further (design review
 R22). Tracks of 1.0 um keep every node under 3.6 ohm by the same estimate and gave back about
 half a unit on each node 2.
+
+Section 2's Q correction fitted again cost ripple
+-------------------------------------------------
+
+``Q_CORRECTION`` was fitted while section 1's Q sat 15% high in the trimmed filter. After the
+resize on both nodes the poles put section 2 2.4% and section 3 0.4% above the prototype's Q
+against section 1 in the 10 MHz range, and the correction was fitted again to take that out.
+The trimmed ripple at tt rose from 0.76 to 0.97 dB in the 10 MHz range and fell from 0.68 to
+0.57 dB in the 5 MHz range (`signoff sim signoff/palm.toml response --corner tt --samples 0`).
+The output pole near 2.6 fp needs section 2 above its prototype's place in the 10 MHz range, so
+the correction was kept as it was (runs/attempts/q_resolution.md, attempt 6).

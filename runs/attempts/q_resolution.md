@@ -64,3 +64,20 @@ After attempt 5 the q codes of the two ranges at one corner are at most four apa
 remaining excess at the slow corners comes from the sections' places against each other, which
 the cap corner moves (MIM against device capacitance), and a finer q step would not remove it.
 The aim stays listed with these figures; the CI run's figures are in the README.
+
+## After the resize on both nodes
+
+The resize of every drawn section on both nodes (runs/review/section_resize.md) brought section
+1's Q in the trimmed filter at tt to 2.2% above the design view's, from 15% above it, and moved
+the trimmed ripple at tt from 0.67 / 0.61 dB (CI run of commit a1a1af0) to 0.76 / 0.68 dB in the
+10 / 5 MHz ranges (`signoff sim signoff/palm.toml response --corner tt --samples 0`, every drawn
+block extracted). It was not aimed at this margin and is not counted as an attempt.
+
+| attempt | change | ripple dB at tt, trimmed, and one q_code below / above | run |
+|---|---|---|---|
+| 6 | `Q_CORRECTION` fitted again on the resized sections, from (1, 1.1052, 1.0581) to (1, 1.0795, 1.0534), which puts section 2 on the prototype's Q against section 1 (section 3's whole counts did not change); section 2's arrays resized again to 0.006% | 10 MHz 0.97 (1.28 / 1.04), 5 MHz 0.57 (0.91 / 1.10), against 0.76 (0.95 / 1.35) and 0.68 (0.78 / 1.35) without it | `signoff sim signoff/palm.toml response --corner tt --samples 0`, every drawn block extracted |
+
+Attempt 6 was taken back. Section 2 on the prototype's Q against section 1 costs 0.21 dB in
+the 10 MHz range, where the output pole near 2.6 fp needs section 2 above its prototype's place,
+as attempt 5 found. Its gain in the 5 MHz range agrees with the poles there, where section 2 sits
+5.3% above its place (`BANK_Q_CORRECTION`, which neither resize changed).
