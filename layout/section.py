@@ -358,6 +358,7 @@ BANK_GAP = 8.0
 # each node joins its strip 3.5 um off the group's centre, p left and n right, on TopMetal1
 JOIN = 3.5
 
+# a trim's share of a unit, from cap_cmim per um2 and per um of edge as palm/synthesis.py has them
 def fraction(array):
     side = trim_side[array]
     return (1.5 * side * side + 0.16 * side) / 50.0
