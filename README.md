@@ -124,7 +124,10 @@ ss_hot in the 10 MHz range), and one q_code either side of the trimmed code reac
 1.56 dB, against the aims of 0.8 and 1.0 dB (runs/attempts/q_resolution.md, five attempts).
 CI takes 52 minutes against its 30-minute aim (runs/attempts/ci_time.md, six attempts).
 Between the corners' bands the gm taps take steps of up to 8.7% in cutoff at slow-corner
-crossings. signoff/pending lists each of these.
+crossings. signoff/pending lists each of these. With every section resized on both nodes
+(commit bb08d3e, runs/review/section_resize.md), a plain run of the response bench at ss_hot
+gives a trimmed ripple of 1.12 dB in the 10 MHz range, above the ripple row's 1.0 dB; the
+README's results above predate that resize.
 
 ## Pins
 

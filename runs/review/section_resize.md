@@ -107,3 +107,25 @@ it, the trimmed ripple at tt rose from 0.76 to 0.97 dB in the 10 MHz range and f
 0.57 dB in the 5 MHz range, so the correction was kept as it was and the arrays are those above. In the 5 MHz range the same ratios are 0.2461 and 0.0750,
 5.3% and 1.5% above the prototype; section 2's place there is set by `BANK_Q_CORRECTION`, which
 this resize did not change.
+
+## The filter after the resize
+
+`signoff sim signoff/palm.toml response --corner C --samples 0`, every drawn block extracted,
+both ranges, on the drawing of commit bb08d3e (plain runs, not CI). Before is the CI run of
+commit a1a1af0 (README).
+
+| Corner | Range | Codes gm / q | Cutoff | Ripple (dB) | One q_code below / above (dB) | Stopband (dB) | Code room | Ripple before (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10 MHz | 14 / 15 | 1.0145 | 0.76 | 0.95 / 1.35 | 62.0 | 14 | 0.67 |
+| tt | 5 MHz | 14 / 15 | 1.0102 | 0.68 | 0.78 / 1.35 | 60.5 | 14 | 0.61 |
+| ss_hot | 10 MHz | 26 / 23 | 1.0213 | 1.12 | 1.01 / 1.23 | 62.0 | 5 | 0.96 |
+| ss_hot | 5 MHz | 27 / 27 | 1.0071 | 0.90 | 0.87 / 1.44 | 60.5 | 4 | 0.77 |
+| ff_hot | 10 MHz | 11 / 17 | 1.0275 | 0.82 | 1.03 / 1.17 | 60.7 | 11 | 0.89 |
+| ff_hot | 5 MHz | 8 / 12 | 1.0014 | 0.59 | 0.83 / 1.08 | 60.2 | 8 | 0.92 |
+
+The ripple row's 1.0 dB is missed at ss_hot in the 10 MHz range, where no q_code reaches it
+(1.01 dB one code below). Every other row holds at the three corners. ff_hot gained 0.07 and
+0.33 dB, and tt and ss_hot lost 0.07 to 0.16 dB. The sections' places against each other moved
+with the resize (section 1's C1/C2 was 8.2% high before, and `Q_CORRECTION` was fitted with
+it), and at ss_hot they leave more ripple than one vddq can take out. ss_cold and ff_cold were
+not run.
