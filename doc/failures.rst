@@ -495,7 +495,8 @@ Section 2's Q correction fitted again cost ripple
 ``Q_CORRECTION`` was fitted while section 1's Q sat 15% high in the trimmed filter. After the
 resize on both nodes the poles put section 2 2.4% and section 3 0.4% above the prototype's Q
 against section 1 in the 10 MHz range, and the correction was fitted again to take that out.
-The trimmed ripple at tt rose from 0.76 to 0.97 dB in the 10 MHz range and fell from 0.68 to
-0.57 dB in the 5 MHz range (`signoff sim signoff/palm.toml response --corner tt --samples 0`).
-The output pole near 2.6 fp needs section 2 above its prototype's place in the 10 MHz range, so
-the correction was kept as it was (runs/attempts/q_resolution.md, attempt 6).
+In the 10 MHz range the trimmed ripple fell from 1.12 to 0.94 dB at ss_hot but rose from 0.76
+to 0.97 dB at tt and from 0.82 to 1.14 dB at ff_hot (`signoff sim signoff/palm.toml response
+--corner C --samples 0`). Section 2's place trades the slow hot corner against the fast one, so
+the correction was kept as it was (runs/attempts/q_resolution.md, attempt 6), and the miss at
+ss_hot stands.

@@ -75,9 +75,10 @@ block extracted). It was not aimed at this margin and is not counted as an attem
 
 | attempt | change | ripple dB at tt, trimmed, and one q_code below / above | run |
 |---|---|---|---|
-| 6 | `Q_CORRECTION` fitted again on the resized sections, from (1, 1.1052, 1.0581) to (1, 1.0795, 1.0534), which puts section 2 on the prototype's Q against section 1 (section 3's whole counts did not change); section 2's arrays resized again to 0.006% | 10 MHz 0.97 (1.28 / 1.04), 5 MHz 0.57 (0.91 / 1.10), against 0.76 (0.95 / 1.35) and 0.68 (0.78 / 1.35) without it | `signoff sim signoff/palm.toml response --corner tt --samples 0`, every drawn block extracted |
+| 6 | `Q_CORRECTION` fitted again on the resized sections, from (1, 1.1052, 1.0581) to (1, 1.0795, 1.0534), which puts section 2 on the prototype's Q against section 1 (section 3's whole counts did not change); section 2's arrays resized again to 0.006% | tt: 10 MHz 0.97 (1.28 / 1.04), 5 MHz 0.57 (0.91 / 1.10), against 0.76 (0.95 / 1.35) and 0.68 (0.78 / 1.35) without it. ss_hot: 0.94 (0.96 / 1.05) and 0.65 (0.83 / 1.18), against 1.12 and 0.90. ff_hot: 1.14 (1.35 / 1.23) and 0.78 (0.98 / 0.93), against 0.82 and 0.59 | `signoff sim signoff/palm.toml response --corner C --samples 0`, every drawn block extracted |
 
-Attempt 6 was taken back. Section 2 on the prototype's Q against section 1 costs 0.21 dB in
-the 10 MHz range, where the output pole near 2.6 fp needs section 2 above its prototype's place,
-as attempt 5 found. Its gain in the 5 MHz range agrees with the poles there, where section 2 sits
-5.3% above its place (`BANK_Q_CORRECTION`, which neither resize changed).
+Attempt 6 was taken back. It brings ss_hot's 10 MHz range under the ripple row, but takes
+ff_hot's above it (1.14 dB) and tt's to 0.97 dB, so section 2's place trades the slow hot
+corner against the fast one and tt, and no one `Q_CORRECTION` holds all three under 1.0 dB with
+the resized sections. In the 5 MHz range it gains at tt and ss_hot and loses at ff_hot. The
+resized sections without it miss the row at ss_hot only (runs/review/section_resize.md).

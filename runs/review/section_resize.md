@@ -103,8 +103,9 @@ while section 1 sat at Q 10.19. With the resize, the extracted sections' Q over 
 prototype would set `Q_CORRECTION` to about (1, 1.079, 1.054) from (1, 1.1052, 1.0581). Both are
 inside the 3% aim of the architecture's section "Section tracking". The fit was tried on the
 transistors all the same (runs/attempts/q_resolution.md, attempt 6): with section 2 resized to
-it, the trimmed ripple at tt rose from 0.76 to 0.97 dB in the 10 MHz range and fell from 0.68 to
-0.57 dB in the 5 MHz range, so the correction was kept as it was and the arrays are those above. In the 5 MHz range the same ratios are 0.2461 and 0.0750,
+it, the trimmed ripple in the 10 MHz range fell from 1.12 to 0.94 dB at ss_hot and rose from
+0.76 to 0.97 dB at tt and from 0.82 to 1.14 dB at ff_hot, so the correction was kept as it was
+and the arrays are those above. In the 5 MHz range the same ratios are 0.2461 and 0.0750,
 5.3% and 1.5% above the prototype; section 2's place there is set by `BANK_Q_CORRECTION`, which
 this resize did not change.
 
