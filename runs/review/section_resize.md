@@ -130,3 +130,17 @@ The ripple row's 1.0 dB is missed at ss_hot in the 10 MHz range, where no q_code
 with the resize (section 1's C1/C2 was 8.2% high before, and `Q_CORRECTION` was fitted with
 it), and at ss_hot they leave more ripple than one vddq can take out. ss_cold and ff_cold were
 not run.
+
+## Drawn areas
+
+`signoff run -j 2 signoff/sectionN.toml` on the drawing of commit bb08d3e, each SIGNOFF PASS
+(DRC, LVS, extraction, the block's own row and its planted faults):
+
+| Section | Size (um) | Area (um²) | Before (um²) |
+|---|---|---|---|
+| 1 | 347.3 x 314.9 | 109365 | 98124 |
+| 2 | 418.9 x 266.3 | 111548 | 98093 |
+| 3 | 406.1 x 209.5 | 85053 | 75421 |
+
+The node buses take 26 um of height in every section, and the trims and the larger banks the
+rest.
