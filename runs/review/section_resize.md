@@ -142,5 +142,5 @@ not run.
 | 2 | 418.9 x 266.3 | 111548 | 98093 |
 | 3 | 406.1 x 209.5 | 85053 | 75421 |
 
-The node buses take 26 um of height in every section, and the trims and the larger banks the
+The node buses add 25 um of height to every section, and the trims and the larger banks the
 rest.
