@@ -69,7 +69,11 @@ def trim_side(fraction):
 # device loads weigh more, and poles fitted in the trimmed filter (scripts/section_poles.py)
 # put sections 2 and 3 8% and 6% low in Q against section 1 in the 10 MHz range. a raise of
 # that size overshot into a peak near section 2's pole, so each was raised by half of it
-Q_CORRECTION = (1.0000, 1.1052, 1.0581)
+# section 1 keeps the C1/C2 that its drawing had when sections 2 and 3 were placed against it
+# (8.2% above the earlier design in the 10 MHz range, 2.1% in the 5 MHz range), because the
+# other corrections were fitted on it and a resize to the earlier design left 1.12 dB of
+# ripple at ss_hot (runs/attempts/q_resolution.md)
+Q_CORRECTION = (1.0402, 1.1052, 1.0581)
 
 # C1 and C2 of each section scaled together, from fits of the whole filter's ac response at tt
 # to the section cascade with one real pole. the factors take up what the device-load
@@ -88,7 +92,7 @@ BANK_CORRECTION = (1.0, 0.9965, 0.976)
 # (section 3 gives back most of the raise above, which the 5 MHz range did not need).
 # section 1's integrators lose most of their excess phase when f0 halves, which left its Q
 # about 25% low in the 5 MHz range, worth three to four q codes (runs/review/bank_loss.md)
-BANK_Q_CORRECTION = (1.08, 1.0, 0.9417)
+BANK_Q_CORRECTION = (1.0489, 1.0, 0.9417)
 
 # units that the drawn sections' arrays differ by from the schematic counts, and each array's
 # trim capacitor in fractions of a unit, so that each node's differential capacitance, measured
@@ -97,8 +101,8 @@ BANK_Q_CORRECTION = (1.08, 1.0, 0.9417)
 # 5 MHz range, holding C1 C2 within 0.1% and C1/C2 within 0.5% in each, which whole units
 # cannot do on node 2. "trim" sits on the main array and replaces the schematic's where it has
 # one, and "bank_trim" sits in the bank and is switched with it
-LAYOUT_UNITS = {"section1_node1": {"main": -11, "bank": -2, "trim": 0.6974, "bank_trim": 1.084},
-                "section1_node2": {"main": -6, "bank": -1, "trim": 1.2319, "bank_trim": 0.843},
+LAYOUT_UNITS = {"section1_node1": {"main": -11, "bank": -2, "trim": 0.8887, "bank_trim": 1.0009},
+                "section1_node2": {"main": -6, "bank": -1, "trim": 1.1755, "bank_trim": 0.8705},
                 "section2_node1": {"main": -9, "bank": -1, "trim": 0.6281, "bank_trim": 0.329},
                 "section2_node2": {"main": -6, "bank": -1, "trim": 1.2611, "bank_trim": 0.8846},
                 "section3_node1": {"main": -6, "bank": -1, "trim": 0.5687, "bank_trim": 0.6917},
