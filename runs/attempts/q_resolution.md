@@ -78,3 +78,21 @@ against 0.97 dB), which the trim's comparison of two codes about the crossing do
 and at ff_cold in the 5 MHz range the code above reads 1.22 dB after a step of 6% in Q. The
 trimmed ripple above 0.7 dB at ss_hot and ff_cold is set by the sections' places against each
 other (architecture, section Section tracking), which the q string does not move.
+
+## After the resize on both nodes
+
+The resize of every drawn section on both nodes (runs/review/section_resize.md) brought section
+1's Q in the trimmed filter at tt to 2.2% above the design view's, from 15% above it, and moved
+the trimmed ripple at tt from 0.67 / 0.61 dB (CI run of commit a1a1af0) to 0.76 / 0.68 dB in the
+10 / 5 MHz ranges (`signoff sim signoff/palm.toml response --corner tt --samples 0`, every drawn
+block extracted). It was not aimed at this margin and is not counted as an attempt.
+
+| attempt | change | ripple dB at tt, trimmed, and one q_code below / above | run |
+|---|---|---|---|
+| 6 | `Q_CORRECTION` fitted again on the resized sections, from (1, 1.1052, 1.0581) to (1, 1.0795, 1.0534), which puts section 2 on the prototype's Q against section 1 (section 3's whole counts did not change); section 2's arrays resized again to 0.006% | tt: 10 MHz 0.97 (1.28 / 1.04), 5 MHz 0.57 (0.91 / 1.10), against 0.76 (0.95 / 1.35) and 0.68 (0.78 / 1.35) without it. ss_hot: 0.94 (0.96 / 1.05) and 0.65 (0.83 / 1.18), against 1.12 and 0.90. ff_hot: 1.14 (1.35 / 1.23) and 0.78 (0.98 / 0.93), against 0.82 and 0.59 | `signoff sim signoff/palm.toml response --corner C --samples 0`, every drawn block extracted |
+
+Attempt 6 was taken back. It brings ss_hot's 10 MHz range under the ripple row, but takes
+ff_hot's above it (1.14 dB) and tt's to 0.97 dB, so section 2's place trades the slow hot
+corner against the fast one and tt, and no one `Q_CORRECTION` holds all three under 1.0 dB with
+the resized sections. In the 5 MHz range it gains at tt and ss_hot and loses at ff_hot. The
+resized sections without it miss the row at ss_hot only (runs/review/section_resize.md).
