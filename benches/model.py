@@ -13,12 +13,13 @@ from palm import bench, measure, model  # noqa: E402
 TEST_GROUP = "s1_n2_n1"
 
 
-# codes where the two views are compared, the trimmed codes of an earlier CI run, fixed here
-# so that a new table of trim starts cannot move this bench's figures
-CODES = {("tt", 0): (14, 14), ("tt", 1): (14, 14), ("ss_cold", 0): (19, 16),
-         ("ss_cold", 1): (21, 19), ("ff_hot", 0): (10, 14), ("ff_hot", 1): (8, 11),
-         ("ss_hot", 0): (26, 22), ("ss_hot", 1): (27, 26), ("ff_cold", 0): (4, 5),
-         ("ff_cold", 1): (3, 4)}
+# codes where the two views are compared, the trimmed codes of the response bench's nominal
+# runs in runs/ci/seed/v5, fixed here so that a new table of trim starts cannot move this
+# bench's figures
+CODES = {("tt", 0): (14, 13), ("tt", 1): (14, 13), ("ss_cold", 0): (19, 15),
+         ("ss_cold", 1): (21, 19), ("ff_hot", 0): (11, 16), ("ff_hot", 1): (9, 10),
+         ("ss_hot", 0): (26, 22), ("ss_hot", 1): (28, 26), ("ff_cold", 0): (4, 5),
+         ("ff_cold", 1): (3, 2)}
 
 
 def codes(s):
