@@ -341,6 +341,112 @@ covered by its logic bench and calibration rows when it is.
      - .ci/run prints each bench's time and the whole run's (README); the attempts are in
        runs/attempts/ci_time.md.
 
+Review of the drawn signal path and the tuning records
+-----------------------------------------------------
+
+Once the whole signal path was drawn and every row stood met at five corners, the drawn
+path, the string DACs, the trim and the CI records were read again with the same aim of
+breaking them. R27 to R31 belong to the complex band-pass form, which is not built yet. R33 was
+found afterwards, with the project's own wakeup bench at supply pairs that no corner sets. Figures come from transistors with every drawn block extracted
+unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R21
+     - high
+     - Section 1 was resized on C1 C2 alone, leaving its C1/C2 8.2% high in the 10 MHz range
+       and 2.1% in the 5 MHz range, so its Q in the trimmed filter rose from 8.86 to 10.19.
+     - Every drawn section resized on both nodes in each range, with a fractional trim
+       capacitor on every main array and bank. Sections 2 and 3 had been placed against
+       section 1 at its drawn C1/C2, and the resize to the earlier design put 1.12 dB of
+       ripple at ss_hot, so section 1's design now carries that C1/C2 (``Q_CORRECTION`` and
+       ``BANK_Q_CORRECTION`` in palm/synthesis.py) and the drawing is resized to it.
+     - ``python3 scripts/node_capacitance.py --section N --corners tt``: C1 C2 within 0.011%
+       and C1/C2 within 0.005% of the design in both ranges for every section
+       (runs/review/section_resize.md). The block rows ``q_match_10m`` and ``q_match_5m``
+       hold each section's Q to its design within 3% at every corner (section 1 0.992 to
+       1.011). Ripple at five corners in signoff/pending (``q_resolution_margin``).
+   * - R22
+     - high
+     - Node 2 of every section is mostly device and wire capacitance, so the sections' f0
+       and Q move against each other between the cap corners.
+     - The sections' poles fitted at five corners in both ranges decide the next mend
+       (closer MIM shares, or a fine Q trim of section 1).
+     - The drawn blocks' rows ``f0_match_10m`` and ``range_match`` show the spread: section 3
+       moves 1.1 to 1.2% against its design at the four outer corners, beyond the 1% row,
+       and stands in signoff/pending. ``scripts/section_poles.py`` at five corners is not
+       run yet.
+   * - R23
+     - high
+     - The q trim compared two codes about the crossing on the coarse sweep, and the q
+       string copied the gm string's grading, so one q_code either side reached 1.56 dB.
+     - The q pass takes the least ripple over the crossing's codes -2 to +1 inside the
+       common-mode window, each on one 643-point sweep (palm/trim.py, ``least_ripple``). The
+       q string is graded from section 1's Q per volt of vddq (studies/q_per_volt.py).
+     - tests/test_trim.py covers the choice on synthetic responses in both orders and with a
+       lost run. Section 1 moves by 5.3 to 6.0% of Q per q_code at every corner's trimmed
+       code (runs/dac/README.md). The response bench prints the ripple one q_code either
+       side at five corners in both ranges.
+   * - R24
+     - high
+     - Between the corners' bands the gm string stepped by up to 8.9% in cutoff, so a
+       one-sided trim at a crossing could land 8.9% high.
+     - Each segment and leg of both strings is one rppd device of its exact length (32
+       and 33 devices, from 361), graded for the crossings too.
+     - ``python3 scripts/gen_string_dac.py --steps`` prints the step at every code and
+       corner. The crossing ss, -20 C, 3.0 V with best-case passives trims with a cutoff
+       step of 4.47 and 4.46% (runs/dac/README.md); the other crossings were not run again.
+   * - R25
+     - medium
+     - Each node reached its array through a single-cut via and thin tracks, about 26 ohm
+       on section 1's n1p against 7 ohm on n1n, which capacitance-only extraction does not
+       see.
+     - Risers at each node's centroid, p and n mirrored about it, on via arrays, Metal3
+       tracks of 1 um and TopMetal1 buses out to the arrays.
+     - ``python3 scripts/node_resistance.py`` (runs/review/node_resistance.md): every node
+       2.5 to 3.5 ohm, p and n within 0.26 ohm; section 1's Q lowered by 2.2% by the wiring.
+   * - R26
+     - medium
+     - The drawn blocks' own rows accepted almost the whole span of the trim, so a slip that
+       LVS passes passed them too.
+     - Each drawn block simulated as designed and as extracted at every corner in both
+       ranges (benches/block.py): f0 within 1%, Q within 3%, the 5 MHz over 10 MHz f0
+       within 0.5%; the output stage's transimpedance within 2% and its product with the
+       pole within 5%.
+     - Rows in signoff/section1.toml to section3.toml and output_stage.toml. The planted
+       fault tests/faults/section2_bank_unit_dropped.patch (one bank unit left out of
+       netlist and layout alike) passes LVS and fails ``range_match``.
+   * - R32
+     - medium
+     - Whole units cannot hold C1 C2 within 0.1% and C1/C2 within 0.5% together, since one
+       unit is 1.8 to 4.1% of node 2.
+     - A fractional trim capacitor on every main array and bank (``trim`` and
+       ``bank_trim`` in ``LAYOUT_UNITS``), drawn beside the array and carried by the
+       schematic's arrays, so LVS compares them.
+     - runs/review/section_resize.md gives both figures per section and range before and
+       after.
+   * - R33
+     - high
+     - With vddh at 3.6 V and vddd at 1.08 V the regulator's soft-start mirror (xssi) saw
+       3.51 V from gate to drain with enable low, and at ss, -20 C the pass device (xpass)
+       3.58 V, above the kit's 3.3 V gate rating: both drains float below a pmos cascode
+       whose gate is at vddd.
+     - A 70 nA pmos leaker from vddh on each floating drain, gate at vddd (xssk, xpassk in
+       spice/regulator.spice), holds it a threshold above vddd.
+     - Bench ``supplies``: both regulators with their strings, loaded like the filter, through
+       enable low, wake-up, a code step from 0 to 31 and back and power-down, at vddh 3.0
+       and 3.6 V against vddd 1.08 and 1.32 V at every corner's process and temperature.
+       Rows ``hv_gate_supplies`` (largest gate voltage 3.04 to 3.12 V), ``hv_drain_source_supplies``
+       and ``hv_junction_supplies``. The power-down current at ff_hot rose from 0.34 to 0.65 uA
+       (``signoff sim signoff/palm.toml power --corner ff_hot``), inside the 2 uA stretch row.
+
 Dynamic range
 -------------
 

@@ -44,16 +44,17 @@ xc2c n2p n2n outp outn vdd vddq vss transconductor
 xc2d n2p n2n outp outn vdd vddq vss transconductor
 xc2e n2p n2n outp outn vdd vddq vss transconductor
 
-* node 1: 9.062 pF per side in all, 132 unit capacitors on 2.49 pF of device and wire load (the wiring comes from extraction)
+* node 1: 9.43 pF per side in all, 139 unit capacitors in the design on 2.50 pF of device and wire
+* load; the drawn count and trim, set on the extracted wiring, are in spice/capacitors.spice
 xcap1p n1p vss section1_node1_main
 xcap1n n1n vss section1_node1_main
 
-* node 2: 2.805 pF per side in all, 16 unit capacitors on 2.00 pF of device and wire load
+* node 2: 2.70 pF per side in all, 14 unit capacitors in the design on 2.00 pF of device and wire load
 xcap2p n2p vss section1_node2_main
 xcap2n n2n vss section1_node2_main
 
 * 5 MHz banks: node 2's doubles its node, node 1's is set so that f0 halves exactly
-* switch width 8 um per pF keeps the bank's series RC equal on every node
+* switch width about 8 um per pF of bank keeps the bank's series RC equal on every node
 xbank1p n1p bank1p section1_node1_bank
 xbank1n n1n bank1n section1_node1_bank
 xswitch1p bank1p bank_en vss vss sg13_lv_nmos w=83.6u l=0.13u ng=9

@@ -14,6 +14,7 @@ three of section 1's qslope.
 | 5 | an operating point at a new code starts from the last point moved to the new codes (`moved_start` in palm/bench.py), where the old start failed Newton and fell back to gmin stepping, source stepping and a transient operating point | in the run of attempt 4, 71 of 167 operating points took 30 s or more (3978 s of the 7675 s); an op at tt from the moved start took 7.5 s against 37 s; at ss_cold every operating point of the nominal runs took 6 to 8 s, and each nominal response run 163 s | scratch copy of one run folder; `signoff sim signoff/palm.toml response --corner ss_cold --samples 0` |
 | 6 | each ac run took its operating point in the same deck as its sweeps when the kept point moved to the new codes converged directly, saving the separate operating point deck (tried in commit 7dffedd, then taken out) | the nominal response runs at tt took 164 and 163 s in the CI run of f7e4a48 and 165 and 166 s with the change, under a like load, so the second load of the netlist costs nothing measurable; the change was taken out again | `signoff sim signoff/palm.toml response --corner tt --samples 0` beside a model sweep of five workers |
 | 7 | every trim run is one ac analysis, a linear sweep of 643 points from 0.0027 fp to 3 fp on the final sweep's edge grid, in place of two analyses of 207 points; a code that the run has already solved takes its kept operating point and skips the operating-point deck (the final sweep, the transient benches' start at the trimmed codes); the q neighbours' ripple comes from the trim's own runs; mismatch samples start where their untrimmed cutoff predicts; the q pass now compares the ripple of four codes (design review R23), which adds two runs to every trim | response at tt with two samples per range: 2310 s before, 1824 s after, same codes, cutoff, ripple and stopband in all six runs; hd3 at tt 502 s before, 463 s after, trim 156 s before and 179 s after | `signoff sim -j 2 signoff/palm.toml response --corner tt --samples 2`, `signoff sim signoff/palm.toml hd3 --corner tt`, commit 21d67f3 against 2e58e8d |
+| 8 | every segment and leg of both string DACs one rppd device of its exact length: 32 and 33 devices, from 189 and 172 (design review R24) | at tt one ac deck of the filter from 48.4 to 21.1 s and its operating point deck from 27.4 to 10.4 s (10 MHz range), the nominal response run from 478 to 311 s | file times of the run folders of `signoff sim signoff/palm.toml response --corner tt --samples 0` on commits 21d67f3 and 3aec839, each beside other benches at a load average of about 9 (runs/dac/README.md) |
 
 Before attempt 4, the run of one ac deck of the
 filter at tt (ac_g14_q14 of the response bench) took 117 s with the graded strings of 500

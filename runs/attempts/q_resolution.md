@@ -70,7 +70,7 @@ The aim stays listed with these figures; the CI run's figures are in the README.
 
 | attempt | change | ripple dB, trimmed, and one q_code below / above | run |
 |---|---|---|---|
-| 6 | the q string graded from section 1's Q per volt of vddq (at most 6% of Q per q code within 10 mV of each corner's landing), every segment of both strings one device of its exact length, the gm taps regraded (runs/dac/README.md) | 10 / 5 MHz: tt 0.67 (0.84 / 0.73) and 0.72 (0.64 / 0.98); ss_hot 0.97 (0.95 / 1.11) and 0.76 (0.68 / 0.88); ff_cold 0.85 (1.01 / 0.97) and 0.80 (0.59 / 1.22). Against the CI run of commit a1a1af0 the worst neighbour falls from 1.56 to 1.22 dB and tt's from 1.36 to 0.98 dB; the trimmed ripple moves by -0.01 to +0.11 dB | `signoff sim signoff/palm.toml response --corner C --samples 0` at tt, ss_hot and ff_cold, every drawn block extracted, commit f62ba8c |
+| 7 | the q string graded from section 1's Q per volt of vddq (at most 6% of Q per q code within 10 mV of each corner's landing), every segment of both strings one device of its exact length, the gm taps regraded (runs/dac/README.md) | 10 / 5 MHz: tt 0.67 (0.84 / 0.73) and 0.72 (0.64 / 0.98); ss_hot 0.97 (0.95 / 1.11) and 0.76 (0.68 / 0.88); ff_cold 0.85 (1.01 / 0.97) and 0.80 (0.59 / 1.22). Against the CI run of commit a1a1af0 the worst neighbour falls from 1.56 to 1.22 dB and tt's from 1.36 to 0.98 dB; the trimmed ripple moves by -0.01 to +0.11 dB | `signoff sim signoff/palm.toml response --corner C --samples 0` at tt, ss_hot and ff_cold, every drawn block extracted, commit f62ba8c |
 
 With the q step near 6% of Q at every landing the neighbours no longer differ by the step
 alone. At ss_hot in the 10 MHz range the code below the trimmed one reads less ripple (0.95
@@ -89,10 +89,21 @@ block extracted). It was not aimed at this margin and is not counted as an attem
 
 | attempt | change | ripple dB at tt, trimmed, and one q_code below / above | run |
 |---|---|---|---|
-| 6 | `Q_CORRECTION` fitted again on the resized sections, from (1, 1.1052, 1.0581) to (1, 1.0795, 1.0534), which puts section 2 on the prototype's Q against section 1 (section 3's whole counts did not change); section 2's arrays resized again to 0.006% | tt: 10 MHz 0.97 (1.28 / 1.04), 5 MHz 0.57 (0.91 / 1.10), against 0.76 (0.95 / 1.35) and 0.68 (0.78 / 1.35) without it. ss_hot: 0.94 (0.96 / 1.05) and 0.65 (0.83 / 1.18), against 1.12 and 0.90. ff_hot: 1.14 (1.35 / 1.23) and 0.78 (0.98 / 0.93), against 0.82 and 0.59 | `signoff sim signoff/palm.toml response --corner C --samples 0`, every drawn block extracted |
+| 8 | `Q_CORRECTION` fitted again on the resized sections, from (1, 1.1052, 1.0581) to (1, 1.0795, 1.0534), which puts section 2 on the prototype's Q against section 1 (section 3's whole counts did not change); section 2's arrays resized again to 0.006% | tt: 10 MHz 0.97 (1.28 / 1.04), 5 MHz 0.57 (0.91 / 1.10), against 0.76 (0.95 / 1.35) and 0.68 (0.78 / 1.35) without it. ss_hot: 0.94 (0.96 / 1.05) and 0.65 (0.83 / 1.18), against 1.12 and 0.90. ff_hot: 1.14 (1.35 / 1.23) and 0.78 (0.98 / 0.93), against 0.82 and 0.59 | `signoff sim signoff/palm.toml response --corner C --samples 0`, every drawn block extracted |
 
-Attempt 6 was taken back. It brings ss_hot's 10 MHz range under the ripple row, but takes
+Attempt 8 was taken back. It brings ss_hot's 10 MHz range under the ripple row, but takes
 ff_hot's above it (1.14 dB) and tt's to 0.97 dB, so section 2's place trades the slow hot
 corner against the fast one and tt, and no one `Q_CORRECTION` holds all three under 1.0 dB with
 the resized sections. In the 5 MHz range it gains at tt and ss_hot and loses at ff_hot. The
 resized sections without it miss the row at ss_hot only (runs/review/section_resize.md).
+
+| attempt | change | ripple dB, trimmed, and one q_code below / above | run |
+|---|---|---|---|
+| 9 | section 1 designed at the C1/C2 that its drawing had when sections 2 and 3 were placed against it (`Q_CORRECTION` 1.0402 and `BANK_Q_CORRECTION` 1.0489 for section 1, which give 8.2% and 2.1% above the earlier design in the 10 and 5 MHz ranges) and resized to it on both nodes, with attempts 6 and 7 in place | 10 / 5 MHz, codes gm/q: tt 14/13 0.71 (0.73 / 1.16) and 14/13 0.57 (0.69 / 0.66); ss_cold 19/15 0.96 (0.98 / 1.09) and 21/19 0.90 (1.01 / 1.04); ff_hot 11/16 0.84 (0.96 / 1.09) and 9/10 0.60 (0.70 / 0.87); ss_hot 26/22 0.82 (0.97 / 0.95) and 28/26 0.79 (0.99 / 0.91); ff_cold 4/5 0.99 (1.01 / 1.33) and 3/2 0.55 (0.81 / 0.65) | `signoff sim -j 8 --out build/signoff/v5 signoff/palm.toml response --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --samples 0`, every drawn block extracted, commit afc49c3 (runs/ci/seed/v5) |
+
+Attempt 9 is what the product carries. Every trimmed ripple meets the 1.0 dB row, with 0.007 dB
+to spare at ff_cold in the 10 MHz range, and the 0.7 dB aim is met in the 5 MHz range at tt,
+ff_hot and ff_cold only. Against the resized sections of attempt 8's base it gains 0.30 dB at
+ss_hot and loses at ss_cold and ff_cold, where section 3, whose node 2 keeps 3.5 units of MIM
+beside its wiring, moves by about 1.1% in f0 against its design (benches/block.py). The next
+mend is the MIM share of section 3's node 2, which the node scaling sets.
