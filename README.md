@@ -26,52 +26,60 @@ from power-down and holds the tuning codes.
 
 Every transistor figure below comes with the whole signal path (sections 1 to 3 and the
 output stage) extracted from its drawn layout (capacitance only), and the regulators, the
-string DACs and the logic as schematic or RTL, at the five corners of the specification's
-ranges: the three of the locked limits and the two that bound the tuning window, ss_hot (ss,
-85 C, 3.0 V, worst-case passives) and ff_cold (ff, -20 C, 3.6 V, best-case passives). The
-figures come from the project's benches in the CI run of commit a1a1af0 (`.ci/run` on a fresh
-clone with an empty HOME, 8 cores, exit 0, all five configurations SIGNOFF PASS). Each trimmed
-bench runs its own trim at its corner and range. doc/datasheet.rst gives the same figures as a
-reference manual, with the model, noise and area.
+string DACs and the logic as schematic or RTL, at the five corners of the locked limits: tt,
+ss_cold, ff_hot, and the two that bound the tuning window, ss_hot (ss, 85 C, 3.0 V,
+worst-case passives) and ff_cold (ff, -20 C, 3.6 V, best-case passives). The figures come from
+the project's benches in the CI run of commit 8fdca0a (`.ci/run` on a fresh clone with an
+empty HOME, 8 cores, exit 0 in 3932 s; signoff/palm.toml, section1.toml, section2.toml and
+output_stage.toml SIGNOFF PASS, section3.toml SIGNOFF OPEN on its two listed rows). Its
+tables are kept in runs/ci/. Each trimmed bench runs its own trim at its corner and range.
+doc/datasheet.rst gives the same figures as a reference manual, with the model, noise and
+area.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|---|
-| function, 1 MHz over 15 MHz | at least 40 dB | 61.5 | 62.5 | 61.2 | 61.4 | 61.3 | function |
-| function_5m, 1 MHz over 7.5 MHz | at least 40 dB | 65.8 | 65.6 | 64.0 | 65.0 | 64.7 | function_5m |
-| function_5m_edge, 5 MHz against 1 MHz | -1.0 to 1.0 dB | -0.39 | 0.15 | -0.16 | -0.03 | 0.26 | function_5m |
-| trimmed codes gm / q, 10 MHz | printed | 14 / 14 | 19 / 15 | 10 / 14 | 26 / 21 | 4 / 6 | response |
-| trimmed codes gm / q, 5 MHz | printed | 14 / 14 | 21 / 19 | 8 / 12 | 27 / 27 | 3 / 5 | response |
-| code room, 10 / 5 MHz | at least 2 | 14 / 14 | 12 / 10 | 10 / 8 | 5 / 4 | 4 / 3 | response |
-| cutoff step at the trimmed code, 10 / 5 MHz (%) | printed, taps graded for 4 | 3.6 / 3.3 | 3.1 / 3.0 | 3.0 / 3.3 | 3.5 / 3.6 | 3.7 / 3.9 | response |
-| cutoff over synthesised, 10 / 5 MHz | 0.94 to 1.06 | 1.027 / 1.016 | 1.029 / 1.024 | 1.019 / 1.003 | 1.034 / 1.008 | 1.025 / 1.021 | response |
-| cutoff before trim (codes 16/16), 10 / 5 MHz | printed | 1.080 / 1.073 | 0.882 / 0.845 | 1.179 / 1.227 | 0.768 / 0.733 | 1.448 / 1.566 | response |
-| ripple, 10 / 5 MHz | at most 1.0 dB | 0.67 / 0.61 | 0.88 / 0.83 | 0.89 / 0.92 | 0.96 / 0.77 | 0.84 / 0.80 | response |
-| ripple one q_code below / above, 10 MHz | printed | 0.82 / 1.36 | 1.21 / 1.05 | 1.10 / 1.11 | 0.99 / 1.06 | 1.01 / 1.16 | response |
-| ripple one q_code below / above, 5 MHz | printed | 0.85 / 0.75 | 0.72 / 1.09 | 0.68 / 1.49 | 0.69 / 1.56 | 0.59 / 1.27 | response |
-| stopband 1.5 to 10 fp, 10 / 5 MHz | at least 40 dB | 61.8 / 60.2 | 62.1 / 60.5 | 61.5 / 60.3 | 61.9 / 60.5 | 61.4 / 60.4 | response |
-| HD3, 1 MHz at 200 mV pp | at most -35 dBc | -69.3 | -78.5 | -55.1 | -72.5 | -62.7 | hd3 |
-| wake-up | at most 2.0 us | 1.48 | 1.24 | 1.58 | 1.29 | 1.50 | wakeup |
-| rails within 16 mV | at most 1.0 us | 0.54 | 0.72 | 0.42 | 0.78 | 0.37 | wakeup |
-| phase margin, vdd / vddq, worst of codes 0, 16, 31 | at least 50 deg | 94.7 / 94.4 | 88.2 / 83.8 | 95.9 / 96.4 | 91.0 / 90.4 | 97.4 / 97.5 | regloop |
-| power, 10 MHz range | at most 12 mW at tt | 7.05 |  | 10.04 (not a row) |  |  | power |
-| current with enable low (stretch) | at most 2 uA at ff_hot | 0.15 |  | 0.34 |  |  | power |
-| sg13_hv gate voltage, largest | at most 3.3 V (kit) | 3.25 | 3.00 | 3.12 | 2.82 | 3.25 | wakeup |
-| sg13_hv drain-source voltage, largest | at least 5.3 V breakdown (kit) | 3.28 | 3.04 | 3.15 | 2.85 | 3.29 | wakeup |
-| sg13_hv voltage between any two terminals, largest | at least 12 V junction breakdown (kit) | 3.30 | 3.04 | 3.60 | 3.00 | 3.60 | wakeup |
-| rail peak at code 29 | at most 1.30 V | 1.2544 | 1.2546 | 1.2538 | 1.2546 | 1.2537 | railpeak |
-| rail settled error at code 29 | at most 0.02 V | 0.0040 | 0.0040 | 0.0046 | 0.0040 | 0.0047 | railpeak |
-| model against transistors, cutoff, 10 / 5 MHz (%) | at most 3 | 0.17 / 0.09 | 0.18 / 0.08 | 0.19 / 0.09 | 0.18 / 0.08 | 0.20 / 0.09 | model |
+| function, 1 MHz over 15 MHz | at least 40 dB | 61.4 | 62.0 | 59.6 | 62.7 | 61.5 | function |
+| function_5m, 1 MHz over 7.5 MHz | at least 40 dB | 65.3 | 64.6 | 64.6 | 66.2 | 64.8 | function_5m |
+| function_5m_edge, 5 MHz against 1 MHz | -1.0 to 1.0 dB | -0.22 | -0.24 | -0.08 | -0.09 | -0.38 | function_5m |
+| trimmed codes gm / q, 10 MHz | printed | 14 / 13 | 19 / 15 | 11 / 16 | 26 / 22 | 4 / 5 | response |
+| trimmed codes gm / q, 5 MHz | printed | 14 / 13 | 21 / 19 | 9 / 10 | 28 / 26 | 3 / 2 | response |
+| code room, 10 / 5 MHz | at least 2 | 13 / 13 | 12 / 10 | 11 / 9 | 5 / 3 | 4 / 2 | response |
+| cutoff step at the trimmed code, 10 / 5 MHz (%) | printed, taps graded for 4 | 4.0 / 3.6 | 3.4 / 3.4 | 3.9 / 3.8 | 3.5 / 3.6 | 3.8 / 3.6 | response |
+| cutoff over synthesised, 10 / 5 MHz | 0.94 to 1.06 | 1.025 / 1.015 | 1.002 / 1.008 | 1.038 / 1.024 | 1.024 / 1.028 | 1.010 / 1.011 | response |
+| cutoff before trim (codes 16/16), 10 / 5 MHz | printed | 1.085 / 1.077 | 0.889 / 0.850 | 1.175 / 1.228 | 0.771 / 0.735 | 1.519 / 1.587 | response |
+| ripple, 10 / 5 MHz | at most 1.0 dB | 0.71 / 0.57 | 0.96 / 0.90 | 0.84 / 0.60 | 0.82 / 0.79 | 0.99 / 0.55 | response |
+| ripple one q_code below / above, 10 MHz | printed | 0.73 / 1.16 | 0.98 / 1.09 | 0.96 / 1.09 | 0.97 / 0.95 | 1.01 / 1.33 | response |
+| ripple one q_code below / above, 5 MHz | printed | 0.69 / 0.66 | 1.01 / 1.04 | 0.70 / 0.87 | 0.99 / 0.91 | 0.81 / 0.65 | response |
+| stopband 1.5 to 10 fp, 10 / 5 MHz | at least 40 dB | 61.8 / 60.3 | 62.0 / 60.5 | 59.8 / 60.1 | 61.8 / 60.4 | 61.9 / 60.3 | response |
+| HD3, 1 MHz at 200 mV pp | at most -35 dBc | -69.4 | -74.5 | -55.0 | -72.7 | -62.7 | hd3 |
+| wake-up | at most 2.0 us | 1.50 | 1.54 | 1.40 | 1.34 | 1.74 | wakeup |
+| rails within 16 mV | at most 1.0 us | 0.54 | 0.71 | 0.42 | 0.77 | 0.36 | wakeup |
+| phase margin, vdd / vddq, worst of codes 0, 16, 31 | at least 50 deg | 94.2 / 94.7 | 86.8 / 84.5 | 95.8 / 96.5 | 90.3 / 90.5 | 97.1 / 97.8 | regloop |
+| power, 10 MHz range | at most 12 mW at tt | 7.08 |  | 10.66 (not a row) |  |  | power |
+| current with enable low (stretch) | at most 2 uA at ff_hot | 0.42 |  | 0.66 |  |  | power |
+| sg13_hv gate voltage, largest, wake-up | at most 3.3 V (kit) | 2.83 | 2.89 | 3.11 | 2.79 | 3.04 | wakeup |
+| sg13_hv drain-source voltage, largest, wake-up | at least 5.3 V breakdown (kit) | 2.83 | 2.89 | 3.15 | 2.79 | 3.07 | wakeup |
+| sg13_hv voltage between any two terminals, largest, wake-up | at least 12 V junction breakdown (kit) | 3.30 | 3.00 | 3.60 | 3.00 | 3.60 | wakeup |
+| sg13_hv gate voltage, largest, four pairs of supply ends | at most 3.3 V (kit) | 3.05 | 3.04 | 3.12 | 3.07 | 3.04 | supplies |
+| sg13_hv drain-source voltage, largest, four pairs of supply ends | at least 5.3 V breakdown (kit) | 3.17 | 3.23 | 3.15 | 3.28 | 3.13 | supplies |
+| sg13_hv voltage between any two terminals, four pairs of supply ends | at least 12 V (kit) | 3.60 | 3.60 | 3.60 | 3.60 | 3.60 | supplies |
+| rail peak at code 29 | at most 1.30 V | 1.2483 | 1.2485 | 1.2478 | 1.2483 | 1.2479 | railpeak |
+| rail settled error at code 29 | at most 0.02 V | 0.0040 | 0.0040 | 0.0045 | 0.0041 | 0.0044 | railpeak |
+| model against transistors, cutoff, 10 / 5 MHz (%) | at most 3 | 0.12 / 0.08 | 0.18 / 0.08 | 0.12 / 0.09 | 0.20 / 0.08 | 0.12 / 0.10 | model |
 
-The model row compares the Verilog-A model with the transistors at the corner's trimmed
-codes, both with every drawn block extracted; the logic and flow rows run once. The nominal
-trims took 3 to 6 ac runs and the mismatch samples' trims 3 to 14. Under mismatch at tt the 20
-samples of both ranges trim with 11 or more codes of room, a stopband of 59.9 to 62.6 dB and a
-cutoff from 1.003 to 1.032 of its synthesised value (1.039 to 1.136 before trim); their
-trimmed ripple runs from 0.45 to 0.96 dB (the ripple row judges the nominal runs). The cutoff
-step at the trimmed code stays within 3.0 to 3.9% at every corner, against the 4% that the taps
-are graded for (runs/dac/README.md); a mismatch sample that trims one code higher sees up to
-5.3%. The trimmed response at tt in doc/response_tt.png (`make main` on commit f7e4a48) was
-made with section 1 alone extracted.
+The model row compares the Verilog-A model with the transistors at fixed codes, which are the
+codes that the response bench trims to in this run (`CODES` in benches/model.py), both with
+every drawn block extracted; the logic and flow rows run once. Every bench of the filter
+trimmed to the same codes as the response bench at each corner. The nominal trims took 5 to 7
+ac runs and the mismatch samples' trims 5 to 12. Under mismatch at tt the 20 samples of both
+ranges trim with 10 or more codes of room, a stopband of 59.8 to 62.5 dB and a cutoff from
+1.001 to 1.032 of its synthesised value (1.000 to 1.129 before trim); their trimmed ripple runs
+from 0.53 to 1.14 dB (the ripple row judges the nominal runs) and their cutoff step at the
+trimmed code from 3.2 to 4.7%. The bench supplies runs both regulators with their strings,
+loaded like the filter, through enable low, wake-up, a code step from 0 to 31 and back and
+power-down at vddh 3.0 and 3.6 V against vddd 1.08 and 1.32 V, at each corner's process and
+temperature. The trimmed response at tt in doc/response_tt.png (`make main` on commit
+f7e4a48) was made with section 1 alone extracted, before the strings and sections changed.
 
 The planted faults, each caught in CI:
 
@@ -81,53 +89,55 @@ The planted faults, each caught in CI:
 | tests/faults/logic_ready_5m.patch: ready at cycle 56 in both ranges | signoff/palm.toml | logic_bench row |
 | tests/faults/section1_mirrored_drains.patch: drains of the units right of the centre line swapped in the layout | signoff/section1.toml | LVS |
 | tests/faults/transconductor_quad_swapped.patch: diode pair and cross pair widths exchanged, schematic and layout alike | signoff/section1.toml | q_slope row |
+| tests/faults/section2_bank_unit_dropped.patch: one unit of section 2's node 2 bank left out of the generated arrays, so netlist and layout lose it alike and LVS matches | signoff/section2.toml | range_match row |
 | tests/faults/section3_trim_dropped.patch: the layout script looks up each main array's trim capacitor under the bank, so the main trims are drawn at the bank trims' size | signoff/section3.toml | LVS |
 
-CI's time by bench in the run of commit a1a1af0 (wall time of each run folder, summed over
+CI's time by bench in the run of commit 8fdca0a (wall time of each run folder, summed over
 corners and samples, eight runs at a time):
 
 | Bench | Runs | Sum (s) | Longest (s) |
 |---|---|---|---|
-| response | 30 | 8728 | 503 |
-| function_5m | 5 | 2335 | 510 |
-| function | 5 | 2290 | 499 |
-| wakeup | 5 | 2193 | 491 |
-| hd3 | 5 | 1879 | 414 |
-| regloop | 5 | 1243 | 411 |
-| model | 10 | 787 | 104 |
-| power | 2 | 709 | 357 |
-| railpeak | 5 | 243 | 52 |
-| flow | 1 | 54 | 54 |
-| logic | 1 | 3 | 3 |
+| response | 30 | 6785 | 367 |
+| function_5m | 5 | 3830 | 856 |
+| wakeup | 5 | 3569 | 766 |
+| hd3 | 5 | 2967 | 658 |
+| function | 5 | 2498 | 526 |
+| regloop | 5 | 2140 | 956 |
+| power | 2 | 1250 | 637 |
+| model | 10 | 1086 | 149 |
+| railpeak | 5 | 465 | 100 |
+| supplies | 5 | 388 | 79 |
+| flow | 1 | 95 | 95 |
+| logic | 1 | 6 | 6 |
 
-The whole run took 3097 s, of which signoff/palm.toml 2991 s and the four block
-configurations 69 s. With section 1 alone extracted (CI run of commit f7e4a48) it took
-2171 s and its run folders 14228 s against 20464 s here: the extracted sections 2 and 3 and
-output stage add about 44% to every run of the filter. The 30-minute aim is missed
-(runs/attempts/ci_time.md, signoff/pending). The kit's ratings in the table are those of its
-process specification (IHP, "SG13G2 Process Specification", Rev. 1.2, sections 2.4 and 2.5);
-the gate rating holds for nmos of L 0.6 um and longer, and the regulators' 13 nmos of L 0.5 um
-take their gates from the vddd domain. With the lower rails of the window the largest sg13_hv
-gate voltage rose to 3.25 V at tt and ff_cold, 0.05 V under the rating.
+The whole run took 3932 s, of which signoff/palm.toml 3721 s (its planted faults 287 s) and
+the four block configurations 173 s, against 3097 s and run folders of 20464 s in the CI run
+of commit a1a1af0. The response bench fell from 8728 to 6785 s with the trim's single sweep
+and the exact string segments, but every transient bench and the regulator loop took longer:
+regloop's operating point at ss_cold fell back to gmin and source stepping and then a transient
+operating point (956 s), and the transients of wakeup, hd3, function and function_5m ran 40 to
+60% longer. The cause is not isolated yet. The 30-minute aim and the 12000 core-second budget
+are missed (runs/attempts/ci_time.md, signoff/pending). The kit's ratings in the table are
+those of its process specification (IHP, "SG13G2 Process Specification", Rev. 1.2, sections
+2.4 and 2.5); the gate rating holds for nmos of L 0.6 um and longer, and the regulators' 13
+nmos of L 0.5 um take their gates from the vddd domain.
 
 At the crossings of the specification's ranges (runs/crossings/README.md, outside CI, run
-before the strings' legs became longer devices, which moved the taps by at most 3 mV) every
-trim lands eight or more codes inside both ends and every row of the response bench holds.
-The crossing ss, -20 C, 3.0 V with best-case passives lands on one of the larger steps between
-the corners' bands, with a cutoff step of 8.7% and a cutoff of 1.036 and 1.050 of its target.
+before the strings' segments became single devices) every trim landed eight or more codes
+inside both ends and every row of the response bench held. On the present strings the
+crossing ss, -20 C, 3.0 V with best-case passives trims with a cutoff step of 4.47% and 4.46%
+(plain runs of benches/response.py, runs/dac/README.md, before the sections' resize on both
+nodes); the other three crossings were not run again.
 
 ## Open items
 
-The margin aims of the tuning window are not all met: with the whole signal path extracted
-the trimmed ripple is above 0.8 dB at ss_cold, ff_hot, ss_hot and ff_cold (up to 0.96 dB at
-ss_hot in the 10 MHz range), and one q_code either side of the trimmed code reaches up to
-1.56 dB, against the aims of 0.8 and 1.0 dB (runs/attempts/q_resolution.md, five attempts).
-CI takes 52 minutes against its 30-minute aim (runs/attempts/ci_time.md, six attempts).
-Between the corners' bands the gm taps take steps of up to 8.7% in cutoff at slow-corner
-crossings. signoff/pending lists each of these. With every section resized on both nodes
-(commit bb08d3e, runs/review/section_resize.md), a plain run of the response bench at ss_hot
-gives a trimmed ripple of 1.12 dB in the 10 MHz range, above the ripple row's 1.0 dB; the
-README's results above predate that resize.
+The margin aims of the section tracking are not met: the trimmed ripple is above 0.7 dB at
+ss_cold, ff_hot, ss_hot and ff_cold and at tt in the 10 MHz range (up to 0.99 dB at ff_cold in
+the 10 MHz range, 0.007 dB inside the ripple row), and one q_code either side reaches up to
+1.33 dB (runs/attempts/q_resolution.md, nine attempts). Section 3 moves by 1.1 to 1.2% in f0
+against its design at the four outer corners, beyond its own 1% row, because its drawn wiring
+does not follow the cap corner while its MIM does. CI takes 3932 s against its 30-minute aim.
+signoff/pending lists each of these.
 
 ## Pins
 
@@ -189,18 +199,20 @@ mirrored about the middle, with a dummy at each end and full-length substrate an
 
 ![output stage](doc/output_stage_layout.png)
 
-| Block | Size (um) | Area (um²) | LVS | Extracted wiring | Own row, five corners, extracted |
-|---|---|---|---|---|---|
-| section1 | 347.3 x 314.9 | 109365 | 1022 devices, 10 ports | 2053 fF | q_slope 5.8 to 29.7% per code |
-| section2 | 418.9 x 266.3 | 111548 | 648 devices, 10 ports | 1880 fF | f0 at code 16 6.49 to 12.93 MHz (5.45 to 13.74) |
-| section3 | 406.1 x 209.5 | 85053 | 362 devices, 10 ports | 1397 fF | f0 at code 16 3.79 to 7.42 MHz (3.36 to 8.46) |
-| output_stage | 75.8 x 9.0 | 680 | 12 devices, 6 ports | 37 fF | transimpedance at 1 MHz 5.42 to 11.21 kohm (5 to 12) |
+| Block | Size (um) | Area (um²) | Extracted wiring | Own rows, five corners, extracted |
+|---|---|---|---|---|
+| section1 | 347.3 x 315.5 | 109581 | 2046 fF | q_slope 4.2 to 20.8% per code; against its design f0 0.994 to 1.007 (10 MHz) and 0.996 to 1.003 (5 MHz), Q 0.992 to 1.011 and 0.994 to 1.001, range ratio 0.997 to 1.003 |
+| section2 | 418.9 x 266.3 | 111548 | 1880 fF | f0 at code 16 6.53 to 12.98 MHz (5.45 to 13.74); against its design f0 0.991 to 1.009 and 0.995 to 1.004, Q 0.991 to 0.999 and 0.996 to 0.999, range ratio 0.996 to 1.004 |
+| section3 | 406.1 x 209.5 | 85053 | 1397 fF | f0 at code 16 3.81 to 7.46 MHz (3.36 to 8.46); against its design f0 0.988 to 1.012 (10 MHz, listed) and 0.994 to 1.006, Q 1.000 to 1.005 and 1.000 to 1.001, range ratio 0.994 to 1.006 (listed) |
+| output_stage | 75.8 x 9.0 | 680 | 62 fF | transimpedance at 1 MHz 5.41 to 11.19 kohm (5 to 12); against its schematic 1.000, and 0.985 times the pole |
 
 The drawn signal path takes 0.307 mm². The regulators, the string DACs and the logic are
-not drawn, and their areas in doc/datasheet.rst are estimates. The sections' figures in the
-table come from `signoff run -j 2 signoff/sectionN.toml` on the drawing of commit bb08d3e,
-and the output stage's from the CI run of commit a1a1af0; each of these configurations ends
-SIGNOFF PASS: DRC, LVS, extraction of capacitance, the block's own row and its planted faults. layout/rulecheck.py measures two of
+not drawn, and their areas in doc/datasheet.rst are estimates. The figures in the table come
+from the CI run of commit 8fdca0a, in which each block's configuration (DRC, LVS, extraction of
+capacitance, the block's own rows and its planted faults) ends SIGNOFF PASS, except section 3's,
+which ends SIGNOFF OPEN on its two listed rows. The rows against the design run the block alone
+on its own rails at codes 16 as extracted and as designed (benches/block.py) and take the
+ratio, in both ranges. layout/rulecheck.py measures two of
 the kit's rules again on every GDS in `make test`: LU.b (worst distance from N+ to a substrate
 tie 10.9, 11.8, 13.8 and 1.4 um, limit 20 um) and the wide-metal spacing of Metal1 to Metal5
 and TopMetal2, with no violation.

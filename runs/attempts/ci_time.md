@@ -97,3 +97,38 @@ range), from a start at its own codes 5 or 6, so every corner must
 keep its start. The nominal runs' trims at tt took 5 runs each and the mismatch samples' 5 to
 7, with the samples starting at the code that their untrimmed cutoff predicted: the gm start
 was the trimmed gm code in all four samples.
+
+## CI run of commit 8fdca0a
+
+Attempts 7 and 8 together with the sections' resize on both nodes, the regulator's leakers and
+the new benches supplies and block, on a fresh clone with an empty HOME, 8 cores, nothing else
+running until its last 15 minutes: exit 0 in 3932 s, signoff/palm.toml 3721 s (its two planted
+faults 287 s), the four block configurations 173 s. The run folders of signoff/palm.toml sum to
+25078 s, against 20464 s in the CI run of commit a1a1af0; the block configurations add about
+200 s more.
+
+| Bench | Runs | Sum (s), 8fdca0a | Sum (s), a1a1af0 | Longest (s), 8fdca0a |
+|---|---|---|---|---|
+| response | 30 | 6785 | 8728 | 367 |
+| function_5m | 5 | 3830 | 2335 | 856 |
+| wakeup | 5 | 3569 | 2193 | 766 |
+| hd3 | 5 | 2967 | 1879 | 658 |
+| function | 5 | 2498 | 2290 | 526 |
+| regloop | 5 | 2140 | 1243 | 956 |
+| power | 2 | 1250 | 709 | 637 |
+| model | 10 | 1086 | 787 | 149 |
+| railpeak | 5 | 465 | 243 | 100 |
+| supplies | 5 | 388 | | 79 |
+| flow | 1 | 95 | 54 | 95 |
+| logic | 1 | 6 | 3 | 6 |
+
+The response bench gained what attempts 7 and 8 promised, but every transient bench and the
+regulator loop deck lost more. At tt the wakeup bench's trim took 202 s and its transient
+503 s, against about 440 s for the whole run before; the transient's first point needed
+dynamic gmin stepping, and regloop's operating point at ss_cold failed gmin and source stepping
+before a transient operating point converged (956 s against 411 s). Three changes reach these
+decks and were not separated: the strings' single long legs (an rppd of about 1400 um, whose
+model lumps its body capacitance at its ends), the regulator's two leakers of l = 200 um
+(xssk, xpassk), and the transient benches' start from the operating point kept by the trim's
+last ac run at the trimmed codes instead of a separate operating point. The next attempt times
+one wakeup run at tt with each reverted in turn. The aim stays listed in signoff/pending.
