@@ -347,8 +347,8 @@ Review of the drawn signal path and the tuning records
 Once the whole signal path was drawn and every row stood met at five corners, the drawn
 path, the string DACs, the trim and the CI records were read again with the same aim of
 breaking them. R27 to R31 belong to the complex band-pass form, which is not built yet. R33 was
-found afterwards, with the project's own wakeup bench at supply pairs that no corner sets. Figures come from transistors with every drawn block extracted
-unless a row says otherwise.
+found afterwards, with the project's own wakeup bench at supply pairs that no corner sets.
+Figures come from transistors with every drawn block extracted unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -379,10 +379,13 @@ unless a row says otherwise.
        and Q move against each other between the cap corners.
      - The sections' poles fitted at five corners in both ranges decide the next mend
        (closer MIM shares, or a fine Q trim of section 1).
-     - The drawn blocks' rows ``f0_match_10m`` and ``range_match`` show the spread: section 3
-       moves 1.1 to 1.2% against its design at the four outer corners, beyond the 1% row,
-       and stands in signoff/pending. ``scripts/section_poles.py`` at five corners is not
-       run yet.
+     - ``scripts/section_poles.py`` at five corners in both ranges at the CI run's codes
+       (runs/review/section_poles_corners.md): sections 2 and 3 move against section 1 by up
+       to 2.06% in f0 and 24.4% in Q from their tt ratios, mostly section 1's own Q (8.66 to
+       11.46). The run points to a Q trim of section 1's own, not built
+       (``section_pole_spread`` in signoff/pending). The block rows ``f0_match_10m`` and
+       ``range_match`` show section 3 moving 1.1 to 1.2% against its design at the outer
+       corners, also listed.
    * - R23
      - high
      - The q trim compared two codes about the crossing on the coarse sweep, and the q
@@ -443,9 +446,10 @@ unless a row says otherwise.
      - Bench ``supplies``: both regulators with their strings, loaded like the filter, through
        enable low, wake-up, a code step from 0 to 31 and back and power-down, at vddh 3.0
        and 3.6 V against vddd 1.08 and 1.32 V at every corner's process and temperature.
-       Rows ``hv_gate_supplies`` (largest gate voltage 3.04 to 3.12 V), ``hv_drain_source_supplies``
-       and ``hv_junction_supplies``. The power-down current at ff_hot rose from 0.34 to 0.65 uA
-       (``signoff sim signoff/palm.toml power --corner ff_hot``), inside the 2 uA stretch row.
+       Rows ``hv_gate_supplies`` (largest gate voltage 3.04 to 3.12 V over the five corners,
+       CI run of commit 8fdca0a), ``hv_drain_source_supplies`` and ``hv_junction_supplies``.
+       The power-down current at ff_hot rose from 0.34 to 0.66 uA, inside the 2 uA stretch
+       row.
 
 Dynamic range
 -------------

@@ -136,7 +136,11 @@ ss_cold, ff_hot, ss_hot and ff_cold and at tt in the 10 MHz range (up to 0.99 dB
 the 10 MHz range, 0.007 dB inside the ripple row), and one q_code either side reaches up to
 1.33 dB (runs/attempts/q_resolution.md, nine attempts). Section 3 moves by 1.1 to 1.2% in f0
 against its design at the four outer corners, beyond its own 1% row, because its drawn wiring
-does not follow the cap corner while its MIM does. CI takes 3932 s against its 30-minute aim.
+does not follow the cap corner while its MIM does. Fitted inside the trimmed filter, sections 2
+and 3 move against section 1 by up to 2.06% in f0 and 24.4% in Q from their tt ratios, against
+aims of 0.5% and 3%, mostly from section 1's own Q, which runs from 8.66 to 11.46 over the
+corners (runs/review/section_poles_corners.md); a Q trim of section 1's own is the mend that
+the run points to, and it is not built. CI takes 3932 s against its 30-minute aim.
 signoff/pending lists each of these.
 
 ## Pins
