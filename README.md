@@ -275,7 +275,8 @@ Records too long for CI are make targets. Each writes its results, failures too,
 The project's sign-off is the machine's `signoff` command, a tool this project needs but
 does not contain. `.ci/run` runs `signoff run` on each drawn block's configuration
 (signoff/section1.toml, section2.toml, section3.toml and output_stage.toml: DRC, LVS,
-extraction, the block's own row and its planted faults) and on signoff/palm.toml (the whole
+extraction, the block's own rows, extracted against the block as designed, and its planted
+faults) and on signoff/palm.toml (the whole
 filter with every drawn block extracted, the model, the logic bench and flow, and two planted
 faults) after the tests, and prints each configuration's and each bench's time. Only a run
 whose last line is SIGNOFF PASS is signed off. Every row that is not met yet, and every
