@@ -78,8 +78,9 @@ from 0.53 to 1.14 dB (the ripple row judges the nominal runs) and their cutoff s
 trimmed code from 3.2 to 4.7%. The bench supplies runs both regulators with their strings,
 loaded like the filter, through enable low, wake-up, a code step from 0 to 31 and back and
 power-down at vddh 3.0 and 3.6 V against vddd 1.08 and 1.32 V, at each corner's process and
-temperature. The trimmed response at tt in doc/response_tt.png (`make main` on commit
-f7e4a48) was made with section 1 alone extracted, before the strings and sections changed.
+temperature. The trimmed response at tt in doc/response_tt.png comes from `make main` on the circuit of
+commit 8fdca0a, every drawn block extracted (codes 14/13 in both ranges, ripple 0.71 and
+0.57 dB, as in the CI run).
 
 The planted faults, each caught in CI:
 
