@@ -130,5 +130,8 @@ before a transient operating point converged (956 s against 411 s). Three change
 decks and were not separated: the strings' single long legs (an rppd of about 1400 um, whose
 model lumps its body capacitance at its ends), the regulator's two leakers of l = 200 um
 (xssk, xpassk), and the transient benches' start from the operating point kept by the trim's
-last ac run at the trimmed codes instead of a separate operating point. The next attempt times
-one wakeup run at tt with each reverted in turn. The aim stays listed in signoff/pending.
+last ac run at the trimmed codes instead of a separate operating point. The aim stays listed in signoff/pending.
+
+| attempt | change | figure | run |
+|---|---|---|---|
+| 9 | not a cut but a separation: the wakeup bench at tt at fixed codes 14/13 without its trim, as committed, without the regulator's two leakers, and with the strings of commit 21d67f3, the three side by side | 372, 379 and 391 s, so neither the leakers nor the strings' long devices make the transient slower; the start of the transient from the trim's kept operating point and the sections' resized arrays with their trims remain to be separated | `python3 benches/wakeup.py --corner tt --codes 14 13` in three scratch worktrees of commit c2a0afa, with seven ngspice runs on the eight cores |
