@@ -578,3 +578,14 @@ to 0.97 dB at tt and from 0.82 to 1.14 dB at ff_hot (`signoff sim signoff/palm.t
 --corner C --samples 0`). Section 2's place trades the slow hot corner against the fast one, so
 the correction was kept as it was (runs/attempts/q_resolution.md, attempt 6), and the miss at
 ss_hot stands.
+
+The noise record lost the output stage under extraction
+-------------------------------------------------------
+
+scripts/noise.py sorts devices into blocks by their instance names, and takes the load and the
+output stage by the prefixes xdut.xoutput.xload\_ and xdut.xoutput.xstage\_. The extracted
+output stage names its devices X0 to Xn, so with the whole signal path extracted (``make
+noise``, runs/review/full_scale/four_units/noise.md) both fall under the bench pins, which show
+67 to 78 uV rms instead of about 0.1 uV. The totals are unaffected. The prefixes must take the
+whole xdut.xoutput. instance as one group before the block table can be read for the output
+stage; not mended yet.

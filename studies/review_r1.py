@@ -59,19 +59,22 @@ def main():
              f"view {s.view}.", "",
              f"Swing of each node for 100 mV peak at the output, ac sweep from fp/100 to "
              f"{TOP} fp:", "",
-             "| node | largest up to fp (mV) | at (fp) | largest up to 1.1 fp (mV) | at (fp) | "
-             "design swing (mV) | ratio up to 1.1 fp |", "|---|---|---|---|---|---|---|"]
+             "| node | largest up to fp (mV) | at (fp) | design swing (mV) | ratio up to fp | "
+             "largest up to 1.1 fp (mV) | at (fp) |", "|---|---|---|---|---|---|---|"]
     worst, worst_ratio = None, -1.0
     for node in NODES:
         values = linear[node]
         band = freq <= s.fp
         inner, outer = int(np.argmax(np.where(band, values, -1))), int(np.argmax(values))
-        ratio = values[outer] / swing[node]
+        ratio = values[inner] / swing[node]
         lines.append(f"| section{node[0]} node {node[1]} | {1e3 * values[inner]:.1f} | "
-                     f"{freq[inner] / s.fp:.3f} | {1e3 * values[outer]:.1f} | "
-                     f"{freq[outer] / s.fp:.3f} | {1e3 * swing[node]:.1f} | {ratio:.2f} |")
+                     f"{freq[inner] / s.fp:.3f} | {1e3 * swing[node]:.1f} | {ratio:.2f} | "
+                     f"{1e3 * values[outer]:.1f} | {freq[outer] / s.fp:.3f} |")
+
+        # full output is a passband condition: beyond fp the same output needs more than
+        # full-scale input, so the transient takes the worst node up to fp
         if ratio > worst_ratio:
-            worst, worst_ratio = (node, float(freq[outer])), ratio
+            worst, worst_ratio = (node, float(freq[inner])), ratio
 
     # full output at the worst node's frequency, set from a first run at the nominal input
     node, frequency = worst
