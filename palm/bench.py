@@ -59,9 +59,10 @@ CUTOFF_OVER_FP = 1.0276
 VREF = 1.30
 NORTON = 20e3
 # peak Norton current for 100 mV peak differential output at 1 MHz: 0.1 V over the product of
-# the stage gains, input division, three sections, diode load and output stage, 148.5 kohm at
-# tt in the 10 MHz range at the trimmed codes (runs/signal_level/README.md)
-FULL_SCALE_INPUT = 0.673e-6
+# the stage gains, input division, three sections, diode load and output stage. The load of
+# eight units per side halved the 148.5 kohm of four units at tt in the 10 MHz range at the
+# trimmed codes, so the current is twice the 0.673 uA measured then (runs/signal_level/README.md)
+FULL_SCALE_INPUT = 1.346e-6
 
 
 @dataclass

@@ -8,8 +8,8 @@ from palm import bench, synthesis
 TONE = 1e6
 OUTPUT_PEAK = 0.1
 
-# palm_core: four diode-connected units per side as the load, six in the output stage, 2 pF
-LOAD_UNITS = 4
+# palm_core: eight diode-connected units per side as the load, six in the output stage, 2 pF
+LOAD_UNITS = 8
 STAGE_UNITS = 6
 LOAD_CAP = 2e-12
 

@@ -104,6 +104,7 @@ def measure_filter(s, nodes):
 def measure_cells(s, nodes, rails):
     """Single cells on the filter's rails, biased at the filter's node voltages."""
     node_cm = nodes["xdut.xsection3.n2p"]
+    units = signal_level.LOAD_UNITS
     output_cm = nodes["xdut.a3p"]
     deck = "\n".join([
         "* single cells at the trimmed rails of the filter, ac at the tone",
@@ -131,8 +132,8 @@ def measure_cells(s, nodes, rails):
 
         "* load with the stage into 2 pF, held at the filter's load voltage",
         f"vload load 0 dc {output_cm:.6f} ac 1",
-        "xload_n load load 0 0 sg13_lv_nmos w=1.2u l=1u ng=4",
-        "xload_p load load vdd vdd sg13_lv_pmos w=9.6u l=1u ng=4",
+        f"xload_n load load 0 0 sg13_lv_nmos w={0.3 * units:g}u l=1u ng={units}",
+        f"xload_p load load vdd vdd sg13_lv_pmos w={2.4 * units:g}u l=1u ng={units}",
         f"xstage load stage vdd 0 inverter_stage n={signal_level.STAGE_UNITS}",
         f"cstage stage 0 {signal_level.LOAD_CAP:g}",
 
