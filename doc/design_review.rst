@@ -454,7 +454,7 @@ No row holds the dynamic range. After the arrays were scaled for the tuning wind
 integrated output noise of the 10 MHz range is 2.08 mV rms at tt, up from 1.95 mV, and the
 dynamic range is 30.6 dB at full scale (200 mV peak-to-peak) and 41.1 dB where HD3 reaches
 -35 dBc (335 mV peak), against 31.2 and 42.3 dB before (``make dynamic-range``, transistors
-with extracted section 1, runs/dynamic_range/README.md and runs/noise/README.md).
+with extracted section 1, runs/dynamic_range/README.md and runs/noise/README.md of commit 142b902).
 
 The node scaling sets this figure. Every integrating node was scaled to its largest swing over
 the passband and the stopband (R1), so each node's capacitance, and with it its kT/C noise, is
@@ -473,3 +473,13 @@ lowers section 1's share in proportion to the square of the gain moved: removing
 quarters of section 1's noise power lowers the total by 1.9 dB, and doing the same for
 section 2 as well by 3.9 dB, still short of 6 dB and limited by the linearity of those nodes
 at full scale. No change of the circuit is made here.
+
+The output stage was changed instead. With four diode-connected units per side as its load the
+filter carried 1.75 times the synthesised gain to the output, so the sections' noise reached it
+with that gain. A load of eight units per side halves the transimpedance (70.8 against 151.2
+kohm at 1 MHz at tt) and doubles the full-scale input (``FULL_SCALE_INPUT``, 1.346 uA). With the
+whole signal path extracted the output noise of the 10 MHz range fell from 2.14 to 1.03 mV rms
+and the dynamic range at full scale rose from 30.4 to 36.7 dB (``make noise`` on both designs).
+HD3 at full scale is -63.9, -70.3, -48.0, -64.9 and -56.8 dBc at tt, ss_cold, ff_hot, ss_hot
+and ff_cold (``signoff sim signoff/palm.toml hd3 --corner C``), inside the -41 dBc that the
+change was held to. runs/review/full_scale.md gives the figures of both designs.

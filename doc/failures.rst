@@ -578,3 +578,25 @@ to 0.97 dB at tt and from 0.82 to 1.14 dB at ff_hot (`signoff sim signoff/palm.t
 --corner C --samples 0`). Section 2's place trades the slow hot corner against the fast one, so
 the correction was kept as it was (runs/attempts/q_resolution.md, attempt 6), and the miss at
 ss_hot stands.
+
+The noise record lost the output stage under extraction
+-------------------------------------------------------
+
+scripts/noise.py sorts devices into blocks by their instance names, and takes the load and the
+output stage by the prefixes xdut.xoutput.xload\_ and xdut.xoutput.xstage\_. The extracted
+output stage names its devices X0 to Xn, so with the whole signal path extracted (``make
+noise``, runs/noise/README.md) both fall under the bench pins, which show 67 to 78 uV rms
+instead of about 0.1 uV. The totals are unaffected. The prefixes must take the whole
+xdut.xoutput. instance as one group before the block table can be read for the output stage.
+
+The output stage's pole did not follow its transimpedance
+---------------------------------------------------------
+
+The transimpedance row of signoff/output_stage.toml was set for a load of four units per side
+with its pole held above 18 MHz by a product of pole and transimpedance of 218 kohm MHz over the
+corners. With eight units per side the first ``signoff run signoff/output_stage.toml`` failed
+that row (2.71 to 5.59 kohm against 5 to 12), as expected, but the pole stayed at 19.6 to 40.1
+MHz and the product fell to 108 to 110 kohm MHz. The pole is the inverter stage's into 2 pF,
+which the load does not set, so the product only held while the load kept its size. The row's
+band was set again from the eight-unit spread (2.5 to 6 kohm), with the same pole argument on
+the new product.

@@ -127,7 +127,10 @@ Between the corners' bands the gm taps take steps of up to 8.7% in cutoff at slo
 crossings. signoff/pending lists each of these. With every section resized on both nodes
 (commit bb08d3e, runs/review/section_resize.md), a plain run of the response bench at ss_hot
 gives a trimmed ripple of 1.12 dB in the 10 MHz range, above the ripple row's 1.0 dB; the
-README's results above predate that resize.
+README's results above predate that resize. They also predate the output stage's load of eight
+units per side (runs/review/full_scale.md), with which `signoff sim signoff/palm.toml hd3
+--corner C --samples 0` gives -63.9, -70.3, -48.0, -64.9 and -56.8 dBc at the five corners in
+the order of the table.
 
 ## Pins
 
@@ -180,7 +183,7 @@ after its last unit. Every net has its own Metal3 track per row. Each node net's
 wide and meets a 4 um Metal4 riser at the centroid of the node's transconductors, p and n
 mirrored about it, and the riser carries the node over the rows to a TopMetal1 bus into its
 array; by the hand estimate of runs/review/node_resistance.md every node has 2.5 to 3.5 ohm in
-series with its arrays, p and n within 0.3 ohm. The output stage is one row of 34 unit columns, p and n halves
+series with its arrays, p and n within 0.3 ohm. The output stage is one row of 42 unit columns, p and n halves
 mirrored about the middle, with a dummy at each end and full-length substrate and well ties.
 
 ![section 2](doc/section2_layout.png)
@@ -194,12 +197,13 @@ mirrored about the middle, with a dummy at each end and full-length substrate an
 | section1 | 347.3 x 314.9 | 109365 | 1022 devices, 10 ports | 2053 fF | q_slope 5.8 to 29.7% per code |
 | section2 | 418.9 x 266.3 | 111548 | 648 devices, 10 ports | 1880 fF | f0 at code 16 6.49 to 12.93 MHz (5.45 to 13.74) |
 | section3 | 406.1 x 209.5 | 85053 | 362 devices, 10 ports | 1397 fF | f0 at code 16 3.79 to 7.42 MHz (3.36 to 8.46) |
-| output_stage | 75.8 x 9.0 | 680 | 12 devices, 6 ports | 37 fF | transimpedance at 1 MHz 5.42 to 11.21 kohm (5 to 12) |
+| output_stage | 93.4 x 9.0 | 837 | 12 devices, 6 ports | 78 fF | transimpedance at 1 MHz 2.71 to 5.59 kohm (2.5 to 6) |
 
 The drawn signal path takes 0.307 mm². The regulators, the string DACs and the logic are
 not drawn, and their areas in doc/datasheet.rst are estimates. The sections' figures in the
 table come from `signoff run -j 2 signoff/sectionN.toml` on the drawing of commit bb08d3e,
-and the output stage's from the CI run of commit a1a1af0; each of these configurations ends
+and the output stage's from `signoff run -j 1 signoff/output_stage.toml` on its load of eight
+units per side (runs/review/full_scale.md); each of these configurations ends
 SIGNOFF PASS: DRC, LVS, extraction of capacitance, the block's own row and its planted faults. layout/rulecheck.py measures two of
 the kit's rules again on every GDS in `make test`: LU.b (worst distance from N+ to a substrate
 tie 10.9, 11.8, 13.8 and 1.4 um, limit 20 um) and the wide-metal spacing of Metal1 to Metal5
@@ -248,9 +252,9 @@ Records too long for CI are make targets. Each writes its results, failures too,
 |---|---|---|---|
 | model-codes | cutoff over every gm_code at the five corners, both ranges, with the transistors' ac at codes 0, 16 and 31 (commit f7e4a48, graded taps) | model, extracted section 1 (before the other blocks were drawn) | runs/model/ |
 | model-temperature | cutoff from -20 to 85 C at tt's trimmed codes, with the transistors' ac at both ends (made before the tuning window) | model, extracted section 1 (before the other blocks were drawn) | runs/model/ |
-| signal-level | passband gain stage by stage and the full-scale input | transistors, extracted section 1 (before sections 2 and 3 and the output stage were drawn) | runs/signal_level/ |
-| noise | integrated output noise from .noise, both ranges, by block | transistors, extracted section 1 (as signal-level) | runs/noise/, doc/noise_tt.png |
-| dynamic-range | HD3 against output level and the dynamic range at the HD3 limit | transistors, extracted section 1 (as signal-level) | runs/dynamic_range/ |
+| signal-level | passband gain stage by stage and the full-scale input | transistors, whole signal path extracted | runs/signal_level/ |
+| noise | integrated output noise from .noise, both ranges, by block | transistors, whole signal path extracted | runs/noise/, doc/noise_tt.png |
+| dynamic-range | HD3 against output level and the dynamic range at the HD3 limit | transistors, whole signal path extracted | runs/dynamic_range/ |
 | datasheet-plots | the wake-up transient and the controller's timing diagram | transistors with the RTL; RTL alone | doc/wakeup_tt.png, doc/wakeup_sequence.png |
 | flow | palm_control through the stock OpenROAD flow, the bench flow alone | layout of the logic | build/flow/, runs/flow/README.md |
 
