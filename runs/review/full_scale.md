@@ -68,7 +68,11 @@ scripts/dynamic_range.py. The sweep of HD3 against level (`make dynamic-range`),
 
 ## Supply current
 
-POWER
+`signoff sim signoff/palm.toml power --corner tt --samples 0 -j 1` on the eight-unit design
+(commit d7c3cc5) trims to codes 13/9 and gives 6.67 mW in the 10 MHz range with a full-scale
+tone, 2.020 mA from vddh, and 0.42 uA with en low. The four-unit design was not run in the same
+way here. Its CI figure (7.05 mW at tt, commit a1a1af0, README.md) is from an earlier commit that
+trimmed to other codes, so the two do not give the change in supply current.
 
 ## Decision
 
