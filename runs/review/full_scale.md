@@ -86,3 +86,18 @@ signoff/output_stage.toml` ends SIGNOFF PASS: DRC, LVS (12 devices, 6 ports), ex
 of wiring, 93.4 um by 9.0 um) and its three rows. At the five corners the block gives 3.90,
 5.21, 3.36, 5.59 and 2.71 kohm (tt, ss_cold, ff_hot, ss_hot, ff_cold), with its pole at 27.9,
 21.1, 32.3, 19.6 and 40.1 MHz.
+
+## Other rows with the eight-unit load
+
+| Row | Limit | Figure | Command |
+|---|---|---|---|
+| function, 1 MHz over 15 MHz, tt | at least 40 dB | 61.2 dB (pass tone 47.0 mV peak from half of `FULL_SCALE_INPUT`) | `signoff sim signoff/palm.toml function --corner tt --samples 0 -j 1` |
+| wake-up, ff_hot | at most 2.0 us | 1.54 us | `signoff sim signoff/palm.toml wakeup --corner ff_hot --samples 0 -j 1` |
+| rails within 16 mV, ff_hot | at most 1.0 us | 0.42 us | as above |
+| sg13_hv gate, drain-source, any two terminals, ff_hot | 3.3, 5.3, 12 V | 3.11, 3.15, 3.60 V | as above |
+| power, tt | at most 12 mW | 6.67 mW | `signoff sim signoff/palm.toml power --corner tt --samples 0 -j 1` |
+| current with en low, tt | at most 2 uA | 0.42 uA | as above |
+
+Each was run on commit d7c3cc5 with the whole signal path extracted, and each is met. The
+response, function_5m, regloop, railpeak and model rows and the other corners of function,
+wakeup and power were not run with the eight-unit load.
