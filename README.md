@@ -141,7 +141,11 @@ does not follow the cap corner while its MIM does. Fitted inside the trimmed fil
 and 3 move against section 1 by up to 2.06% in f0 and 24.4% in Q from their tt ratios, against
 aims of 0.5% and 3%, mostly from section 1's own Q, which runs from 8.66 to 11.46 over the
 corners (runs/review/section_poles_corners.md); a Q trim of section 1's own is the mend that
-the run points to, and it is not built. CI takes 3932 s against its 30-minute aim.
+the run points to, and it is not built. The dynamic range at full scale is 30.4 dB (noise with
+every block extracted, runs/review/full_scale.md): an output load of twice the units meets the
+HD3 rule that was set for it but takes the trimmed ripple to 1.02 and 1.04 dB at ss_cold and
+ss_hot, so it waits for the sections to be placed again against its output pole. CI takes
+3932 s against its 30-minute aim.
 signoff/pending lists each of these.
 
 ## Pins
@@ -266,7 +270,7 @@ Records too long for CI are make targets. Each writes its results, failures too,
 | model-codes | cutoff over every gm_code at the five corners, both ranges, with the transistors' ac at codes 0, 16 and 31 (commit f7e4a48, graded taps) | model, extracted section 1 (before the other blocks were drawn) | runs/model/ |
 | model-temperature | cutoff from -20 to 85 C at tt's trimmed codes, with the transistors' ac at both ends (made before the tuning window) | model, extracted section 1 (before the other blocks were drawn) | runs/model/ |
 | signal-level | passband gain stage by stage and the full-scale input | transistors, extracted section 1 (before sections 2 and 3 and the output stage were drawn) | runs/signal_level/ |
-| noise | integrated output noise from .noise, both ranges, by block | transistors, extracted section 1 (as signal-level) | runs/noise/, doc/noise_tt.png |
+| noise | integrated output noise from .noise, both ranges, by block | transistors, extracted section 1 (as signal-level); again with every drawn block extracted on the circuit of commit 8fdca0a, 2.14 and 1.46 mV rms | runs/noise/, doc/noise_tt.png; runs/review/full_scale/four_units/ |
 | dynamic-range | HD3 against output level and the dynamic range at the HD3 limit | transistors, extracted section 1 (as signal-level) | runs/dynamic_range/ |
 | datasheet-plots | the wake-up transient and the controller's timing diagram | transistors with the RTL; RTL alone | doc/wakeup_tt.png, doc/wakeup_sequence.png |
 | flow | palm_control through the stock OpenROAD flow, the bench flow alone | layout of the logic | build/flow/, runs/flow/README.md |
