@@ -454,11 +454,11 @@ Figures come from transistors with every drawn block extracted unless a row says
 Dynamic range
 -------------
 
-No row holds the dynamic range. After the arrays were scaled for the tuning window the
-integrated output noise of the 10 MHz range is 2.08 mV rms at tt, up from 1.95 mV, and the
-dynamic range is 30.6 dB at full scale (200 mV peak-to-peak) and 41.1 dB where HD3 reaches
--35 dBc (335 mV peak), against 31.2 and 42.3 dB before (``make dynamic-range``, transistors
-with extracted section 1, runs/dynamic_range/README.md and runs/noise/README.md).
+No row holds the dynamic range. With every drawn block extracted the integrated output noise
+of the 10 MHz range is 2.14 mV rms at tt and the dynamic range at full scale (200 mV
+peak-to-peak) is 30.4 dB (``make noise`` on the circuit of commit 8fdca0a,
+runs/review/full_scale.md). Where HD3 reaches -35 dBc (335 mV peak) it was 41.1 dB in the
+earlier run with section 1 alone extracted (``make dynamic-range``, runs/dynamic_range/README.md).
 
 The node scaling sets this figure. Every integrating node was scaled to its largest swing over
 the passband and the stopband (R1), so each node's capacitance, and with it its kT/C noise, is
