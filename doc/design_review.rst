@@ -25,12 +25,16 @@ First review
      - Every node is scaled to its largest swing over DC to fp and over 1.5 to 10 fp
        (palm/synthesis.py, ``design``), for 200 mV peak-to-peak output anywhere in the
        passband.
-     - ``python3 studies/review_r1.py`` (trim, then transients at 0.5 fp and 0.9 fp at
-       full output, tt, trimmed to gm_code 17 and q_code 14): every node stays below its
-       design swing (largest ratio 0.86, section 3 node 2 at 0.9 fp), with HD3 of -68.5 dBc
-       at 0.5 fp and -68.6 dBc at 0.9 fp (runs/review/r1_node_swing.md). The internal nodes
-       run below their design swings because the circuit's gain to the output is higher
-       than the synthesised one (doc/failures.rst).
+     - ``python3 studies/review_r1.py`` (trim at tt to codes 14/13, every drawn block
+       extracted, then an ac sweep of every node up to 1.1 fp for 100 mV peak at the output,
+       and a transient at full output at the worst node's frequency): up to fp every node
+       stays below its design swing, each peaking at the band edge (largest ratio 0.91,
+       section 3 node 2; section 1's nodes 0.49 and 0.53), and the transient at 0.999 fp
+       gives 0.92 with HD3 of -68.0 dBc (runs/review/r1_node_swing.md). Past fp section 1's
+       nodes rise above their design swings for the same output (1.19 at 1.1 fp), where the
+       input needed exceeds full scale. The internal nodes run below their design swings
+       because the circuit's gain to the output is higher than the synthesised one
+       (doc/failures.rst).
    * - R2
      - medium
      - Two 40 uA DAC strings and the OTA bias dropped 40 mV in the 1 kohm reference source,
