@@ -589,3 +589,23 @@ noise``, runs/review/full_scale/four_units/noise.md) both fall under the bench p
 67 to 78 uV rms instead of about 0.1 uV. The totals are unaffected. The prefixes must take the
 whole xdut.xoutput. instance as one group before the block table can be read for the output
 stage; not mended yet.
+
+The resize to the design put ss_hot's ripple above the row
+----------------------------------------------------------
+
+Sections 2 and 3 were placed (``Q_CORRECTION``) while section 1 was drawn with its C1/C2 8.2%
+above its design in the 10 MHz range and 2.1% in the 5 MHz range. Resizing section 1 to its
+design took its Q down against the others, and the trim's one vddq then left 1.12 dB of ripple
+at ss_hot in the 10 MHz range. Section 1's design now carries the C1/C2 that the others were
+placed against, and the drawing is resized to it (runs/review/section_resize.md); the CI run of
+commit 8fdca0a gives 0.82 dB there.
+
+The eight-unit output load moved the output pole
+-------------------------------------------------
+
+A diode load of twice the units halves the output's transimpedance and met the -41 dBc HD3 rule
+set for it at every corner, but it also doubles the conductance at section 3's output node, the
+real pole that the sections' placement (``F_CORRECTION``) was fitted against. The trimmed ripple
+rose to 1.02 dB at ss_cold and 1.04 dB at ss_hot in the 10 MHz range, above the row, so the
+product keeps the four-unit load until the sections are placed again against the new pole
+(runs/review/full_scale.md).

@@ -230,13 +230,16 @@ Each section's arrays were resized on its extracted differential capacitance, me
 against the schematic as designed (`python3 scripts/node_capacitance.py --section N`): mains
 from the 10 MHz range and banks from the 5 MHz range, both nodes in each, with whole units and
 a trim capacitor of 0.3 to 1.3 units on every array (`LAYOUT_UNITS` in palm/synthesis.py). At tt
-every section holds C1 C2 within 0.003% and C1/C2 within 0.005% of its schematic in both ranges
-(runs/review/section_resize.md). At the other corners the MIM units follow the cap corner and
-the wiring does not, which leaves C1 C2 1.2 to 2.4% off in the 10 MHz range, with C1/C2 still
-within 0.41%. Inside the trimmed filter at tt, extraction moves section 1's pole against sections
-2 and 3 by +0.013% and +0.114% in the 10 MHz range and +0.012% and +0.044% in the 5 MHz range,
-inside the 0.5% matching budget, and section 1's Q is 2.2% and 0.9% above the design view's
-(`python3 scripts/section_poles.py`, runs/review/section_poles_resized/).
+sections 2 and 3 hold C1 C2 within 0.003% and C1/C2 within 0.005% of their design in both ranges
+(drawing of commit bb08d3e, runs/review/section_resize.md), and section 1, redesigned at the
+C1/C2 that sections 2 and 3 were placed against and resized again, within 0.011% and 0.003%
+(commit b9263bc, same record). At the other corners the MIM units follow the cap corner and the
+wiring does not, which leaves C1 C2 1.2 to 2.4% off in the 10 MHz range, with C1/C2 still
+within 0.41% (bb08d3e). Inside the trimmed filter at tt, on the drawing of bb08d3e before
+section 1's redesign, extraction moved section 1's pole against sections 2 and 3 by +0.013% and
++0.114% in the 10 MHz range and +0.012% and +0.044% in the 5 MHz range, inside the 0.5% matching
+budget (`python3 scripts/section_poles.py`, runs/review/section_poles_resized/). Over the five
+corners at the CI run's codes the sections' spread is in runs/review/section_poles_corners.md.
 
 ## Use
 

@@ -144,3 +144,21 @@ not run.
 
 The node buses add 25 um of height to every section, and the trims and the larger banks the
 rest.
+
+## Section 1 designed at its earlier C1/C2
+
+The resize above, to the earlier design, left 1.12 dB of trimmed ripple at ss_hot, and refitting
+sections 2 and 3 moved the miss to ff_hot (runs/attempts/q_resolution.md, attempt 8). Section 1's
+design now carries the C1/C2 that its drawing had when sections 2 and 3 were placed against it:
+`Q_CORRECTION` 1.0402 and `BANK_Q_CORRECTION` 1.0489 for section 1 (8.2% and 2.1% above the
+earlier design's C1/C2 in the 10 and 5 MHz ranges), and the drawing was resized to it in two
+steps (commit b9263bc). `python3 scripts/node_capacitance.py --section 1 --corners tt` then
+gives:
+
+| Range | n1 design / extracted (fF) | n2 design / extracted (fF) | C1 C2 | C1/C2 |
+|---|---|---|---|---|
+| 10 MHz | 9283.3 / 9283.7 | 2618.7 / 2618.8 | +0.011% | -0.003% |
+| 5 MHz | 19532.4 / 19532.8 | 5054.4 / 5054.5 | +0.003% | +0.001% |
+
+LAYOUT_UNITS for section 1: node 1 main -11 with a 0.8887-unit trim, bank -2 with 1.0009; node 2
+main -6 with 1.1755, bank -1 with 0.8705. Sections 2 and 3 are unchanged.
