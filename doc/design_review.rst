@@ -351,7 +351,8 @@ Review of the drawn signal path and the tuning records
 Once the whole signal path was drawn and every row stood met at five corners, the drawn
 path, the string DACs, the trim and the CI records were read again with the same aim of
 breaking them. R27 to R31 belong to the complex band-pass form, which is not built yet. R33 was
-found afterwards, with the project's own wakeup bench at supply pairs that no corner sets.
+found afterwards, with the project's own wakeup bench at supply pairs that no corner sets, and
+R34 and R35 later still.
 Figures come from transistors with every drawn block extracted unless a row says otherwise.
 
 .. list-table::
@@ -454,6 +455,16 @@ Figures come from transistors with every drawn block extracted unless a row says
        CI run of commit 8fdca0a), ``hv_drain_source_supplies`` and ``hv_junction_supplies``.
        The power-down current at ff_hot rose from 0.34 to 0.66 uA, inside the 2 uA stretch
        row.
+   * - R34
+     - low
+     - The sg13_hv ratings hold only with vddh and vddd up; a power-up ramp from 0 V overstresses xlsl1 and xssi. The input's dc return was unnamed.
+     - Documents say both.
+     - No row; stated as failing.
+   * - R35
+     - medium
+     - A report saw the trim stop on 1.05 dB ripple at ff, 85 C, 3.0 V, 10 MHz.
+     - None: the project's own run holds the row (11/16, 0.84 dB).
+     - signoff/crossings.toml judges cutoff, ripple and code_room there in CI.
 
 Dynamic range
 -------------

@@ -1,6 +1,9 @@
 * palm-channel rail regulator
 *
-* no gate, drain and source pair sees more than 3.3 V at vddh = 3.6 V. a node that swings
+* with vddh and vddd up, no gate, drain and source pair sees more than 3.3 V at vddh = 3.6 V.
+* a power-up ramp of vddh and vddd together from 0 V takes the gates of xlsl1 (hon against
+* vddh) and xssi (pb against ssm) above the 3.3 V rating, because hon and ssm start at vss and
+* only their 70 nA leakers lift them: failing, and no row covers it. a node that swings
 * towards both rails is shared by a vddd-gated nmos cascode below and a pmos above, and pmos
 * devices that reach down towards vss sit in a well tied to their own source. the drains of
 * the nmos cascodes (lsx1, lsx2, pb, pg) still reach vddh while disabled, so their junction to

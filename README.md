@@ -121,14 +121,20 @@ operating point (956 s), and the transients of wakeup, hd3, function and functio
 are missed (runs/attempts/ci_time.md, signoff/pending). The kit's ratings in the table are
 those of its process specification (IHP, "SG13G2 Process Specification", Rev. 1.2, sections
 2.4 and 2.5); the gate rating holds for nmos of L 0.6 um and longer, and the regulators' 13
-nmos of L 0.5 um take their gates from the vddd domain.
+nmos of L 0.5 um take their gates from the vddd domain. These ratings hold with vddh and vddd
+up, as in every run of the table. A power-up ramp of vddh and vddd together from 0 V takes the
+gates of xlsl1 and xssi in each regulator above the 3.3 V rating: that case fails, and no row
+covers it.
 
 At the crossings of the specification's ranges (runs/crossings/README.md, outside CI, run
 before the strings' segments became single devices) every trim landed eight or more codes
 inside both ends and every row of the response bench held. On the present strings the
 crossing ss, -20 C, 3.0 V with best-case passives trims with a cutoff step of 4.47% and 4.46%
 (plain runs of benches/response.py, runs/dac/README.md, before the sections' resize on both
-nodes); the other three crossings were not run again.
+nodes); the other three crossings were not run again, except that the crossing ff, 85 C,
+3.0 V with best-case passives is judged in the 10 MHz range in every CI run
+(signoff/crossings.toml: rows cutoff, ripple and code_room). Its first run trimmed to 11/16
+with a cutoff ratio of 1.038 and 0.84 dB of ripple (runs/crossings/README.md).
 
 ## Open items
 
@@ -152,7 +158,7 @@ signoff/pending lists each of these.
 
 | Pin | Direction | Description |
 |---|---|---|
-| inp, inn | in | differential signal current into the four-unit input diode of section 1's mirror, fed from a Norton source of 20 kohm per side |
+| inp, inn | in | differential signal current into the four-unit input diode of section 1's mirror, fed from a Norton source of 20 kohm per side whose two resistors return to a common point that carries no dc current (the inputs set their own common mode) |
 | outp, outn | out | differential output voltage, 200 mV peak-to-peak at full scale, into 2 pF per side |
 | vddh | supply | 3.0 to 3.6 V, regulators and level shifters |
 | vddd | supply | 1.08 to 1.32 V, control logic and switch drivers |
@@ -286,6 +292,7 @@ does not contain. `.ci/run` runs `signoff run` on each drawn block's configurati
 extraction, the block's own rows, extracted against the block as designed, and its planted
 faults) and on signoff/palm.toml (the whole
 filter with every drawn block extracted, the model, the logic bench and flow, and two planted
-faults) after the tests, and prints each configuration's and each bench's time. Only a run
+faults) and signoff/crossings.toml (the response bench's rows at the crossing ff, 85 C, 3.0 V
+in the 10 MHz range) after the tests, and prints each configuration's and each bench's time. Only a run
 whose last line is SIGNOFF PASS is signed off. Every row that is not met yet, and every
 part of the specification not built yet, is listed in signoff/pending, which CI prints.

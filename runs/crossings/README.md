@@ -299,3 +299,33 @@ step is 8.7% and 8.0% (signoff/pending, gap_steps).
 | x_ss_bcs | 5 MHz | 17 / 16 | 14 | 1.050 | 0.58 | 0.90 / 0.79 | 59.7 | 7.96 |
 | x_ff_wcs | 10 MHz | 12 / 14 | 12 | 1.009 | 0.63 | 0.83 / 1.03 | 61.6 | 3.89 |
 | x_ff_wcs | 5 MHz | 14 / 16 | 14 | 1.025 | 0.57 | 0.69 / 0.74 | 60.2 | 2.59 |
+
+## x_ff_hot_3v0 in the 10 MHz range as a row of CI
+
+A report ran this crossing (ff, 85 C, vddh 3.0 V, vddd 1.08 V, best-case passives) with the
+trim started at ff_hot's codes 11/16 and saw it stop at gm_code 10, q_code 14 with 1.048 dB of
+ripple. signoff/crossings.toml now judges the response bench's rows cutoff, ripple and
+code_room at this crossing in the 10 MHz range in every CI run. Its first run,
+`signoff run signoff/crossings.toml` on the working tree of commit 4caa2cc with that file
+added (no circuit, bench or trim file changed), every drawn block extracted, met all three
+rows in 231 s:
+
+| Figure | Value |
+|---|---|
+| gm_code / q_code | 11 / 16 (started at 16 / 16; the crossing has no entry in palm/trim_start.py) |
+| Cutoff ratio | 1.0381 (row 0.94 to 1.06) |
+| Ripple | 0.843 dB (row at most 1.0 dB) |
+| Ripple one q_code below / above | 0.964 / 1.093 dB |
+| Stopband | 59.9 dB |
+| Code room | 11 |
+| Trim calls | 9 |
+
+The trim's log gives the path: the gm pass at q_code 16 found gm_code 10 0.13% short of the
+target cutoff (10.263 MHz against 10.276 MHz) and took 11; the q pass at gm_code 11 compared
+q_codes 14 to 17 (1.097, 0.964, 0.843 and 1.093 dB) and kept 16; the second round moved
+nothing. A plain run started at ff_hot's codes 11/16, as in the report
+(`PALM_VIEW=extracted python3 benches/response.py --corner x_ff_hot_3v0 --range-5m 0` with
+that table entry set for the run only, on the same tree), took the same passes in one round
+and 5 calls and printed the same figures (cutoff ratio 1.0381, ripple 0.843 dB, 11/16). The
+reported path went through 11/15, which these runs read 0.12 dB worse than 11/16. The margins
+are thin either way (gm_code 10 short by 0.13% of cutoff at q_code 16), so the row stays in CI.
