@@ -117,7 +117,10 @@ of commit a1a1af0. The response bench fell from 8728 to 6785 s with the trim's s
 and the exact string segments, but every transient bench and the regulator loop took longer:
 regloop's operating point at ss_cold fell back to gmin and source stepping and then a transient
 operating point (956 s), and the transients of wakeup, hd3, function and function_5m ran 40 to
-60% longer. The cause is not isolated yet. The 30-minute aim and the 12000 core-second budget
+60% longer. The cause is not isolated yet. The CI run of commit c9d69f7 (exit 0 in 4798 s)
+ran the same circuit with signoff/crossings.toml added (293 s) and gave the same tables in
+every other configuration, yet palm's run folders took 29719 s: the same decks vary by 3 to
+57% between runs on this machine (runs/attempts/ci_time.md). The 30-minute aim and the 12000 core-second budget
 are missed (runs/attempts/ci_time.md, signoff/pending). The kit's ratings in the table are
 those of its process specification (IHP, "SG13G2 Process Specification", Rev. 1.2, sections
 2.4 and 2.5); the gate rating holds for nmos of L 0.6 um and longer, and the regulators' 13
@@ -133,8 +136,9 @@ crossing ss, -20 C, 3.0 V with best-case passives trims with a cutoff step of 4.
 (plain runs of benches/response.py, runs/dac/README.md, before the sections' resize on both
 nodes); the other three crossings were not run again, except that the crossing ff, 85 C,
 3.0 V with best-case passives is judged in the 10 MHz range in every CI run
-(signoff/crossings.toml: rows cutoff, ripple and code_room). Its first run trimmed to 11/16
-with a cutoff ratio of 1.038 and 0.84 dB of ripple (runs/crossings/README.md).
+(signoff/crossings.toml: rows cutoff, ripple and code_room). In the CI run of commit c9d69f7
+it trimmed to 11/16 with a cutoff ratio of 1.038 and 0.84 dB of ripple (runs/ci/crossings/,
+runs/crossings/README.md).
 
 ## Open items
 

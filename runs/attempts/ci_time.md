@@ -135,3 +135,14 @@ last ac run at the trimmed codes instead of a separate operating point. The aim 
 | attempt | change | figure | run |
 |---|---|---|---|
 | 9 | not a cut but a separation: the wakeup bench at tt at fixed codes 14/13 without its trim, as committed, without the regulator's two leakers, and with the strings of commit 21d67f3, the three side by side | 372, 379 and 391 s, so neither the leakers nor the strings' long devices make the transient slower; the start of the transient from the trim's kept operating point and the sections' resized arrays with their trims remain to be separated | `python3 benches/wakeup.py --corner tt --codes 14 13` in three scratch worktrees of commit c2a0afa, with seven ngspice runs on the eight cores |
+
+A measurement, not an attempt: the CI run of commit c9d69f7 (fresh clone, empty HOME, 8
+cores, exit 0 in 4798 s) ran the circuit of commit 8fdca0a unchanged, apart from comments in
+spice/regulator.spice and the new configuration signoff/crossings.toml (293 s). Every table of
+signoff/palm.toml and the four block configurations equals the 8fdca0a run's
+(values.csv byte for byte), yet palm's run folders summed 29719 s against 25078 s: response
+8225, wakeup 4068, function_5m 4040, function 3916, hd3 3240, regloop 2550, power 1435, model
+1159, railpeak 554, supplies 428, flow 98, logic 6. Every bench ran longer on the same decks,
+by 3% (flow) to 57% (function) and 18.5% in sum, so a timing compared between two CI runs on
+this machine carries a spread of that size, and a cut of under about 20% needs both sides run
+in the same session.
