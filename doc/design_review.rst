@@ -457,9 +457,9 @@ Figures come from transistors with every drawn block extracted unless a row says
        row.
    * - R34
      - low
-     - The sg13_hv ratings hold only with vddh and vddd up; a power-up ramp from 0 V overstresses xlsl1 and xssi. The input's dc return was unnamed.
+     - sg13_hv ratings hold only with supplies up; a power-up ramp from 0 V overstresses xlsl1 and xssi. The input's dc return was unnamed.
      - Documents say both.
-     - No row; stated as failing.
+     - None run here; no row covers the ramp, stated as failing.
    * - R35
      - medium
      - A report saw the trim stop on 1.05 dB ripple at ff, 85 C, 3.0 V, 10 MHz.

@@ -136,8 +136,8 @@ crossing ss, -20 C, 3.0 V with best-case passives trims with a cutoff step of 4.
 (plain runs of benches/response.py, runs/dac/README.md, before the sections' resize on both
 nodes); the other three crossings were not run again, except that the crossing ff, 85 C,
 3.0 V with best-case passives is judged in the 10 MHz range in every CI run
-(signoff/crossings.toml: rows cutoff, ripple and code_room). In the CI run of commit c9d69f7
-it trimmed to 11/16 with a cutoff ratio of 1.038 and 0.84 dB of ripple (runs/ci/crossings/,
+(signoff/crossings.toml: rows cutoff, ripple and code_room, every drawn block extracted). In
+the CI run of commit c9d69f7 it trimmed to 11/16 with a cutoff ratio of 1.038 and 0.84 dB of ripple (runs/ci/crossings/,
 runs/crossings/README.md).
 
 ## Open items
@@ -299,4 +299,7 @@ filter with every drawn block extracted, the model, the logic bench and flow, an
 faults) and signoff/crossings.toml (the response bench's rows at the crossing ff, 85 C, 3.0 V
 in the 10 MHz range) after the tests, and prints each configuration's and each bench's time. Only a run
 whose last line is SIGNOFF PASS is signed off. Every row that is not met yet, and every
-part of the specification not built yet, is listed in signoff/pending, which CI prints.
+part of the specification not built yet, is listed in signoff/pending, which CI prints. Of the
+specification's later work, neither the automatic master-slave tuning loop nor the complex
+band-pass form for low-IF reception is built (automatic_tuning, complex_bandpass): every bench
+trims by a search at its own corner and range.
